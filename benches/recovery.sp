@@ -1,0 +1,35 @@
+* eldstep through-state recovery after a large blocker, AC-coupled ports
+* ---------------------------------------------------------------------------
+* recovery.sp  DC level of the RF ports after a +10 dBm blocker
+* ---------------------------------------------------------------------------
+* The ports are AC-coupled as in use (20 pF at each side, parts outside the
+* macro). A 1 GHz blocker of +10 dBm available power (2 V EMF peak) runs for
+* 100 ns, then the source is quiet and the port levels must fall back to 0 V.
+
+.include $ROOT/cells/eldstep.spice
+.include $ROOT/benches/static_inputs.inc
+
+* ---- AC-coupled 50-ohm ports with pads ----
+VS   src 0 dc 0 sin(0 2 1e9 0 0 0 100)
+RS   src srcr 50
+CCI  srcr in 20p
+CPI  in  0 100f
+CPO  out 0 100f
+CCO  out outr 20p
+RL   outr 0 50
+
+.options method=gear reltol=1e-4
+.control
+save v(in) v(out)
+alterparam path=0
+reset
+tran 10p 2.1u 0 0.5n
+meas tran in_end  avg v(in)  from=2.05u to=2.1u
+meas tran out_end avg v(out) from=2.05u to=2.1u
+meas tran in_peak max v(in)  from=100n to=150n
+let offset_mv = 1000 * max(abs(in_end), abs(out_end))
+let peak_mv = 1000 * in_peak
+echo "peak_offset_mv = $&peak_mv"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,53 @@
+* ---------------------------------------------------------------------------
+* eldstep.spice  step attenuator top level
+* ---------------------------------------------------------------------------
+
+.subckt eldstep RFIN RFOUT VDD VSS EN0 EN6 EN12 EN18 EN24 SH6 SH12 SH18 SH24
++ TG6_0 TG6_1 TG6_2 TG6_3 TG12_0 TG12_1 TG12_2 TG12_3
++ TG18_0 TG18_1 TG18_2 TG18_3 TG24_0 TG24_1 TG24_2 TG24_3
+
+* ---- selectors and through wire ----
+* P0 is the through wire, shared by both selectors
+XSELI RFIN  P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS selector
+XSELO RFOUT P0 Q6 Q12 Q18 Q24 G0 G6 G12 G18 G24 VSS selector
+Cest_p0 P0 VSS 10f
+
+* ---- Pi branches with trim banks ----
+XCORE P6 Q6 P12 Q12 P18 Q18 P24 Q24 G6 G12 G18 G24 S6 S12 S18 S24
++ T6_0 T6_1 T6_2 T6_3 T12_0 T12_1 T12_2 T12_3
++ T18_0 T18_1 T18_2 T18_3 T24_0 T24_1 T24_2 T24_3 VSS att_core
+
+* ---- DC return of the RF ports ----
+* The ports are AC-coupled in use, and in the through state nothing else
+* ties them to VSS. About 20 kohm each, 0.01 dB of loss in 50 ohm.
+XRBI RFIN  VSS VSS rhigh w=0.5u l=7.2u b=0
+XRBO RFOUT VSS VSS rhigh w=0.5u l=7.2u b=0
+
+* ---- gate buffers ----
+XBEN0   EN0    G0    VDD VSS gate_drv
+XBEN6   EN6    G6    VDD VSS gate_drv
+XBEN12  EN12   G12   VDD VSS gate_drv
+XBEN18  EN18   G18   VDD VSS gate_drv
+XBEN24  EN24   G24   VDD VSS gate_drv
+XBSH6   SH6    S6    VDD VSS gate_drv
+XBSH12  SH12   S12   VDD VSS gate_drv
+XBSH18  SH18   S18   VDD VSS gate_drv
+XBSH24  SH24   S24   VDD VSS gate_drv
+XBT6_0  TG6_0  T6_0  VDD VSS gate_drv
+XBT6_1  TG6_1  T6_1  VDD VSS gate_drv
+XBT6_2  TG6_2  T6_2  VDD VSS gate_drv
+XBT6_3  TG6_3  T6_3  VDD VSS gate_drv
+XBT12_0 TG12_0 T12_0 VDD VSS gate_drv
+XBT12_1 TG12_1 T12_1 VDD VSS gate_drv
+XBT12_2 TG12_2 T12_2 VDD VSS gate_drv
+XBT12_3 TG12_3 T12_3 VDD VSS gate_drv
+XBT18_0 TG18_0 T18_0 VDD VSS gate_drv
+XBT18_1 TG18_1 T18_1 VDD VSS gate_drv
+XBT18_2 TG18_2 T18_2 VDD VSS gate_drv
+XBT18_3 TG18_3 T18_3 VDD VSS gate_drv
+XBT24_0 TG24_0 T24_0 VDD VSS gate_drv
+XBT24_1 TG24_1 T24_1 VDD VSS gate_drv
+XBT24_2 TG24_2 T24_2 VDD VSS gate_drv
+XBT24_3 TG24_3 T24_3 VDD VSS gate_drv
+
+.ends eldstep

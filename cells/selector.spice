@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* selector.spice  Five-way series switch selector
+* ---------------------------------------------------------------------------
+* Each path's switch is sized with its branch for zero first-order step drift
+* (rules 1 and 3), the through switch at 8 ohm. Gates are fed through rhigh
+* for Rg Cg of 6 ns at tt (rule 6), so an off switch floats with the signal.
+* Sizes follow doc/sizing_table.txt at tt.
+
+.subckt selector COM P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS
+
+* through path
+XM0           COM       g0        P0        VSS sg13_lv_nmos w=81.345u l=0.13u ng=33
+XRG0          G0        g0        VSS rhigh w=0.5u l=13.33u b=0
+
+* -6 dB path
+XM6           COM       g6        P6        VSS sg13_lv_nmos w=101.885u l=0.13u ng=41
+XRG6          G6        g6        VSS rhigh w=0.5u l=10.62u b=0
+
+* -12 dB path
+XM12          COM       g12       P12       VSS sg13_lv_nmos w=88.2u l=0.13u ng=36
+XRG12         G12       g12       VSS rhigh w=0.5u l=12.28u b=0
+
+* -18 dB path
+XM18          COM       g18       P18       VSS sg13_lv_nmos w=81.18u l=0.13u ng=33
+XRG18         G18       g18       VSS rhigh w=0.5u l=13.35u b=0
+
+* -24 dB path
+XM24          COM       g24       P24       VSS sg13_lv_nmos w=76.415u l=0.13u ng=31
+XRG24         G24       g24       VSS rhigh w=0.5u l=14.19u b=0
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+
+* Wiring to the five paths, kept because the selectors stay schematic.
+Cest_com      COM       VSS       10f
+Cest_p0       P0        VSS       5f
+Cest_p6       P6        VSS       5f
+Cest_p12      P12       VSS       5f
+Cest_p18      P18       VSS       5f
+Cest_p24      P24       VSS       5f
+
+.ends selector

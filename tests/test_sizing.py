@@ -1,0 +1,192 @@
+# ---------------------------------------------------------------------------
+# test_sizing.py  Width solver against known answers
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from eldstep import sizing
+from eldstep.sizing import Branch, SwitchData, SwitchFit
+
+# equal third-order conductance per width in series and shunt, as the paper assumes
+IDEAL = SwitchData(SwitchFit(650.0, -4.5e-3), SwitchFit(650.0, -4.5e-3), 1.7e-15)
+MEASURED = SwitchData(SwitchFit(650.4, -4.40e-3), SwitchFit(650.4, -4.72e-3), 1.7e-15)
+
+
+# ---------------------------------------------------------------------------
+# Cancellation against the paper's Pi-attenuator analysis
+# ---------------------------------------------------------------------------
+
+# Both shunt legs at one fraction f = switch on-resistance over leg total
+# (resistor plus switch), ideal 50-ohm ports, no selectors.
+@pytest.mark.parametrize("step, ratio", [(6, 1.36), (12, 0.98), (18, 0.87), (24, 0.83)])
+@pytest.mark.parametrize("f1", [0.1, 0.25])
+def test_ratio_matches_paper(step, ratio, f1):
+    assert sizing.solve_ideal_ratio(step, IDEAL, f1) == pytest.approx(ratio, abs=0.006)
+
+
+def test_ratio_closed_form():
+    for step in (6, 12, 18, 24):
+        a = 10 ** (-step / 20)
+        expected = ((1 + a * a) / (2 * (1 - a) ** 2)) ** (1 / 3)
+        assert sizing.solve_ideal_ratio(step, IDEAL) == pytest.approx(expected, rel=1e-6)
+
+
+def test_series_width_of_paper_example():
+    # -6 dB, output shunt 20 um and input shunt 40 um give M1 of 88 um (equation 6)
+    width = sizing.solve_series_width(6.0, IDEAL, shunt_in_um=40.0, shunt_out_um=20.0)
+    assert width == pytest.approx(88.0, abs=0.5)
+
+
+def test_series_width_follows_shunt_order():
+    a = 10 ** (-6 / 20)
+
+    def equation6(out_um, in_um):
+        return 2 ** (4 / 3) * a / (1 - a) * ((1 - a) * a * a / out_um ** 3
+                                             + (1 - a) / in_um ** 3) ** (-1 / 3)
+
+    swapped = sizing.solve_series_width(6.0, IDEAL, shunt_in_um=20.0, shunt_out_um=40.0)
+    assert swapped == pytest.approx(equation6(40.0, 20.0), rel=2e-3)
+    assert swapped == pytest.approx(63.2, abs=0.5)
+
+
+# ---------------------------------------------------------------------------
+# First-order drift
+# ---------------------------------------------------------------------------
+
+def bare_branch(step, f1=1e-6, fy=1e-6, selector=1e-4):
+    series, shunt = sizing.ideal_pi(step)
+    return Branch(step, f1, fy, series, shunt, selector)
+
+
+def test_drift_of_through_selectors():
+    # only the through path moves: step = -20 log(100 / (100 + 2 s r0))
+    r0 = 8.0
+    expected = -20 / math.log(10) * 2 * r0 / (100 + 2 * r0)
+    drift = sizing.drift_db(bare_branch(12.0), IDEAL, r0)
+    assert drift == pytest.approx(expected, abs=2e-3)
+    assert drift == pytest.approx(-1.198, abs=2e-3)
+
+
+def pi_loss_db(series, shunt, port=50.0):
+    load = shunt * port / (shunt + port)
+    zin = shunt * (series + load) / (shunt + series + load)
+    vin = 2 * zin / (port + zin)
+    return -20 * math.log10(vin * load / (series + load))
+
+
+def test_drift_of_series_switch():
+    f1 = 0.3
+    branch = bare_branch(12.0, f1=f1)
+    series, shunt = sizing.ideal_pi(12.0)
+    h = 1e-4
+    expected = (pi_loss_db(series * (1 + f1 * h), shunt)
+                - pi_loss_db(series * (1 - f1 * h), shunt)) / (2 * h)
+    drift = sizing.drift_db(branch, IDEAL, 1e-4)
+    assert expected > 0
+    assert drift == pytest.approx(expected, rel=1e-3)
+
+
+def test_drift_of_shunt_switches_has_opposite_sign():
+    drift = sizing.drift_db(bare_branch(12.0, fy=0.3), IDEAL, 1e-4)
+    assert drift < -0.5
+
+
+# ---------------------------------------------------------------------------
+# Solved branches
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step, f1", [(6, 0.22), (12, 0.15), (24, 0.12)])
+def test_solved_branch_meets_every_rule(step, f1):
+    branch = sizing.solve_branch(step, f1, MEASURED, 8.0)
+    assert sizing.step_db(branch, MEASURED, 8.0) == pytest.approx(step, abs=1e-6)
+    assert sizing.input_match(branch, MEASURED) == pytest.approx(0, abs=1e-6)
+    assert sizing.cancellation(branch, MEASURED) == pytest.approx(0, abs=1e-6)
+    assert abs(sizing.drift_db(branch, MEASURED, 8.0)) < 1e-5
+    assert abs(sizing.step_db(branch, MEASURED, 8.0, scale=1.45) - step) < 0.01
+
+
+def test_trim_unit_sets_lsb_and_range():
+    branch = sizing.solve_branch(12.0, 0.15, MEASURED, 8.0)
+    branch = sizing.solve_trim_unit(branch, MEASURED, 8.0, lsb_db=0.095)
+    steps = sizing.trim_steps(branch, MEASURED, 8.0)
+    assert np.max(np.abs(np.diff(steps))) == pytest.approx(0.095, abs=1e-4)
+    assert np.all(np.diff(steps) > 0)
+    assert steps[0] - steps[8] < -0.6 and steps[15] - steps[8] > 0.6
+    assert steps[8] == pytest.approx(12.0, abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+def test_strip_width_inverts_resistance():
+    for ohms, length in ((30.0, 7.7), (4000.0, 7.7), (500.0, 2.0)):
+        width = sizing.rppd_width(ohms, length)
+        assert sizing.rppd_ohms(width, length) == pytest.approx(ohms, rel=1e-9)
+
+
+def test_parallel_strips_divide():
+    strips = sizing.strips_for(32.6, 7.71)
+    assert strips.count > 1 and strips.width <= sizing.MAX_STRIP_WIDTH
+    assert strips.realized == pytest.approx(32.6, rel=2e-3)
+    single = sizing.Strips(4000.0, 1, 0.5, 7.71)
+    double = sizing.Strips(2000.0, 2, 0.5, 7.71)
+    assert double.realized == pytest.approx(single.realized / 2)
+
+
+def test_gate_resistor_time_constant():
+    ohms, length = sizing.gate_resistor(50.0, 2e-15)
+    assert ohms == pytest.approx(60e3)
+    drawn = 1360 * length / (0.5 - 0.08) + 160 / 0.5
+    assert drawn == pytest.approx(60e3, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Sweep files
+# ---------------------------------------------------------------------------
+
+def write_sweep(path, voltage, current):
+    np.savetxt(path, np.column_stack([voltage, current]))
+
+
+def test_fit_recovers_polynomial(tmp_path):
+    voltage = np.linspace(-0.2, 0.2, 401)
+    current = 10 * (voltage / 650.0 + 1e-4 * voltage ** 2 - 4.4e-3 * voltage ** 3)
+    write_sweep(tmp_path / "s.dat", voltage, current)
+    fit = sizing.fit_switch(*sizing.read_sweep(tmp_path / "s.dat"), 10.0)
+    assert fit.ron_um == pytest.approx(650.0, rel=1e-6)
+    assert fit.g3_um == pytest.approx(-4.4e-3, rel=1e-6)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(sizing.SweepError, match="missing"):
+        sizing.read_sweep(tmp_path / "series.dat")
+
+
+def test_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "series.dat"
+    path.write_text("-2.0e-01 -2.8e-03\n-1.9e-01 not-a-number\n")
+    with pytest.raises(sizing.SweepError, match="garbled"):
+        sizing.read_sweep(path)
+
+
+def test_short_sweep_fails(tmp_path):
+    voltage = np.linspace(-0.05, 0.05, 101)
+    write_sweep(tmp_path / "series.dat", voltage, voltage / 65.0)
+    with pytest.raises(sizing.SweepError, match="spans"):
+        sizing.read_sweep(tmp_path / "series.dat")
+
+
+def test_single_column_fails(tmp_path):
+    np.savetxt(tmp_path / "gate.dat", np.arange(5.0))
+    with pytest.raises(sizing.SweepError, match="columns"):
+        sizing.read_columns(tmp_path / "gate.dat", 2)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(sizing.SweepError, match="PDK_ROOT"):
+        sizing.run_sweeps(sizing.CORNERS["tt"], tmp_path)
