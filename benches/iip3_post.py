@@ -57,17 +57,18 @@ def measure_record(path):
 
 
 def main():
-    if len(sys.argv) > 2:
-        sys.exit("usage: iip3_post.py [record]")
-    if len(sys.argv) == 2:
+    if len(sys.argv) > 3:
+        sys.exit("usage: iip3_post.py [record [label]]")
+    if len(sys.argv) > 1:
         record = Path(sys.argv[1])
     else:
         record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "iip3.txt"
+    label = sys.argv[2] if len(sys.argv) > 2 else "m12"
 
     iip3, gain_db, im3_dbc = measure_record(record)
-    print(f"gain_m12_db = {gain_db:.3f}")
-    print(f"im3_m12_dbc = {im3_dbc:.2f}")
-    print(f"iip3_m12_dbm = {iip3:.2f}")
+    print(f"gain_{label}_db = {gain_db:.3f}")
+    print(f"im3_{label}_dbc = {im3_dbc:.2f}")
+    print(f"iip3_{label}_dbm = {iip3:.2f}")
 
 
 if __name__ == "__main__":

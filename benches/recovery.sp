@@ -10,7 +10,7 @@
 .include $ROOT/benches/static_inputs.inc
 
 * ---- AC-coupled 50-ohm ports with pads ----
-VS   src 0 dc 0 sin(0 2 1e9 0 0 0 100)
+BS   src 0 v = time < 100n ? 2*sin(2*pi*1e9*time) : 0
 RS   src srcr 50
 CCI  srcr in 20p
 CPI  in  0 100f

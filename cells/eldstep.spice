@@ -19,9 +19,10 @@ XCORE P6 Q6 P12 Q12 P18 Q18 P24 Q24 G6 G12 G18 G24 S6 S12 S18 S24
 
 * ---- DC return of the RF ports ----
 * The ports are AC-coupled in use, and in the through state nothing else
-* ties them to VSS. About 20 kohm each, 0.01 dB of loss in 50 ohm.
-XRBI RFIN  VSS VSS rhigh w=0.5u l=7.2u b=0
-XRBO RFOUT VSS VSS rhigh w=0.5u l=7.2u b=0
+* ties them to VSS, so a blocker that opens the drain junctions would leave
+* them charged near +0.5 V. About 10 kohm each, 0.02 dB of loss in 50 ohm.
+XRBI RFIN  VSS VSS rhigh w=0.5u l=3.6u b=0
+XRBO RFOUT VSS VSS rhigh w=0.5u l=3.6u b=0
 
 * ---- gate buffers ----
 XBEN0   EN0    G0    VDD VSS gate_drv

@@ -9,24 +9,24 @@
 .subckt selector COM P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS
 
 * through path
-XM0           COM       g0        P0        VSS sg13_lv_nmos w=81.345u l=0.13u ng=33
-XRG0          G0        g0        VSS rhigh w=0.5u l=13.33u b=0
+XM0           COM       gate0        P0        VSS sg13_lv_nmos w=81.345u l=0.13u ng=33
+XRG0          G0        gate0        VSS rhigh w=0.5u l=13.33u b=0
 
 * -6 dB path
-XM6           COM       g6        P6        VSS sg13_lv_nmos w=101.885u l=0.13u ng=41
-XRG6          G6        g6        VSS rhigh w=0.5u l=10.62u b=0
+XM6           COM       gate6        P6        VSS sg13_lv_nmos w=101.885u l=0.13u ng=41
+XRG6          G6        gate6        VSS rhigh w=0.5u l=10.62u b=0
 
 * -12 dB path
-XM12          COM       g12       P12       VSS sg13_lv_nmos w=88.2u l=0.13u ng=36
-XRG12         G12       g12       VSS rhigh w=0.5u l=12.28u b=0
+XM12          COM       gate12       P12       VSS sg13_lv_nmos w=88.2u l=0.13u ng=36
+XRG12         G12       gate12       VSS rhigh w=0.5u l=12.28u b=0
 
 * -18 dB path
-XM18          COM       g18       P18       VSS sg13_lv_nmos w=81.18u l=0.13u ng=33
-XRG18         G18       g18       VSS rhigh w=0.5u l=13.35u b=0
+XM18          COM       gate18       P18       VSS sg13_lv_nmos w=81.18u l=0.13u ng=33
+XRG18         G18       gate18       VSS rhigh w=0.5u l=13.35u b=0
 
 * -24 dB path
-XM24          COM       g24       P24       VSS sg13_lv_nmos w=76.415u l=0.13u ng=31
-XRG24         G24       g24       VSS rhigh w=0.5u l=14.19u b=0
+XM24          COM       gate24       P24       VSS sg13_lv_nmos w=76.415u l=0.13u ng=31
+XRG24         G24       gate24       VSS rhigh w=0.5u l=14.19u b=0
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
