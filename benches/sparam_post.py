@@ -34,7 +34,10 @@ def point(freq, target):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("sparam_post: SIGNOFF_DIR is not set")
+    folder = Path(folder)
     worst = None
     for path, code in STATES:
         freq, reflection, transmission = read_state(folder, path, code)

@@ -46,9 +46,10 @@ def measure_pass(label, temp, vdd):
         if branch is not None:
             codes[branch] = code
         lines += drive_lines(path, codes, vdd)
+        # the source EMF is 2 V, so S21 is v(out) itself
         lines += ["ac lin 1 1e9 1e9",
-                  "let s21re = real(2*v(out))",
-                  "let s21im = imag(2*v(out))"]
+                  "let s21re = real(v(out))",
+                  "let s21im = imag(v(out))"]
         name = "s21_thru" if branch is None else f"s21_b{branch}_c{code}"
         lines.append(f'echo "{name} = $&s21re,$&s21im"')
         lines.append("destroy all")
@@ -79,6 +80,14 @@ def write_deck(folder, temp, vdd):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
+def read_passes(log):
+    """through and branch S21 of the trim pass and of the check pass"""
+    if "pass check" not in log:
+        raise ValueError("trim log has no check pass")
+    trim_text, check_text = log.split("pass check", 1)
+    return parse_s21_lines(trim_text), parse_s21_lines(check_text)
+
+
 def run(folder):
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder,
                             capture_output=True, text=True)
@@ -86,8 +95,39 @@ def run(folder):
     (folder / "trim.log").write_text(log)
     if result.returncode != 0 or "pass check" not in log:
         raise SystemExit(f"trim_run: ngspice failed (exit {result.returncode}), see trim.log")
-    trim_text, check_text = log.split("pass check", 1)
-    return parse_s21_lines(trim_text), parse_s21_lines(check_text)
+    return read_passes(log)
+
+
+def step_errors(trim_pass, check_pass):
+    """chosen code, trimmed and untrimmed error of each branch at the check point"""
+    trim_through, trim_codes = trim_pass
+    check_through, check_codes = check_pass
+    codes = choose_codes(trim_through, trim_codes)
+    rows = []
+    for branch in BRANCHES:
+        error = step_db(check_through, check_codes[branch][codes[branch]]) - NOMINAL_DB[branch]
+        raw = step_db(check_through, check_codes[branch][MID_CODE]) - NOMINAL_DB[branch]
+        rows.append((branch, codes[branch], error, raw))
+    return rows
+
+
+def worst_errors(rows):
+    """largest trimmed and untrimmed error magnitude over the branches"""
+    trimmed = untrimmed = 0.0
+    for _, _, error, raw in rows:
+        trimmed = max(trimmed, abs(error))
+        untrimmed = max(untrimmed, abs(raw))
+    return trimmed, untrimmed
+
+
+def report(rows):
+    for branch, code, error, raw in rows:
+        print(f"code_{branch} = {code}")
+        print(f"error_{branch}_db = {error:.4f}")
+        print(f"untrimmed_{branch}_db = {raw:.4f}")
+    trimmed, untrimmed = worst_errors(rows)
+    print(f"step_error_db = {trimmed:.4f}")
+    print(f"untrimmed_error_db = {untrimmed:.4f}")
 
 
 def main():
@@ -95,20 +135,9 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
     write_deck(folder, temp, vdd)
-    (trim_through, trim_codes), (check_through, check_codes) = run(folder)
+    trim_pass, check_pass = run(folder)
 
-    codes = choose_codes(trim_through, trim_codes)
-    trimmed = untrimmed = 0.0
-    for branch in BRANCHES:
-        error = step_db(check_through, check_codes[branch][codes[branch]]) - NOMINAL_DB[branch]
-        raw = step_db(check_through, check_codes[branch][MID_CODE]) - NOMINAL_DB[branch]
-        print(f"code_{branch} = {codes[branch]}")
-        print(f"error_{branch}_db = {error:.4f}")
-        print(f"untrimmed_{branch}_db = {raw:.4f}")
-        trimmed = max(trimmed, abs(error))
-        untrimmed = max(untrimmed, abs(raw))
-    print(f"step_error_db = {trimmed:.4f}")
-    print(f"untrimmed_error_db = {untrimmed:.4f}")
+    report(step_errors(trim_pass, check_pass))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,412 @@
+# ---------------------------------------------------------------------------
+# test_bench_posts.py  Known answers for the benches' post scripts
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+TONE_HZ = 1e9
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+function_post = load("function_post")
+settle_post = load("settle_post")
+sparam_post = load("sparam_post")
+trim_run = load("trim_run")
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def write_columns(path, *columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+# ---------------------------------------------------------------------------
+# function_post
+# ---------------------------------------------------------------------------
+
+# Code moves of function.sp, and the decoder latency seen at the output
+FUNCTION_ENDS_NS = {
+    "reset": 145, "code0": 372, "code1": 492, "code2": 612, "code3": 732,
+    "code4": 852, "code5": 972, "code6": 1092, "code7": 1212,
+}
+FUNCTION_LATENCY_S = 40e-9
+THROUGH_V = 0.05
+
+DEVIATION_DB = {
+    "reset": 0.12, "code0": 0.0, "code1": -0.31, "code2": 0.07, "code3": 0.22,
+    "code4": -0.05, "code5": 0.18, "code6": -0.27, "code7": 0.09,
+}
+NOMINAL_DB = {
+    "reset": -24.0, "code0": 0.0, "code1": -6.0, "code2": -12.0, "code3": -18.0,
+    "code4": -24.0, "code5": -24.0, "code6": -24.0, "code7": -24.0,
+}
+
+
+def function_record(start_s=0.0, stop_s=1212e-9):
+    t = np.arange(start_s, stop_s + 1e-12, 20e-12)
+    amplitude = np.zeros_like(t)
+    begin = 0.0
+    for state, end_ns in FUNCTION_ENDS_NS.items():
+        level_db = NOMINAL_DB[state] + DEVIATION_DB[state]
+        amplitude[t >= begin] = THROUGH_V * 10 ** (level_db / 20)
+        begin = end_ns * 1e-9 + FUNCTION_LATENCY_S
+    return t, 0.01 + amplitude * np.cos(2 * np.pi * TONE_HZ * t + 0.4)
+
+
+def test_function_steps_and_largest_deviation(tmp_path, monkeypatch, capsys):
+    write_columns(tmp_path / "function.txt", *function_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    function_post.main()
+    figures = printed(capsys.readouterr().out)
+
+    assert figures["through_amplitude_mv"] == pytest.approx(50.0, abs=0.01)
+    for state, nominal in NOMINAL_DB.items():
+        assert figures[f"step_{state}_db"] == pytest.approx(nominal + DEVIATION_DB[state],
+                                                             abs=2e-3)
+    assert figures["max_step_dev_db"] == pytest.approx(0.31, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.40, -0.25), (-0.40, 0.25),
+                                           (0.25, -0.40), (-0.25, 0.40)])
+def test_function_largest_deviation_either_order(first, second):
+    steps = dict(NOMINAL_DB)
+    steps["code3"] += first
+    steps["code6"] += second
+    assert function_post.largest_deviation_db(steps) == pytest.approx(0.40)
+
+
+def test_function_state_without_step_fails():
+    steps = dict(NOMINAL_DB)
+    del steps["code5"]
+    with pytest.raises(ValueError, match="no step for code5"):
+        function_post.largest_deviation_db(steps)
+
+
+@pytest.mark.parametrize("start_s, stop_s, state", [(150e-9, 1212e-9, "reset"),
+                                                    (0.0, 1150e-9, "code7")])
+def test_function_short_record_fails(start_s, stop_s, state):
+    t, v = function_record(start_s, stop_s)
+    with pytest.raises(ValueError, match=f"does not cover the {state} window"):
+        function_post.state_amplitudes(t, v)
+
+
+def test_function_missing_or_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="missing"):
+        function_post.main()
+
+    t, v = function_record()
+    write_columns(tmp_path / "function.txt", t, v, v)
+    with pytest.raises(ValueError, match="expected 2 columns, got 3"):
+        function_post.main()
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        function_post.main()
+
+
+# ---------------------------------------------------------------------------
+# settle_post
+# ---------------------------------------------------------------------------
+
+# Sampling edges of settle.sp: first rising clock edge after each code move
+SETTLE_CODES = [0, 4, 0, 1, 3, 2]
+SETTLE_EDGES_S = [390.05e-9, 630.05e-9, 870.05e-9, 1110.05e-9, 1350.05e-9]
+SETTLE_STOP_S = 1572e-9
+SOURCE_EMF = 0.1125
+CODE_GAIN_DB = {0: -0.8, 1: -6.9, 2: -12.7, 3: -18.6, 4: -24.9}
+
+# Each change: delay after the edge, bump over the new level, hold, time constant
+CHANGES = [
+    (20e-9, -1.5, 4e-9, 5e-9),
+    (20e-9, 0.6, 3e-9, 6e-9),
+    (22e-9, 7.0, 5e-9, 4e-9),
+    (20e-9, -0.8, 3e-9, 3e-9),
+    (21e-9, 0.3, 4e-9, 5e-9),
+]
+
+
+# The two-period envelope window and the linear crossing put the measured
+# settling up to 0.2 ns after the exact time, so SETTLE_TOLERANCE_NS allows it.
+SETTLE_TOLERANCE_NS = 0.25
+
+
+def settle_time_s(delay, bump, hold, tau):
+    return delay + hold + tau * math.log(abs(bump) / 0.1)
+
+
+def settle_record(changes, stop_s=SETTLE_STOP_S):
+    t = np.arange(0.0, stop_s + 1e-12, 20e-12)
+    gain = np.full_like(t, CODE_GAIN_DB[SETTLE_CODES[0]])
+    for index, (delay, bump, hold, tau) in enumerate(changes):
+        final = CODE_GAIN_DB[SETTLE_CODES[index + 1]]
+        start = SETTLE_EDGES_S[index] + delay
+        after = t >= start
+        decay = np.exp(-np.clip(t[after] - start - hold, 0.0, None) / tau)
+        gain[after] = final + bump * decay
+    amplitude = SOURCE_EMF / 2 * 10 ** (gain / 20)
+    return t, amplitude * np.cos(2 * np.pi * TONE_HZ * t - 1.1)
+
+
+def run_settle(tmp_path, monkeypatch, capsys, changes):
+    write_columns(tmp_path / "settle.txt", *settle_record(changes))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settle_post.main()
+    return printed(capsys.readouterr().out)
+
+
+def test_settle_times_peaks_and_overshoots(tmp_path, monkeypatch, capsys):
+    figures = run_settle(tmp_path, monkeypatch, capsys, CHANGES)
+
+    expected_peak = {"0to4": 24.1, "4to0": 0.6, "0to1": 7.0, "1to3": 11.7, "3to2": 0.3}
+    expected_overshoot = {"0to4": 0.0, "4to0": 0.6, "0to1": 0.9, "1to3": 0.0, "3to2": 0.3}
+    for index, change in enumerate(CHANGES):
+        name = f"{SETTLE_CODES[index]}to{SETTLE_CODES[index + 1]}"
+        assert figures[f"settle_{name}_ns"] == pytest.approx(
+            1e9 * settle_time_s(*change), abs=SETTLE_TOLERANCE_NS)
+        assert figures[f"peak_gain_{name}_db"] == pytest.approx(expected_peak[name], abs=0.01)
+        assert figures[f"overshoot_{name}_db"] == pytest.approx(expected_overshoot[name],
+                                                                abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(1e9 * settle_time_s(*CHANGES[2]),
+                                                 abs=SETTLE_TOLERANCE_NS)
+
+
+@pytest.mark.parametrize("slow", [0, 4])
+def test_settle_worst_change_either_order(tmp_path, monkeypatch, capsys, slow):
+    changes = list(CHANGES)
+    delay, bump, hold, tau = changes[slow]
+    changes[slow] = (delay + 40e-9 + 5e-9 * slow, bump, hold, tau)
+    figures = run_settle(tmp_path, monkeypatch, capsys, changes)
+    assert figures["settle_ns"] == pytest.approx(1e9 * settle_time_s(*changes[slow]),
+                                                 abs=SETTLE_TOLERANCE_NS)
+
+
+def test_settle_short_record_fails():
+    t, v = settle_record(CHANGES, stop_s=1500e-9)
+    with pytest.raises(ValueError, match="does not cover the window"):
+        settle_post.changes(t, v)
+
+
+def test_settle_missing_or_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="missing"):
+        settle_post.main()
+
+    t, v = settle_record(CHANGES)
+    write_columns(tmp_path / "settle.txt", t, v, v)
+    with pytest.raises(ValueError, match="expected 2 columns, got 3"):
+        settle_post.main()
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        settle_post.main()
+
+
+# ---------------------------------------------------------------------------
+# sparam_post
+# ---------------------------------------------------------------------------
+
+SPARAM_EMF = 2.0
+SPARAM_STATES = [(0, 8)] + [(path, code) for path in (6, 12, 18, 24) for code in (0, 8, 15)]
+
+
+def series_impedance(freq, ohm, henry=0.0, farad=None):
+    omega = 2 * np.pi * freq
+    impedance = ohm + 1j * omega * henry
+    if farad is not None:
+        impedance = impedance + 1 / (1j * omega * farad)
+    return impedance
+
+
+def write_state(folder, path, code, freq, impedance):
+    """Series impedance between 50-ohm ports, driven by 2 V behind 50 ohm"""
+    v_in = SPARAM_EMF * (impedance + 50) / (impedance + 100)
+    v_out = SPARAM_EMF * 50 / (impedance + 100)
+    write_columns(folder / f"sp_{path}_{code}.txt",
+                  freq, v_in.real, v_in.imag, v_out.real, v_out.imag)
+
+
+def sparam_states(folder, worst, freq=None):
+    """Through has 10 ohm and 2 nH, 6/8 a 20 pF series capacitor, the rest flat"""
+    freq = np.linspace(0.1e9, 3.0e9, 59) if freq is None else freq
+    for index, (path, code) in enumerate(SPARAM_STATES):
+        if (path, code) == (0, 8):
+            impedance = series_impedance(freq, 10.0, henry=2e-9)
+        elif (path, code) == (6, 8):
+            impedance = series_impedance(freq, 5.0, farad=20e-12)
+        elif (path, code) == worst[0]:
+            impedance = series_impedance(freq, 60.0)
+        elif (path, code) == worst[1]:
+            impedance = series_impedance(freq, 45.0)
+        else:
+            impedance = series_impedance(freq, 3.0 + index)
+        write_state(folder, path, code, freq, impedance)
+
+
+def return_loss(impedance):
+    load = impedance + 50
+    return -20 * math.log10(abs((load - 50) / (load + 50)))
+
+
+@pytest.mark.parametrize("worst", [((6, 0), (24, 15)), ((24, 15), (6, 0))])
+def test_sparam_return_and_through_loss(tmp_path, monkeypatch, capsys, worst):
+    sparam_states(tmp_path, worst)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sparam_post.main()
+    figures = printed(capsys.readouterr().out)
+
+    # Through loss of 10 ohm and 2 nH in series
+    assert figures["il_thru_1g_db"] == pytest.approx(
+        20 * math.log10(abs(110 + 2j * math.pi * 1e9 * 2e-9) / 100), abs=1e-3)
+    assert figures["il_thru_2g5_db"] == pytest.approx(
+        20 * math.log10(abs(110 + 2j * math.pi * 2.5e9 * 2e-9) / 100), abs=1e-3)
+    assert figures["il_thru_1g_db"] == pytest.approx(0.884, abs=1e-3)
+
+    # Band edges: the inductor is worst at 2.5 GHz, the capacitor at 0.4 GHz
+    assert figures["rl_0_c8_db"] == pytest.approx(
+        return_loss(series_impedance(2.5e9, 10.0, henry=2e-9)), abs=1e-3)
+    assert figures["rl_6_c8_db"] == pytest.approx(
+        return_loss(series_impedance(0.4e9, 5.0, farad=20e-12)), abs=1e-3)
+
+    assert figures[f"rl_{worst[0][0]}_c{worst[0][1]}_db"] == pytest.approx(8.519, abs=1e-3)
+    assert figures[f"rl_{worst[1][0]}_c{worst[1][1]}_db"] == pytest.approx(10.163, abs=1e-3)
+    assert figures["rl_min_db"] == pytest.approx(8.519, abs=1e-3)
+    assert len(figures) == len(SPARAM_STATES) + 3
+
+
+def test_sparam_missing_state_fails(tmp_path, monkeypatch):
+    sparam_states(tmp_path, ((6, 0), (24, 15)))
+    (tmp_path / "sp_18_15.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="sp_18_15.txt is missing"):
+        sparam_post.main()
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        sparam_post.main()
+
+
+def test_sparam_garbled_state_fails(tmp_path, monkeypatch):
+    sparam_states(tmp_path, ((6, 0), (24, 15)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    freq = np.linspace(0.1e9, 3.0e9, 59)
+    write_columns(tmp_path / "sp_12_8.txt", freq, freq, freq, freq)
+    with pytest.raises(ValueError, match="sp_12_8.txt: expected 5 columns, got 4"):
+        sparam_post.main()
+
+    (tmp_path / "sp_12_8.txt").write_text("1.0e8 0.5 0.0 0.4 0.0\n1.5e8 0.5 nan? 0.4 0.0\n")
+    with pytest.raises(ValueError, match="not a row of numbers"):
+        sparam_post.main()
+
+
+def test_sparam_sweep_without_2g5_fails(tmp_path, monkeypatch):
+    sparam_states(tmp_path, ((6, 0), (24, 15)), freq=np.linspace(0.1e9, 2.45e9, 48))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no AC point at 2.5e\\+09 Hz"):
+        sparam_post.main()
+
+
+# ---------------------------------------------------------------------------
+# trim_run
+# ---------------------------------------------------------------------------
+
+BRANCH_NOMINAL_DB = {"6": 6.0, "12": 12.0, "18": 18.0, "24": 24.0}
+LSB_DB = 0.1
+
+# Untrimmed error at 27 C and 1.2 V, and its drift to the check point
+UNTRIMMED_DB = {"6": 0.23, "12": -0.41, "18": 0.12, "24": 0.56}
+DRIFT_DB = {"6": 0.05, "12": -0.30, "18": 0.10, "24": 0.02}
+CHOSEN = {"6": 10, "12": 4, "18": 9, "24": 14}
+
+
+def s21_lines(through, offset_db):
+    lines = [f"s21_thru = {through.real:.6e},{through.imag:.6e}"]
+    for branch, nominal in BRANCH_NOMINAL_DB.items():
+        for code in range(16):
+            step = nominal + offset_db[branch] - LSB_DB * (code - 8)
+            value = through * 10 ** (-step / 20) * np.exp(-0.3j * code / 16)
+            lines.append(f"s21_b{branch}_c{code} = {value.real:.6e},{value.imag:.6e}")
+    return lines
+
+
+def trim_log(sign=1.0):
+    untrimmed = {branch: sign * value for branch, value in UNTRIMMED_DB.items()}
+    checked = {branch: untrimmed[branch] + sign * DRIFT_DB[branch] for branch in untrimmed}
+    lines = ["Circuit: * eldstep trim search", "pass trim",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    lines += s21_lines(1.86 * np.exp(-0.21j), untrimmed)
+    lines += ["pass check", "No. of Data Rows : 1"]
+    lines += s21_lines(1.80 * np.exp(-0.25j), checked)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_trim_codes_and_step_errors(capsys, sign):
+    rows = trim_run.step_errors(*trim_run.read_passes(trim_log(sign)))
+    trim_run.report(rows)
+    figures = printed(capsys.readouterr().out)
+
+    codes = CHOSEN if sign > 0 else {branch: 16 - code for branch, code in CHOSEN.items()}
+    for branch in BRANCH_NOMINAL_DB:
+        residual = sign * UNTRIMMED_DB[branch] - LSB_DB * (codes[branch] - 8)
+        assert figures[f"code_{branch}"] == codes[branch]
+        assert figures[f"error_{branch}_db"] == pytest.approx(
+            residual + sign * DRIFT_DB[branch], abs=2e-4)
+        assert figures[f"untrimmed_{branch}_db"] == pytest.approx(
+            sign * (UNTRIMMED_DB[branch] + DRIFT_DB[branch]), abs=2e-4)
+    assert figures["step_error_db"] == pytest.approx(0.31, abs=2e-4)
+    assert figures["untrimmed_error_db"] == pytest.approx(0.71, abs=2e-4)
+
+
+@pytest.mark.parametrize("errors, raws", [((0.3, -0.1), (-0.2, 0.6)),
+                                          ((-0.1, 0.3), (0.6, -0.2)),
+                                          ((-0.3, 0.1), (0.2, -0.6))])
+def test_trim_worst_errors_either_order(errors, raws):
+    rows = [("6", 8, errors[0], raws[0]), ("12", 8, errors[1], raws[1])]
+    assert trim_run.worst_errors(rows) == pytest.approx((0.3, 0.6))
+
+
+def test_trim_garbled_or_short_log_fails():
+    log = trim_log()
+    with pytest.raises(ValueError, match="garbled S21 line"):
+        trim_run.read_passes(log.replace("s21_b12_c7 = ", "s21_b12_c7 = ;", 1))
+    with pytest.raises(ValueError, match="no check pass"):
+        trim_run.read_passes(log.split("pass check")[0])
+
+    check = log.rindex("s21_b24_c15")
+    with pytest.raises(ValueError, match=r"branch b24 lacks codes \[15\]"):
+        trim_run.read_passes(log[:check])
+
+
+def test_trim_drive_lines_set_code_bits():
+    lines = trim_run.drive_lines(12, {"6": 8, "12": 5, "18": 8, "24": 8}, 1.2)
+    assert "alter VEN12 dc=1.2" in lines
+    assert "alter VEN0 dc=0" in lines
+    assert [line for line in lines if line.startswith("alter VTG12_")] == [
+        "alter VTG12_0 dc=1.2", "alter VTG12_1 dc=0",
+        "alter VTG12_2 dc=1.2", "alter VTG12_3 dc=0"]
+    assert "alter VTG6_3 dc=0" in lines
+
+
+def test_trim_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR is not set"):
+        trim_run.main()
