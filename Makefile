@@ -54,8 +54,11 @@ ci: all test
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # ---- IM3 floor of the iip3 bench ----
+# The deck reads its includes two folders up, so it runs in build/iip3_floor.
 floor: all
-	signoff sim tests/cases/floor.toml iip3_floor --corner tt
+	mkdir -p build/iip3_floor
+	cd build/iip3_floor && ngspice -b ../../tests/cases/iip3_floor.sp > iip3_floor.log
+	cd build/iip3_floor && ../venv/bin/python ../../benches/iip3_post.py iip3_floor.txt floor
 
 # ---- width solver table ----
 sizing: venv

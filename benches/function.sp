@@ -7,7 +7,7 @@
 
 * ---- timing and trim ----
 * function_post.py holds the same release, first and slot times.
-.param trelease=145n tfirst=372n tslot=120n tstop=1212n
+.param trelease=70n tfirst=232n tslot=100n tstop=932n
 .param trim6=8 trim12=8 trim18=8 trim24=8
 
 * ---- supply ----
@@ -115,7 +115,7 @@ XDUT rfin rfout vdd 0 en0 en6 en12 en18 en24 sh6 sh12 sh18 sh24
 
 * ---- run ----
 .options method=gear reltol=1e-4
-.tran 10p {tstop} 0 10p
+.tran 20p {tstop} 0 20p
 .control
 save v(rfout)
 run

@@ -12,12 +12,12 @@ from eldstep.measure import load_wrdata, tone_phasors
 TONE_HZ = 1e9
 
 # Timing of the deck's sources
-RELEASE_S = 145e-9
-FIRST_S = 372e-9
-SLOT_S = 120e-9
+RELEASE_S = 70e-9
+FIRST_S = 232e-9
+SLOT_S = 100e-9
 
 # Measurement window, ending just before the next code moves
-WINDOW_PERIODS = 30
+WINDOW_PERIODS = 20
 GUARD_S = 2e-9
 
 NOMINAL_DB = {

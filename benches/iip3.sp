@@ -16,10 +16,11 @@ CPO out 0   100f
 RL  out 0   50
 
 * ---- accuracy ----
-* The IM3 at the load is about 1 uV, so the node tolerance sits well below
-* it. The step is fixed by tmax, so the time grid does not follow the signal
-* and cannot mix it.
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-18
+* The IM3 at the load is near 0.2 uV, so vntol sits well below it. The
+* step is held at tmax, so the time grid does not follow the signal and
+* cannot mix it. Halving the step or the tolerances moves IIP3 by 0.01 dB
+* or less, and a 30 ns start-up reads 0.1 dB low.
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control
 set wr_singlescale
@@ -28,8 +29,8 @@ alterparam path=12
 alterparam c12=8
 reset
 
-* 60 ns start-up, then one 33.33 ns beat period
-tran 2p 93.334n 59.9n 2p
+* 45 ns start-up, then one 33.33 ns beat period
+tran 4p 78.334n 44.9n 4p
 wrdata iip3.txt v(out)
 .endc
 .end

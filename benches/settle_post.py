@@ -18,7 +18,7 @@ TOLERANCE_DB = 0.1
 # Timing of the deck's sources
 CLOCK_EDGE_S = 10.05e-9
 CLOCK_PERIOD_S = 20e-9
-FIRST_S = 372e-9
+FIRST_S = 232e-9
 SLOT_S = 240e-9
 CODES = [0, 4, 0, 1, 3, 2]
 

@@ -44,8 +44,8 @@ def write_columns(path, *columns):
 
 # Code moves of function.sp, and the decoder latency seen at the output
 FUNCTION_ENDS_NS = {
-    "reset": 145, "code0": 372, "code1": 492, "code2": 612, "code3": 732,
-    "code4": 852, "code5": 972, "code6": 1092, "code7": 1212,
+    "reset": 70, "code0": 232, "code1": 332, "code2": 432, "code3": 532,
+    "code4": 632, "code5": 732, "code6": 832, "code7": 932,
 }
 FUNCTION_LATENCY_S = 40e-9
 THROUGH_V = 0.05
@@ -60,7 +60,7 @@ NOMINAL_DB = {
 }
 
 
-def function_record(start_s=0.0, stop_s=1212e-9):
+def function_record(start_s=0.0, stop_s=932e-9):
     t = np.arange(start_s, stop_s + 1e-12, 20e-12)
     amplitude = np.zeros_like(t)
     begin = 0.0
@@ -100,8 +100,8 @@ def test_function_state_without_step_fails():
         function_post.largest_deviation_db(steps)
 
 
-@pytest.mark.parametrize("start_s, stop_s, state", [(150e-9, 1212e-9, "reset"),
-                                                    (0.0, 1150e-9, "code7")])
+@pytest.mark.parametrize("start_s, stop_s, state", [(60e-9, 932e-9, "reset"),
+                                                    (0.0, 900e-9, "code7")])
 def test_function_short_record_fails(start_s, stop_s, state):
     t, v = function_record(start_s, stop_s)
     with pytest.raises(ValueError, match=f"does not cover the {state} window"):
@@ -129,8 +129,8 @@ def test_function_missing_or_garbled_file_fails(tmp_path, monkeypatch):
 
 # Sampling edges of settle.sp: first rising clock edge after each code move
 SETTLE_CODES = [0, 4, 0, 1, 3, 2]
-SETTLE_EDGES_S = [390.05e-9, 630.05e-9, 870.05e-9, 1110.05e-9, 1350.05e-9]
-SETTLE_STOP_S = 1572e-9
+SETTLE_EDGES_S = [250.05e-9, 490.05e-9, 730.05e-9, 970.05e-9, 1210.05e-9]
+SETTLE_STOP_S = 1432e-9
 SOURCE_EMF = 0.1125
 CODE_GAIN_DB = {0: -0.8, 1: -6.9, 2: -12.7, 3: -18.6, 4: -24.9}
 
@@ -200,7 +200,7 @@ def test_settle_worst_change_either_order(tmp_path, monkeypatch, capsys, slow):
 
 
 def test_settle_short_record_fails():
-    t, v = settle_record(CHANGES, stop_s=1500e-9)
+    t, v = settle_record(CHANGES, stop_s=1360e-9)
     with pytest.raises(ValueError, match="does not cover the window"):
         settle_post.changes(t, v)
 

@@ -26,7 +26,7 @@ CPO out 0   100f
 RL  out 0   50
 
 * ---- accuracy, as in the iip3 bench ----
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-18
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control
 pre_set num_threads=1
@@ -37,7 +37,7 @@ alterparam path=12
 alterparam c12=8
 reset
 
-tran 2p 93.334n 59.9n 2p
+tran 4p 78.334n 44.9n 4p
 wrdata iip3_floor.txt v(out)
 .endc
 .end
