@@ -162,3 +162,32 @@ under notes/.
      - The selector's inner gate nodes aliased its gate ports, so no selector
        gate was bootstrapped. Inner nodes renamed.
      - Sparam bench and function bench at tt.
+
+4. IM3 floor of the two-tone bench
+==================================
+
+The iip3 bench fits all four tones, and the other significant products as
+nuisance terms, over one beat period of 33.3 ns. Its numerical floor was
+measured on a copy of the deck (tests/cases/iip3_floor.sp, run by
+``make floor``) in which every switch is a linear conductance of 621 ohm.um,
+set by its gate level. The table below compares the copy with the transistors
+at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gain at -12 dB
+     - IM3 relative to the tones
+     - IIP3
+   * - Transistors (iip3 bench, tt)
+     - -13.389 dB
+     - -97.2 dBc
+     - +33.6 dBm
+   * - Linear switches (make floor)
+     - -13.392 dB
+     - -162.4 dBc
+     - +66.2 dBm
+
+The floor lies 65 dB below the circuit's IM3, against the 10 dB that the
+measurement needs, so one beat period is enough.

@@ -42,7 +42,30 @@ port holds them there after a large signal.
 
 ## Results
 
-RESULTS_TABLE
+The table below is taken from sign-off's spec/table.md of the CI run of
+commit a6f3a85 (fresh clone, `bash .ci/run`, verdict SIGNOFF OPEN). Every
+figure comes from the schematic with estimated wire loads. No block is drawn
+yet, so no figure comes from an extracted layout, and the rows marked open are
+listed in signoff/pending.
+
+| row | limit | worst | where | status |
+|-----|-------|-------|-------|--------|
+| function_tt: largest step deviation at 1 GHz, trim code 8 | at most 0.5 dB | 0.026 dB | tt | met |
+| function: the same at every corner | at most 1.0 dB | 0.140 dB | fast_hot | met |
+| step_error: trimmed at 27 C, 1.2 V, every supply and temperature | at most 0.4 dB | 0.053 dB | fast_hot, 85 C, 1.08 V | met |
+| step_error_untrimmed: error at trim code 8 | reported | 0.163 dB (greatest) | all 27 points | reported |
+| iip3_m12: two-tone IIP3 at -12 dB | at least +20 dBm | +29.98 dBm | slow_cold | met |
+| iip3_m12_mismatch: 20 fixed-seed samples | at least +17 dBm | +33.51 dBm | tt | met |
+| return_loss: 0.4 to 2.5 GHz, every state, codes 0, 8, 15 | at least 10 dB | 11.73 dB | slow_cold | met |
+| through_il: at 2.5 GHz | at most 3.0 dB | 1.82 dB | slow_cold | met |
+| settling: within 0.1 dB after a code change | at most 100 ns | 52.8 ns | slow_cold | met |
+| iddq: static code, analog macro only | at most 2 uA | 0.019 uA | tt | met, decoder share open |
+| iip3_m12_stretch | at least +26 dBm | +29.98 dBm | slow_cold | met (stretch) |
+| ip1db_m12: input 1 dB compression at -12 dB | at least 0 dBm | +11.28 dBm | fast_hot | met (stretch) |
+| recovery_through: port DC 2 us after a +10 dBm blocker (own row) | at most 10 mV | 0.76 mV | slow_cold | met |
+| model_agreement | at most 3 dB | | | open, model not built |
+| decoder_bench, decoder_reset | 0 | | | open, bench not built |
+| flow_route, flow_antenna, flow_slack, flow_derate | see limits | | | open, flow not built |
 
 ## Use
 
