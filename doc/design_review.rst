@@ -29,8 +29,8 @@ stands in signoff/pending.
        for zero first-order drift of its step against the through path
        (eldstep/sizing.py, doc/sizing_table.txt).
      - Trim bench, rows step_error and step_error_untrimmed over the nine
-       supply and temperature points at every corner. Drift test in
-       tests/test_sizing.py.
+       supply and temperature points at every corner (worst trimmed error
+       0.053 dB, untrimmed 0.163 dB). Drift test in tests/test_sizing.py.
    * - 2
      - Strips of one width but different lengths have end fractions from 5 to
        35 %, and the -24 dB step moves -0.16 dB at -40 C and +0.14 dB at 85 C.
@@ -45,7 +45,7 @@ stands in signoff/pending.
      - Selector width and port capacitance chosen as one pair, with a budget
        of 11.5 dB at slow_cold.
      - Sparam bench, row return_loss, every corner and trim codes 0, 8
-       and 15.
+       and 15 (worst 11.73 dB, slow_cold).
    * - 4
      - With registered trim gates the reset state carries no trim code, and
        -24 dB sits up to 0.8 dB from its trimmed value.
@@ -60,7 +60,8 @@ stands in signoff/pending.
      - serious
      - The fault is aimed at function_tt, where half width moves the step by
        about 5 f1 dB.
-     - Fault m1_m12_half_width in signoff/eldstep.toml.
+     - Fault m1_m12_half_width in signoff/eldstep.toml (function_tt reads
+       0.69 dB against 0.5 dB with the fault).
    * - 6
      - The model sees only the switches' drain-source distortion and reads at
        least 4.8 dB above the transistors.
@@ -103,7 +104,8 @@ stands in signoff/pending.
      - minor
      - The corner is taken as 1/(pi R_g C_g). Settling is budgeted at 74 ns
        at slow_cold.
-     - Settle bench, row settling (slow_cold).
+     - Settle bench, row settling (52.8 ns at slow_cold). Fault
+       selector_rhigh_long (184 ns with the fault).
 
 2. Second review
 ================
@@ -162,6 +164,14 @@ under notes/.
      - The selector's inner gate nodes aliased its gate ports, so no selector
        gate was bootstrapped. Inner nodes renamed.
      - Sparam bench and function bench at tt.
+   * - Enable node at 3.28 V in the first co-simulation.
+     - A digital node and the analog node behind its 2 kohm shared one name
+       once folded to lower case. Digital nodes carry the prefix d\_.
+     - Function and settle benches.
+   * - Decoder outputs unknown in Icarus with reset low from time zero.
+     - A declaration initialiser gives no reset edge. Benches drive rst_n
+       from an initial block.
+     - Decoder reset test: later.
 
 4. IM3 floor of the two-tone bench
 ==================================
