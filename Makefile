@@ -62,7 +62,7 @@ floor: all
 
 # ---- width solver table ----
 sizing: venv
-	$(PYTHON) -m eldstep.sizing --corner tt --workdir build/sizing > doc/sizing_table.txt
+	$(PYTHON) -m eldstep.sizing --corner tt --workdir build/sizing --output doc/sizing_table.txt
 
 clean:
 	rm -rf build spec
