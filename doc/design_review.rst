@@ -8,9 +8,9 @@ eldstep design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below gives the case that failed, its
 severity, the fix taken or the reason for none, and the test or run that covers
-it. The figures in the last column come from the schematic unless stated, and
-each names its bench and corner. A cover marked "later" is not built yet and
-stands in signoff/pending.
+it. The figures in the last column come from the schematic, in the CI run of
+commit a6f3a85 unless stated, and each names its bench and corner. A cover
+marked "later" is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ stands in signoff/pending.
 2. Second review
 ================
 
-A second reading of the plan raised the cases below. Each was run at one
-corner before a fix was chosen.
+A second reading of the plan raised the cases below. Each was run once on the
+schematic at the corner named before a fix was chosen.
 
 .. list-table::
    :header-rows: 1
