@@ -125,13 +125,13 @@ schematic at the corner named before a fix was chosen.
    * - 12
      - Through state with both ports AC-coupled. Nothing but leakage holds the
        ports at 0 V, so a +10 dBm blocker that opens the drain junctions
-       leaves them charged. Run at tt with 20 pF coupling: 506 mV remained
-       2 us after the blocker, and the through gates kept about 0.7 V of
-       drive.
+       leaves them charged. Run at tt with 20 pF coupling and no bleed: the
+       ports sat at +343 mV when the blocker ended and still at +306 mV 2 us
+       later, which takes that much gate drive from the through switches.
      - serious
      - An rhigh bleed of about 10 kohm from RFIN and from RFOUT to VSS
-       (cells/eldstep.spice). The same run then gives 0.09 mV at tt and
-       1.3 mV at slow_cold.
+       (cells/eldstep.spice). The same run then leaves 0.12 mV at tt and
+       0.76 mV at slow_cold.
      - Recovery bench, the project's own row recovery_through (at most 10 mV,
        every corner).
    * - 13

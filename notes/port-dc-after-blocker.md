@@ -3,9 +3,10 @@
 ## Failure
 
 With 20 pF coupling capacitors at RFIN and RFOUT, a 100 ns blocker of +10 dBm
-at 1 GHz in the through state left both ports at +0.51 V 2 us after it ended
-(recovery bench, tt, before the fix). The through switches then had about
-0.7 V of gate drive instead of 1.2 V.
+at 1 GHz in the through state left both ports at +343 mV when it ended and at
++306 mV 2 us later (recovery bench, tt, schematic, without the bleed). The
+through switches lose that much of their 1.2 V gate drive until the ports
+discharge.
 
 ## Cause
 
@@ -17,5 +18,6 @@ ports of the other benches hide this.
 ## Fix
 
 An rhigh bleed of about 10 kohm from each port to VSS (cells/eldstep.spice),
-which costs 0.02 dB of loss. The same run now leaves 0.09 mV at tt and 0.76 mV
-at slow_cold, held by the project's row recovery_through (at most 10 mV).
+which costs 0.02 dB of loss. The same run now leaves 0.12 mV at tt and 0.76 mV
+at slow_cold (CI run of commit a6f3a85), held by the project's row
+recovery_through (at most 10 mV).
