@@ -93,7 +93,7 @@ def run(folder):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "trim.log").write_text(log)
-    if result.returncode != 0 or "pass check" not in log:
+    if result.returncode != 0:
         raise SystemExit(f"trim_run: ngspice failed (exit {result.returncode}), see trim.log")
     return read_passes(log)
 

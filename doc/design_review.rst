@@ -181,7 +181,8 @@ nuisance terms, over one beat period of 33.3 ns. Its numerical floor was
 measured on a copy of the deck (tests/cases/iip3_floor.sp, run by
 ``make floor``) in which every switch is a linear conductance of 621 ohm.um,
 set by its gate level. The table below compares the copy with the transistors
-at tt on the schematic.
+at tt on the schematic: the transistor figures come from the CI run of commit
+a6f3a85, and the floor from ``make floor`` on the same commit.
 
 .. list-table::
    :header-rows: 1

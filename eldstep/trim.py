@@ -66,8 +66,8 @@ def choose_codes(s21_through, s21_codes, nominal=None):
 def parse_s21_lines(text, branches=tuple(NOMINAL_DB)):
     """Through S21 and {branch: [S21 at codes 0..15]} from an ngspice log.
 
-    The session prints complex vectors with ``print``, one line each, in the
-    form ngspice uses for complex values::
+    The session prints each complex S21 on one line, real and imaginary parts
+    separated by a comma, as ngspice's ``print`` does for complex values::
 
         s21_thru = 9.772e-01,-1.203e-01
         s21_b12_c7 = 2.461e-01,-3.015e-02

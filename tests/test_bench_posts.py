@@ -108,21 +108,6 @@ def test_function_short_record_fails(start_s, stop_s, state):
         function_post.state_amplitudes(t, v)
 
 
-def test_function_missing_or_garbled_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="missing"):
-        function_post.main()
-
-    t, v = function_record()
-    write_columns(tmp_path / "function.txt", t, v, v)
-    with pytest.raises(ValueError, match="expected 2 columns, got 3"):
-        function_post.main()
-
-    monkeypatch.delenv("SIGNOFF_DIR")
-    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
-        function_post.main()
-
-
 # ---------------------------------------------------------------------------
 # settle_post
 # ---------------------------------------------------------------------------
@@ -205,19 +190,23 @@ def test_settle_short_record_fails():
         settle_post.changes(t, v)
 
 
-def test_settle_missing_or_garbled_file_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script, record, name", [
+    (lambda: function_post, lambda: function_record(), "function.txt"),
+    (lambda: settle_post, lambda: settle_record(CHANGES), "settle.txt"),
+])
+def test_record_missing_or_garbled_file_fails(tmp_path, monkeypatch, script, record, name):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="missing"):
-        settle_post.main()
+        script().main()
 
-    t, v = settle_record(CHANGES)
-    write_columns(tmp_path / "settle.txt", t, v, v)
+    t, v = record()
+    write_columns(tmp_path / name, t, v, v)
     with pytest.raises(ValueError, match="expected 2 columns, got 3"):
-        settle_post.main()
+        script().main()
 
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
-        settle_post.main()
+        script().main()
 
 
 # ---------------------------------------------------------------------------
