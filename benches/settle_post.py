@@ -9,28 +9,27 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from eldstep.measure import envelope, load_wrdata, peak_gain_db, settling_time, tone_phasors
+from eldstep.measure import (envelope, first_crossing, load_wrdata, peak_gain_db,
+                             settling_time, tone_phasors)
 
 TONE_HZ = 1e9
 SOURCE_EMF = 0.1125
 TOLERANCE_DB = 0.1
 
-# Timing of the deck's sources
-CLOCK_EDGE_S = 10.05e-9
-CLOCK_PERIOD_S = 20e-9
-FIRST_S = 232e-9
+# Timing of the deck's code sources
+FIRST_S = 230.5e-9
 SLOT_S = 240e-9
 CODES = [0, 4, 0, 1, 3, 2]
+CODE_BITS = 3
+
+# A code move is looked for this close to its nominal time
+CODE_SEARCH_S = 5e-9
+CODE_SETTLED_S = 2e-9
 
 # Settled level over the last whole periods before the next code moves
 WINDOW_PERIODS = 30
 GUARD_S = 2e-9
-
-
-def sampling_edge(t_change):
-    """Middle of the first rising clock edge after t_change."""
-    cycles = math.ceil((t_change - CLOCK_EDGE_S) / CLOCK_PERIOD_S)
-    return CLOCK_EDGE_S + cycles * CLOCK_PERIOD_S
+ENVELOPE_LEAD_S = 20e-9
 
 
 def level_db(t, v, end):
@@ -48,8 +47,34 @@ def level_db(t, v, end):
     return 20 * math.log10(2 * amplitude / SOURCE_EMF)
 
 
-def changes(t, v):
-    """Settling time, peak gain and overshoot of every code change."""
+def code_value(t, bits, vdd, when):
+    """Code on the input bits (most significant first) at time when."""
+    index = min(np.searchsorted(t, when), t.size - 1)
+    value = 0
+    for bit in bits:
+        value = 2 * value + int(bit[index] > vdd / 2)
+    return value
+
+
+def code_change(t, bits, vdd, nominal, old, new):
+    """Moment the code input first crosses vdd/2 on its way from old to new."""
+    found = [first_crossing(t, bit, vdd / 2, nominal - CODE_SEARCH_S, nominal + CODE_SEARCH_S)
+             for bit in bits]
+    found = [moment for moment in found if moment is not None]
+    if not found:
+        raise ValueError(f"no code bit crosses vdd/2 within {CODE_SEARCH_S * 1e9:g} ns "
+                         f"of {nominal * 1e9:.2f} ns")
+    moment = min(found)
+    before = code_value(t, bits, vdd, moment - CODE_SETTLED_S)
+    after = code_value(t, bits, vdd, moment + CODE_SETTLED_S)
+    if (before, after) != (old, new):
+        raise ValueError(f"code at {moment * 1e9:.2f} ns moves from {before} to {after}, "
+                         f"not from {old} to {new}")
+    return moment
+
+
+def changes(t, v, bits, vdd):
+    """Settling time from the code change, peak gain and overshoot of every change."""
     centres, amplitude = envelope(t, v, TONE_HZ, periods=2)
     if np.any(amplitude <= 0.0):
         raise ValueError("the output envelope reaches zero")
@@ -57,15 +82,15 @@ def changes(t, v):
 
     results = []
     for index in range(1, len(CODES)):
-        t_change = FIRST_S + (index - 1) * SLOT_S
-        t_next = t_change + SLOT_S
-        edge = sampling_edge(t_change)
-        before_db = level_db(t, v, t_change)
+        nominal = FIRST_S + (index - 1) * SLOT_S
+        t_code = code_change(t, bits, vdd, nominal, CODES[index - 1], CODES[index])
+        t_next = nominal + SLOT_S
+        before_db = level_db(t, v, t_code)
         final_db = level_db(t, v, t_next)
 
-        inside = (centres >= edge - CLOCK_PERIOD_S) & (centres <= t_next - GUARD_S)
-        settle = settling_time(centres[inside], gain[inside], edge, final_db, TOLERANCE_DB)
-        peak = peak_gain_db(centres, gain, edge, t_next - GUARD_S)
+        inside = (centres >= t_code - ENVELOPE_LEAD_S) & (centres <= t_next - GUARD_S)
+        settle = settling_time(centres[inside], gain[inside], t_code, final_db, TOLERANCE_DB)
+        peak = peak_gain_db(centres, gain, t_code, t_next - GUARD_S)
         results.append({
             "name": f"{CODES[index - 1]}to{CODES[index]}",
             "settle_s": settle,
@@ -79,11 +104,15 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("settle_post: SIGNOFF_DIR is not set")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not vdd_text:
+        raise SystemExit("settle_post: SIGNOFF_VDD is not set")
+    vdd = float(vdd_text)
     data = load_wrdata(Path(folder) / "settle.txt")
-    if data.shape[1] != 2:
-        raise ValueError(f"settle.txt: expected 2 columns, got {data.shape[1]}")
+    if data.shape[1] != 2 + CODE_BITS:
+        raise ValueError(f"settle.txt: expected {2 + CODE_BITS} columns, got {data.shape[1]}")
 
-    results = changes(data[:, 0], data[:, 1])
+    results = changes(data[:, 0], data[:, 1], data[:, 2:].T, vdd)
     for change in results:
         print(f"settle_{change['name']}_ns = {1e9 * change['settle_s']:.2f}")
         print(f"peak_gain_{change['name']}_db = {change['peak_db']:.3f}")

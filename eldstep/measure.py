@@ -248,6 +248,25 @@ def settling_time(t, gain_db, t_change, final_db, tol_db=0.1):
     return float(crossing - t_change)
 
 
+def first_crossing(t, v, level, t0, t1):
+    """Earliest time in t0 <= t <= t1 at which v crosses level, either way."""
+    t = _time_axis(t)
+    v = _real_vector(v, "v")
+    _same_length(t, v, ("t", "v"))
+    if not t1 > t0:
+        raise ValueError(f"empty window {t0:g} to {t1:g} s")
+    inside = np.nonzero((t >= t0) & (t <= t1))[0]
+    if inside.size < 2:
+        raise ValueError(f"fewer than two samples between {t0:g} and {t1:g} s")
+    side = v[inside] > level
+    flips = np.nonzero(side[1:] != side[:-1])[0]
+    if flips.size == 0:
+        return None
+    first, second = inside[flips[0]], inside[flips[0] + 1]
+    fraction = (level - v[first]) / (v[second] - v[first])
+    return float(t[first] + fraction * (t[second] - t[first]))
+
+
 def peak_gain_db(t, gain_db, t0, t1):
     """Largest gain_db over t0 <= t <= t1."""
     t = _time_axis(t)

@@ -112,14 +112,18 @@ def test_function_short_record_fails(start_s, stop_s, state):
 # settle_post
 # ---------------------------------------------------------------------------
 
-# Sampling edges of settle.sp: first rising clock edge after each code move
+# Code moves of settle.sp, half a nanosecond after a rising clock edge, and
+# the sampling edge that follows each one
 SETTLE_CODES = [0, 4, 0, 1, 3, 2]
-SETTLE_EDGES_S = [250.05e-9, 490.05e-9, 730.05e-9, 970.05e-9, 1210.05e-9]
-SETTLE_STOP_S = 1432e-9
+SETTLE_MOVES_S = [230.55e-9 + 240e-9 * index for index in range(5)]
+SAMPLING_LATENCY_S = 19.5e-9
+SETTLE_STOP_S = 1430.5e-9
+SETTLE_VDD = 1.08
 SOURCE_EMF = 0.1125
 CODE_GAIN_DB = {0: -0.8, 1: -6.9, 2: -12.7, 3: -18.6, 4: -24.9}
 
-# Each change: delay after the edge, bump over the new level, hold, time constant
+# Each change: delay after the sampling edge, bump over the new level, hold,
+# time constant
 CHANGES = [
     (20e-9, -1.5, 4e-9, 5e-9),
     (20e-9, 0.6, 3e-9, 6e-9),
@@ -134,26 +138,48 @@ CHANGES = [
 SETTLE_TOLERANCE_NS = 0.25
 
 
-def settle_time_s(delay, bump, hold, tau):
+def after_edge_s(delay, bump, hold, tau):
     return delay + hold + tau * math.log(abs(bump) / 0.1)
 
 
-def settle_record(changes, stop_s=SETTLE_STOP_S):
+def settle_time_s(change, latency=SAMPLING_LATENCY_S):
+    return latency + after_edge_s(*change)
+
+
+def code_bits(t, moves):
+    """code2, code1, code0 with 100 ps edges centred on each move."""
+    bits = np.zeros((3, t.size))
+    for index, move in enumerate(moves):
+        old, new = SETTLE_CODES[index], SETTLE_CODES[index + 1]
+        ramp = np.clip((t - move) / 100e-12 + 0.5, 0.0, 1.0)
+        for row, weight in enumerate((4, 2, 1)):
+            was, will = bool(old & weight), bool(new & weight)
+            if index == 0:
+                bits[row] = SETTLE_VDD * was
+            if was != will:
+                level = ramp if will else 1.0 - ramp
+                bits[row] = np.where(t >= move - 50e-12, SETTLE_VDD * level, bits[row])
+    return bits
+
+
+def settle_record(changes, stop_s=SETTLE_STOP_S, moves=SETTLE_MOVES_S,
+                  latency=SAMPLING_LATENCY_S):
     t = np.arange(0.0, stop_s + 1e-12, 20e-12)
     gain = np.full_like(t, CODE_GAIN_DB[SETTLE_CODES[0]])
     for index, (delay, bump, hold, tau) in enumerate(changes):
         final = CODE_GAIN_DB[SETTLE_CODES[index + 1]]
-        start = SETTLE_EDGES_S[index] + delay
+        start = SETTLE_MOVES_S[index] + latency + delay
         after = t >= start
         decay = np.exp(-np.clip(t[after] - start - hold, 0.0, None) / tau)
         gain[after] = final + bump * decay
     amplitude = SOURCE_EMF / 2 * 10 ** (gain / 20)
-    return t, amplitude * np.cos(2 * np.pi * TONE_HZ * t - 1.1)
+    return (t, amplitude * np.cos(2 * np.pi * TONE_HZ * t - 1.1), *code_bits(t, moves))
 
 
-def run_settle(tmp_path, monkeypatch, capsys, changes):
-    write_columns(tmp_path / "settle.txt", *settle_record(changes))
+def run_settle(tmp_path, monkeypatch, capsys, changes, **record):
+    write_columns(tmp_path / "settle.txt", *settle_record(changes, **record))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SETTLE_VDD))
     settle_post.main()
     return printed(capsys.readouterr().out)
 
@@ -166,12 +192,26 @@ def test_settle_times_peaks_and_overshoots(tmp_path, monkeypatch, capsys):
     for index, change in enumerate(CHANGES):
         name = f"{SETTLE_CODES[index]}to{SETTLE_CODES[index + 1]}"
         assert figures[f"settle_{name}_ns"] == pytest.approx(
-            1e9 * settle_time_s(*change), abs=SETTLE_TOLERANCE_NS)
+            1e9 * settle_time_s(change), abs=SETTLE_TOLERANCE_NS)
         assert figures[f"peak_gain_{name}_db"] == pytest.approx(expected_peak[name], abs=0.01)
         assert figures[f"overshoot_{name}_db"] == pytest.approx(expected_overshoot[name],
                                                                 abs=0.01)
-    assert figures["settle_ns"] == pytest.approx(1e9 * settle_time_s(*CHANGES[2]),
+    assert figures["settle_ns"] == pytest.approx(1e9 * settle_time_s(CHANGES[2]),
                                                  abs=SETTLE_TOLERANCE_NS)
+
+
+def test_settle_counts_from_the_code_change(tmp_path, monkeypatch, capsys):
+    # Same output, code moved 4 ns earlier: every time grows by exactly that,
+    # and the sampling edge alone would have given 19.5 ns less than the total.
+    on_time = run_settle(tmp_path, monkeypatch, capsys, CHANGES)
+    earlier = [move - 4e-9 for move in SETTLE_MOVES_S]
+    early = run_settle(tmp_path, monkeypatch, capsys, CHANGES, moves=earlier)
+    for index, change in enumerate(CHANGES):
+        name = f"{SETTLE_CODES[index]}to{SETTLE_CODES[index + 1]}"
+        assert early[f"settle_{name}_ns"] - on_time[f"settle_{name}_ns"] == pytest.approx(
+            4.0, abs=0.05)
+        assert on_time[f"settle_{name}_ns"] - 1e9 * after_edge_s(*change) == pytest.approx(
+            1e9 * SAMPLING_LATENCY_S, abs=SETTLE_TOLERANCE_NS)
 
 
 @pytest.mark.parametrize("slow", [0, 4])
@@ -180,28 +220,48 @@ def test_settle_worst_change_either_order(tmp_path, monkeypatch, capsys, slow):
     delay, bump, hold, tau = changes[slow]
     changes[slow] = (delay + 40e-9 + 5e-9 * slow, bump, hold, tau)
     figures = run_settle(tmp_path, monkeypatch, capsys, changes)
-    assert figures["settle_ns"] == pytest.approx(1e9 * settle_time_s(*changes[slow]),
+    assert figures["settle_ns"] == pytest.approx(1e9 * settle_time_s(changes[slow]),
                                                  abs=SETTLE_TOLERANCE_NS)
 
 
 def test_settle_short_record_fails():
-    t, v = settle_record(CHANGES, stop_s=1360e-9)
+    t, v, *bits = settle_record(CHANGES, stop_s=1360e-9)
     with pytest.raises(ValueError, match="does not cover the window"):
-        settle_post.changes(t, v)
+        settle_post.changes(t, v, bits, SETTLE_VDD)
 
 
-@pytest.mark.parametrize("script, record, name", [
-    (lambda: function_post, lambda: function_record(), "function.txt"),
-    (lambda: settle_post, lambda: settle_record(CHANGES), "settle.txt"),
-])
-def test_record_missing_or_garbled_file_fails(tmp_path, monkeypatch, script, record, name):
+def test_settle_wrong_or_missing_code_move_fails():
+    t, v, *bits = settle_record(CHANGES)
+    swapped = [bits[1], bits[0], bits[2]]
+    with pytest.raises(ValueError, match="not from 0 to 4"):
+        settle_post.changes(t, v, swapped, SETTLE_VDD)
+    flat = [np.zeros_like(t)] * 3
+    with pytest.raises(ValueError, match="no code bit crosses"):
+        settle_post.changes(t, v, flat, SETTLE_VDD)
+
+
+def test_settle_needs_the_supply(tmp_path, monkeypatch):
+    write_columns(tmp_path / "settle.txt", *settle_record(CHANGES))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_VDD"):
+        settle_post.main()
+
+
+@pytest.mark.parametrize("script, record, name, columns", [
+    (lambda: function_post, lambda: function_record(), "function.txt", 2),
+    (lambda: settle_post, lambda: settle_record(CHANGES), "settle.txt", 5),
+])
+def test_record_missing_or_garbled_file_fails(tmp_path, monkeypatch, script, record, name,
+                                              columns):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SETTLE_VDD))
     with pytest.raises(ValueError, match="missing"):
         script().main()
 
-    t, v = record()
+    t, v, *_ = record()
     write_columns(tmp_path / name, t, v, v)
-    with pytest.raises(ValueError, match="expected 2 columns, got 3"):
+    with pytest.raises(ValueError, match=f"expected {columns} columns, got 3"):
         script().main()
 
     monkeypatch.delenv("SIGNOFF_DIR")
