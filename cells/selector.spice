@@ -1,9 +1,11 @@
 * ---------------------------------------------------------------------------
 * selector.spice  Five-way series switch selector
 * ---------------------------------------------------------------------------
-* Each path's switch is sized with its branch for zero first-order step drift
-* (rules 1 and 3), the through switch at 8 ohm. Gates are fed through rhigh
-* for Rg Cg of 6 ns at tt (rule 6), so an off switch floats with the signal.
+* Each path's switch is sized with its branch so that the step does not move
+* to first order as every on-resistance scales, the through switch at 8 ohm.
+* The selectors stay outside the branches' IM3 cancellation. Gates are fed
+* through rhigh for Rg Cg of 6 ns at tt, so that an on switch follows the
+* channel at RF and an off switch floats with the signal.
 * Sizes follow doc/sizing_table.txt at tt.
 
 .subckt selector COM P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS

@@ -35,8 +35,36 @@ RHIGH_ENDS = 160.0
 RHIGH_WIDTH_OFFSET = -0.08
 MIN_STRIP_WIDTH = 0.5
 MAX_STRIP_WIDTH = 5.0
+MIN_STRIP_LENGTH = 0.5
+MAX_STRIP_LENGTH = 12.0
 UNIT_STRIP_WIDTH = 0.5
 GRID = 0.005
+
+# rppd outline as the SG13_dev rppd PCell draws it (b=0), measured in KLayout.
+# Strips side by side share pSD, SalBlock and EXTBlock, so their poly gap sets
+# the pitch; 0.18 um passes the kit's DRC deck, 0.10 um fails Gat.b and M1.b.
+# Strips up to 5 um wide keep the contact bar under 5 um, where CntB.b is 0.28 um.
+RPPD_HEAD = 0.61   # pSD and EXTBlock beyond the body, each end
+RPPD_SIDE = 0.20   # SalBlock and EXTBlock beyond the poly, each side
+RPPD_GAP = 0.18    # poly to poly, strips side by side
+
+# rppd temperature coefficients and local variation (resistors_mod.lib)
+RPPD_TC_BODY = 170e-6
+RPPD_TC_ENDS = -950e-6
+RPPD_MISMATCH_RSH = 1.5    # %.um
+RPPD_MISMATCH_W = 0.01     # um^1.5
+RPPD_MISMATCH_L = 0.01     # um^1.5
+
+# The 27 C trim can't take out the strips' own coefficient, which turns
+# negative on short strips as the ends weigh more (zero near 1.5 um). Holding
+# the resistors' share of the trimmed step to 0.002 dB at -40 and 85 C costs
+# about 4 % of drawn area against no limit, so the search keeps to it.
+# Mismatch sets no length. The 27 C trim takes a static leg error out of the
+# step, and a trim unit keeps about the body area of one long strip. Short R1
+# halves widen the untrimmed spread, which leaves about half an LSB after trim.
+TRIM_TEMP = 27.0
+TEMP_RANGE = (-40.0, 85.0)
+RESISTOR_DRIFT_DB = 0.002
 
 GATE_TIME_CONSTANT = 6e-9
 GATE_RES_WIDTH = 0.5
@@ -326,10 +354,11 @@ def pi_legs(branch, code):
     return legs
 
 
-def branch_network(branch, switches, scale=1.0, code=MID_CODE, selectors=True):
+def branch_network(branch, switches, scale=1.0, code=MID_CODE, selectors=True,
+                   resistor_scale=1.0):
     network = Network()
     r_series = branch.f1 * branch.series_ohms
-    r_resistor = (1.0 - branch.f1) * branch.series_ohms
+    r_resistor = resistor_scale * (1.0 - branch.f1) * branch.series_ohms
     inner_in, inner_out = ("i", "o") if selectors else ("rfin", "rfout")
 
     if selectors:
@@ -345,7 +374,7 @@ def branch_network(branch, switches, scale=1.0, code=MID_CODE, selectors=True):
     for side, node in (("in", inner_in), ("out", inner_out)):
         for leg, siemens in pi_legs(branch, code):
             r_switch = branch.fy / siemens
-            r_leg = (1.0 - branch.fy) / siemens
+            r_leg = resistor_scale * (1.0 - branch.fy) / siemens
             network.resistor(f"r_{side}_{leg}", node, f"{side}_{leg}", r_leg)
             network.switch(f"m_{side}_{leg}", f"{side}_{leg}", "0", scale * r_switch,
                            switches.shunt.g3(r_switch))
@@ -364,15 +393,24 @@ def gain_db(network):
     return 20.0 * math.log10(abs(network.solve("rfin", "rfout").gain()))
 
 
-def step_db(branch, switches, through_ohms, scale=1.0, code=MID_CODE, selectors=True):
+def step_db(branch, switches, through_ohms, scale=1.0, code=MID_CODE, selectors=True,
+            resistor_scale=1.0):
     through = gain_db(through_network(switches, through_ohms, scale)) if selectors else 0.0
-    return through - gain_db(branch_network(branch, switches, scale, code, selectors))
+    return through - gain_db(branch_network(branch, switches, scale, code, selectors,
+                                            resistor_scale))
 
 
 def drift_db(branch, switches, through_ohms, selectors=True, delta=1e-3):
     """Slope of the step against a common scale on every on-resistance, dB per unit."""
     up = step_db(branch, switches, through_ohms, 1.0 + delta, selectors=selectors)
     down = step_db(branch, switches, through_ohms, 1.0 - delta, selectors=selectors)
+    return (up - down) / (2.0 * delta)
+
+
+def resistor_drift_db(branch, switches, through_ohms, delta=1e-3):
+    """Slope of the step against a common scale on every resistor, dB per unit."""
+    up = step_db(branch, switches, through_ohms, resistor_scale=1.0 + delta)
+    down = step_db(branch, switches, through_ohms, resistor_scale=1.0 - delta)
     return (up - down) / (2.0 * delta)
 
 
@@ -526,26 +564,65 @@ def rppd_width(ohms, length):
     return (-b + math.sqrt(b * b + 4 * ohms * RPPD_ENDS * d)) / (2 * ohms)
 
 
+def rppd_area(strips, width, length):
+    """PCell outline of strips side by side, um2."""
+    row = strips * width + (strips - 1) * RPPD_GAP + 2 * RPPD_SIDE
+    return row * (length + 2 * RPPD_HEAD)
+
+
+def rppd_tc(length):
+    """First-order temperature coefficient of one strip, 1/K."""
+    body = RPPD_SHEET * length
+    return (RPPD_TC_BODY * body + RPPD_TC_ENDS * RPPD_ENDS) / (body + RPPD_ENDS)
+
+
+def rppd_mismatch(width, length):
+    """Relative local variation of one strip's body, one sigma."""
+    sheet = RPPD_MISMATCH_RSH / 100.0 / math.sqrt(width * length)
+    across = RPPD_MISMATCH_W / (width * math.sqrt(length))
+    along = RPPD_MISMATCH_L / (length * math.sqrt(width))
+    return math.sqrt(sheet ** 2 + across ** 2 + along ** 2)
+
+
 @dataclass(frozen=True)
 class Strips:
     ohms: float
-    count: int        # strips in parallel (negative: in series)
+    parallel: int     # strips between the same nodes, the kit resistor's m
+    series: int       # strips chained through inner nodes
     width: float
     length: float
 
     @property
+    def count(self):
+        return self.parallel * self.series
+
+    @property
     def realized(self):
+        return rppd_ohms(self.width, self.length) * self.series / self.parallel
+
+    @property
+    def area(self):
+        return rppd_area(self.count, self.width, self.length)
+
+    @property
+    def mismatch(self):
         strip = rppd_ohms(self.width, self.length)
-        return strip / self.count if self.count > 0 else strip * -self.count
+        body = strip - RPPD_ENDS / self.width
+        return rppd_mismatch(self.width, self.length) * body / strip / math.sqrt(self.count)
+
+    def copies(self, parallel):
+        return replace(self, ohms=self.ohms / parallel, parallel=self.parallel * parallel)
 
 
 def strips_for(ohms, length):
-    total_width = rppd_width(ohms, length)
-    if total_width < MIN_STRIP_WIDTH:
-        count = math.ceil(MIN_STRIP_WIDTH / total_width)
-        return Strips(ohms, -count, snap(rppd_width(ohms / count, length)), length)
-    count = math.ceil(total_width / MAX_STRIP_WIDTH - 1e-9)
-    return Strips(ohms, count, snap(rppd_width(ohms * count, length)), length)
+    narrowest = rppd_ohms(MIN_STRIP_WIDTH, length)
+    if ohms > narrowest * (1.0 + 1e-9):
+        series = math.ceil(ohms / narrowest - 1e-9)
+        width = max(MIN_STRIP_WIDTH, snap(rppd_width(ohms / series, length)))
+        return Strips(ohms, 1, series, width, length)
+    parallel = max(1, math.ceil(rppd_width(ohms, length) / MAX_STRIP_WIDTH - 1e-9))
+    width = max(MIN_STRIP_WIDTH, snap(rppd_width(ohms * parallel, length)))
+    return Strips(ohms, parallel, 1, width, length)
 
 
 def fingers_for(width_um):
@@ -560,13 +637,91 @@ def gate_resistor(width_um, gate_cap_um):
     return ohms, length
 
 
+# ---------------------------------------------------------------------------
+# Strip length of a branch
+# ---------------------------------------------------------------------------
+
+LENGTH_CHOICES = ("area", "unit")
+
+
+def unit_ohms(branch):
+    return (1.0 - branch.fy) / branch.unit_siemens
+
+
+def main_ohms(branch):
+    return (1.0 - branch.fy) / (1.0 / branch.shunt_ohms - MID_CODE * branch.unit_siemens)
+
+
+def branch_strips(branch, length, unit=None):
+    """One side of a branch: an R1 half, the shunt main leg and the trim sub-legs."""
+    if unit is None:
+        unit = strips_for(unit_ohms(branch), length)
+    legs = [("R1 half", strips_for((1.0 - branch.f1) * branch.series_ohms / 2, length)),
+            ("shunt main", strips_for(main_ohms(branch), length))]
+    legs += [(f"trim {bit}", unit.copies(2 ** bit)) for bit in range(TRIM_BITS)]
+    return legs
+
+
+def branch_area(legs):
+    return 2.0 * sum(strips.area for _, strips in legs)
+
+
+def strip_lengths():
+    steps = round((MAX_STRIP_LENGTH - MIN_STRIP_LENGTH) / GRID)
+    return [round(MIN_STRIP_LENGTH + GRID * k, 3) for k in range(steps + 1)]
+
+
+def temperature_drift_db(sensitivity, length):
+    """Trimmed step change from the strips' coefficient at each end of the range, dB."""
+    return tuple(sensitivity * rppd_tc(length) * (temp - TRIM_TEMP) for temp in TEMP_RANGE)
+
+
+def least_area_length(make_legs, allowed=None):
+    best = None
+    for length in strip_lengths():
+        if allowed is not None and not allowed(length):
+            continue
+        area = branch_area(make_legs(length))
+        if best is None or area < best[1] - 1e-9:
+            best = (length, area)
+    if best is None:
+        raise SolverError("no strip length keeps the resistor drift within "
+                          f"{RESISTOR_DRIFT_DB} dB")
+    return best[0]
+
+
+def unit_length(branch):
+    """Length at which the trim unit is one strip of the unit width."""
+    ohms = unit_ohms(branch) - RPPD_ENDS / UNIT_STRIP_WIDTH
+    return snap(ohms * (UNIT_STRIP_WIDTH + RPPD_WIDTH_OFFSET) / RPPD_SHEET)
+
+
+def choose_strips(branch, sensitivity, length_by="area"):
+    if length_by == "unit":
+        length = unit_length(branch)
+        unit = Strips(unit_ohms(branch), 1, 1, UNIT_STRIP_WIDTH, length)
+        return length, branch_strips(branch, length, unit)
+    if length_by != "area":
+        raise SolverError(f"unknown strip length choice {length_by}")
+
+    def allowed(length):
+        drift = temperature_drift_db(sensitivity, length)
+        return max(abs(value) for value in drift) <= RESISTOR_DRIFT_DB
+
+    length = least_area_length(lambda value: branch_strips(branch, value), allowed)
+    return length, branch_strips(branch, length)
+
+
+# ---------------------------------------------------------------------------
+# Designs
+# ---------------------------------------------------------------------------
+
 @dataclass
 class Design:
     branch: Branch
     strip_length: float
-    series_half: Strips
-    main_leg: Strips
-    unit_leg: Strips
+    legs: list               # one side of the branch, (name, Strips)
+    resistor_drift: float    # step per unit scale of every resistor, dB
     m1_um: float
     main_um: float
     unit_um: float
@@ -576,20 +731,25 @@ class Design:
     iip3_selectors: float
     iip3_series: float
 
+    @property
+    def area(self):
+        return branch_area(self.legs)
 
-def build_design(branch, switches, through_ohms):
-    unit_ohms = (1.0 - branch.fy) / branch.unit_siemens
-    width = UNIT_STRIP_WIDTH
-    length = snap((unit_ohms - RPPD_ENDS / width) * (width + RPPD_WIDTH_OFFSET) / RPPD_SHEET)
+    def leg(self, name):
+        return dict(self.legs)[name]
+
+
+def build_design(branch, switches, through_ohms, length_by="area"):
+    sensitivity = resistor_drift_db(branch, switches, through_ohms)
+    length, legs = choose_strips(branch, sensitivity, length_by)
     main_siemens = 1.0 / branch.shunt_ohms - MID_CODE * branch.unit_siemens
     solution = branch_network(branch, switches).solve("rfin", "rfout")
     gain = solution.gain()
     return Design(
         branch=branch,
         strip_length=length,
-        series_half=strips_for((1.0 - branch.f1) * branch.series_ohms / 2, length),
-        main_leg=strips_for((1.0 - branch.fy) / main_siemens, length),
-        unit_leg=Strips(unit_ohms, 1, UNIT_STRIP_WIDTH, length),
+        legs=legs,
+        resistor_drift=sensitivity,
         m1_um=switches.series.width(branch.f1 * branch.series_ohms),
         main_um=switches.shunt.width(branch.fy / main_siemens),
         unit_um=switches.shunt.width(branch.fy / branch.unit_siemens),
@@ -601,12 +761,13 @@ def build_design(branch, switches, through_ohms):
     )
 
 
-def size_all(switches, through_ohms=THROUGH_SELECTOR_OHMS, fractions=SERIES_FRACTIONS):
+def size_all(switches, through_ohms=THROUGH_SELECTOR_OHMS, fractions=SERIES_FRACTIONS,
+             length_by="area"):
     designs = []
     for step_value in STEPS_DB:
         branch = solve_branch(step_value, fractions[step_value], switches, through_ohms)
         branch = solve_trim_unit(branch, switches, through_ohms)
-        designs.append(build_design(branch, switches, through_ohms))
+        designs.append(build_design(branch, switches, through_ohms, length_by))
     return designs
 
 
@@ -614,7 +775,7 @@ def size_all(switches, through_ohms=THROUGH_SELECTOR_OHMS, fractions=SERIES_FRAC
 # Table
 # ---------------------------------------------------------------------------
 
-def format_table(corner, switches, designs, through_ohms, command):
+def format_table(corner, switches, designs, through_ohms, command, length_by="area"):
     lines = [f"generated by: {command}", ""]
     add = lines.append
 
@@ -666,23 +827,42 @@ def format_table(corner, switches, designs, through_ohms, command):
         f"{GATE_TIME_CONSTANT * 1e9:g} ns on the drawn width")
     add("")
 
-    add("4. Resistor strips (rppd, one strip length a branch; count > 0 in parallel, < 0 in series)")
+    if length_by == "area":
+        add("4. Strip length (rppd, one length a branch, chosen for the least drawn area)")
+    else:
+        add("4. Strip length (rppd, one length a branch, set by a trim unit of one strip)")
     add("")
-    add(f"  {'branch':<8}{'resistor':<14}{'target':>9}{'L um':>8}{'w um':>8}{'count':>7}"
-        f"{'drawn':>9}")
+    add(f"  {'branch':<8}{'L um':>8}{'ends %':>8}{'tc ppm/K':>10}{'-40 C dB':>10}"
+        f"{'85 C dB':>9}{'area um2':>10}")
     for d in designs:
-        label = f"-{d.branch.step_db:g}"
-        rows = [("R1 half", d.series_half), ("shunt main", d.main_leg)]
-        for bit in range(TRIM_BITS):
-            unit = d.unit_leg
-            rows.append((f"trim {bit}", Strips(unit.ohms / 2 ** bit, 2 ** bit, unit.width,
-                                                unit.length)))
-        for name, strips in rows:
-            add(f"  {label:<8}{name:<14}{strips.ohms:>9.2f}{strips.length:>8.3f}"
-                f"{strips.width:>8.3f}{strips.count:>7d}{strips.realized:>9.2f}")
+        length = d.strip_length
+        ends = RPPD_ENDS / (RPPD_SHEET * length + RPPD_ENDS)
+        cold, hot = temperature_drift_db(d.resistor_drift, length)
+        add(f"  -{d.branch.step_db:<7g}{length:>8.3f}{100 * ends:>8.1f}{rppd_tc(length) * 1e6:>10.0f}"
+            f"{cold:>10.4f}{hot:>9.4f}{d.area:>10.1f}")
+    add(f"  {'total':<8}{'':>45}{sum(d.area for d in designs):>10.1f}")
+    add("  ends % is 70 / (260 L + 70), common to every strip of a branch. The dB columns are")
+    add("  the trimmed step's change from the strips' common coefficient at -40 and 85 C,")
+    add(f"  held within {RESISTOR_DRIFT_DB:g} dB. Area is the PCell outline of every strip of the")
+    add("  branch (both R1 halves, both shunt legs with their trim sub-legs), strips side by")
+    add(f"  side at a {RPPD_GAP:g} um poly gap, without dummies or wiring.")
     add("")
 
-    add("5. Predicted figures (DC network, ideal wiring)")
+    add("5. Resistor strips (each leg is m chains in parallel, each of its series strips)")
+    add("")
+    add(f"  {'branch':<8}{'resistor':<14}{'target':>9}{'w um':>8}{'m':>5}{'series':>8}"
+        f"{'drawn':>9}{'area um2':>10}{'sigma %':>9}")
+    for d in designs:
+        label = f"-{d.branch.step_db:g}"
+        for name, strips in d.legs:
+            add(f"  {label:<8}{name:<14}{strips.ohms:>9.2f}{strips.width:>8.3f}"
+                f"{strips.parallel:>5d}{strips.series:>8d}{strips.realized:>9.2f}"
+                f"{strips.area:>10.1f}{100 * strips.mismatch:>9.2f}")
+    add("  Rows are one side of a branch. sigma is the leg's local variation from the kit's")
+    add("  mismatch model, which the 27 C trim takes out of the step.")
+    add("")
+
+    add("6. Predicted figures (DC network, ideal wiring)")
     add("")
     add(f"  {'branch':<8}{'step dB':>9}{'drift':>8}{'x0.65':>8}{'x1.45':>8}{'LSB max':>9}"
         f"{'code 0':>8}{'code 15':>9}{'IIP3 sel':>10}{'IIP3 M1':>9}")
@@ -697,7 +877,51 @@ def format_table(corner, switches, designs, through_ohms, command):
     add("  drift is dB per unit scale of every on-resistance; x0.65 and x1.45 are the step")
     add("  changes at those scales. IIP3 columns (dBm) are the selectors alone and M1 alone,")
     add("  before cancellation. The Pi switches cancel to zero by construction.")
+    if length_by == "area":
+        add("")
+        lines.extend(TABLE_NOTES)
     return "\n".join(lines) + "\n"
+
+
+TABLE_NOTES = [
+    "7. Schematic check",
+    "",
+    "  These sizes were compared on the schematic with the sizes whose strip length is set",
+    "  by the trim unit (--length unit, 7.4 to 7.6 um), both with no wire loads in att_core,",
+    "  on the working tree of commit 8bd256e. The trim unit sizes ran from a copy of the",
+    "  tree holding that cell. The commands were",
+    "",
+    "    signoff sim signoff/eldstep.toml trim sparam function iip3 p1db",
+    "        --corner tt,slow_cold,fast_hot -j 3 --samples 0",
+    "    signoff sim signoff/eldstep.toml trim iip3 --corner tt -j 3",
+    "    signoff sim signoff/eldstep.toml trim --corner tt -j 3 --samples 40",
+    "",
+    "  and the table below gives the worst figure of each row over those runs.",
+    "",
+    "  row                          limit       trim unit  least area",
+    "  function                     <= 1.0 dB       0.138       0.103",
+    "  step_error                   <= 0.4 dB       0.055       0.023",
+    "  step_error_untrimmed         reported        0.161       0.107",
+    "  step_error_mismatch, 10      <= 0.4 dB       0.052       0.059",
+    "  step_error_mismatch, 40      <= 0.4 dB       0.054       0.059",
+    "  iip3_m12                     >= 20 dBm       29.98       30.02",
+    "  iip3_m12_mismatch            >= 17 dBm       33.52       33.61",
+    "  ip1db_m12                    >= 0 dBm        11.30       11.47",
+    "  return_loss                  >= 10 dB        11.73       11.78",
+    "  return_loss_fast_hot_low     >= 10 dB        11.73       11.78",
+    "  return_loss_slow_cold_high   >= 10 dB        12.21       12.28",
+    "  through_il                   <= 3.0 dB        1.82        1.82",
+    "  through_il_fast_hot_low      <= 3.0 dB        1.96        1.96",
+    "  through_il_slow_cold_high    <= 3.0 dB        1.67        1.66",
+    "",
+    "  The drawn rppd area falls from 8177 to 1477 um2. The trimmed step moves less with",
+    "  temperature, because the strips' coefficient drops from +131 to about -25 ppm/K.",
+    "  Return loss in the branch states rises by up to 2 dB (the -6 dB state at code 0,",
+    "  slow_cold, from 12.3 to 14.2 dB), and the worst return loss stays in the through",
+    "  state. Over mismatch the untrimmed step spreads wider (0.072 to 0.101 dB over 40",
+    "  samples), so the trimmed error sits nearer half an LSB. Its mean over the 40",
+    "  samples rises from 0.034 to 0.039 dB and its worst from 0.054 to 0.059 dB.",
+]
 
 
 # ---------------------------------------------------------------------------
@@ -711,6 +935,8 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true",
                         help="fit the sweeps already in the folder")
     parser.add_argument("--output", help="also write the table to this file")
+    parser.add_argument("--length", default="area", choices=LENGTH_CHOICES,
+                        help="strip length for the least drawn area, or set by the trim unit")
     args = parser.parse_args(argv)
 
     corner = CORNERS[args.corner]
@@ -718,11 +944,13 @@ def main(argv=None):
     if not args.reuse:
         run_sweeps(corner, workdir)
     switches = load_switches(workdir)
-    designs = size_all(switches)
+    designs = size_all(switches, length_by=args.length)
     command = f"python -m eldstep.sizing --corner {args.corner} --workdir {args.workdir}"
     if args.output:
         command += f" --output {args.output}"
-    table = format_table(corner, switches, designs, THROUGH_SELECTOR_OHMS, command)
+    if args.length != "area":
+        command += f" --length {args.length}"
+    table = format_table(corner, switches, designs, THROUGH_SELECTOR_OHMS, command, args.length)
     sys.stdout.write(table)
     if args.output:
         Path(args.output).write_text(table)

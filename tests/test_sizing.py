@@ -94,12 +94,32 @@ def test_drift_of_shunt_switches_has_opposite_sign():
     assert drift < -0.5
 
 
+def test_resistor_drift_of_bare_pi():
+    # a matched Pi's loss is stationary in its impedance level
+    series, shunt = sizing.ideal_pi(12.0)
+    h = 1e-4
+    expected = (pi_loss_db(series * (1 + h), shunt * (1 + h))
+                - pi_loss_db(series * (1 - h), shunt * (1 - h))) / (2 * h)
+    assert abs(expected) < 1e-6
+    assert abs(sizing.resistor_drift_db(bare_branch(12.0), IDEAL, 1e-4)) < 1e-4
+
+
+@pytest.mark.parametrize("step, f1", [(6, 0.22), (24, 0.12)])
+def test_resistor_drift_of_solved_branch(step, f1):
+    # switch drift is nulled and the matched branch is stationary as a whole, so
+    # its resistors move the step by minus the through path's drift
+    r0 = 8.0
+    through = 20 / math.log(10) * 2 * r0 / (100 + 2 * r0)
+    branch = sizing.solve_branch(step, f1, MEASURED, r0)
+    assert sizing.resistor_drift_db(branch, MEASURED, r0) == pytest.approx(-through, abs=0.01)
+
+
 # ---------------------------------------------------------------------------
 # Solved branches
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("step, f1", [(6, 0.22), (12, 0.15), (24, 0.12)])
-def test_solved_branch_meets_every_rule(step, f1):
+def test_solved_branch_is_matched_cancelled_and_driftless(step, f1):
     branch = sizing.solve_branch(step, f1, MEASURED, 8.0)
     assert sizing.step_db(branch, MEASURED, 8.0) == pytest.approx(step, abs=1e-6)
     assert sizing.input_match(branch, MEASURED) == pytest.approx(0, abs=1e-6)
@@ -130,11 +150,83 @@ def test_strip_width_inverts_resistance():
 
 def test_parallel_strips_divide():
     strips = sizing.strips_for(32.6, 7.71)
-    assert strips.count > 1 and strips.width <= sizing.MAX_STRIP_WIDTH
+    assert strips.parallel > 1 and strips.series == 1
+    assert strips.width <= sizing.MAX_STRIP_WIDTH
     assert strips.realized == pytest.approx(32.6, rel=2e-3)
-    single = sizing.Strips(4000.0, 1, 0.5, 7.71)
-    double = sizing.Strips(2000.0, 2, 0.5, 7.71)
+    single = sizing.Strips(4000.0, 1, 1, 0.5, 7.71)
+    double = sizing.Strips(2000.0, 2, 1, 0.5, 7.71)
     assert double.realized == pytest.approx(single.realized / 2)
+
+
+def test_series_strips_for_a_high_value():
+    # one 0.5 x 1 um strip is 260 / 0.512 + 140 = 647.8 ohm, so 4000 ohm takes 7
+    strips = sizing.strips_for(4000.0, 1.0)
+    assert (strips.parallel, strips.series) == (1, 7)
+    assert strips.width >= sizing.MIN_STRIP_WIDTH
+    assert strips.realized == pytest.approx(4000.0, rel=5e-3)
+    assert strips.area == pytest.approx((7 * strips.width + 6 * 0.18 + 0.4) * (1.0 + 1.22))
+
+
+def test_drawn_area_of_strips():
+    # PCell outline: poly plus 0.2 um each side, body plus 0.61 um each end
+    assert sizing.rppd_area(1, 0.5, 0.5) == pytest.approx(0.9 * 1.72)
+    four = sizing.Strips(11.8, 4, 1, 4.2, 0.5)
+    assert four.area == pytest.approx((4 * 4.2 + 3 * 0.18 + 0.4) * 1.72)
+    assert four.area == pytest.approx(30.5128)
+
+
+def test_strip_coefficient_with_length():
+    assert sizing.rppd_tc(70 * 950 / (260 * 170)) == pytest.approx(0, abs=1e-12)
+    assert sizing.rppd_tc(7.64) * 1e6 == pytest.approx(131.9, abs=0.1)
+    assert sizing.rppd_tc(0.5) * 1e6 == pytest.approx(-222.0, abs=0.1)
+
+
+def lone(ohms):
+    return lambda length: [("r", sizing.strips_for(ohms, length))]
+
+
+def test_least_area_length_of_a_low_value():
+    # area grows with length for any fixed count, so the shortest strip wins
+    assert sizing.least_area_length(lone(12.0)) == pytest.approx(0.5)
+
+
+def test_least_area_length_of_a_high_value():
+    # 4000 ohm: one strip (0.9 x 8.82), two in series (1.58 x 4.88) or three
+    # (2.26 x 3.57) at their shortest lengths; two is least, at 0.5 um width
+    hand = (4000.0 / 2 - 70 / 0.5) * (0.5 + 0.012) / 260
+    length = sizing.least_area_length(lone(4000.0))
+    assert hand < length <= hand + sizing.GRID
+    assert sizing.strips_for(4000.0, length).series == 2
+
+
+def test_least_area_length_obeys_limit():
+    length = sizing.least_area_length(lone(12.0), lambda value: value >= 1.5)
+    assert length == pytest.approx(1.5)
+    with pytest.raises(sizing.SolverError, match="drift"):
+        sizing.least_area_length(lone(12.0), lambda value: False)
+
+
+def test_branch_strips_share_length_and_unit():
+    branch = sizing.solve_branch(12.0, 0.15, MEASURED, 8.0)
+    branch = sizing.solve_trim_unit(branch, MEASURED, 8.0)
+    design = sizing.build_design(branch, MEASURED, 8.0)
+    unit = design.leg("trim 0")
+    assert unit.series > 1
+    for bit in range(sizing.TRIM_BITS):
+        leg = design.leg(f"trim {bit}")
+        assert (leg.parallel, leg.series, leg.width) == (2 ** bit, unit.series, unit.width)
+        assert leg.realized == pytest.approx(unit.realized / 2 ** bit)
+    assert {leg.length for _, leg in design.legs} == {design.strip_length}
+    for _, leg in design.legs:
+        assert sizing.MIN_STRIP_WIDTH <= leg.width <= sizing.MAX_STRIP_WIDTH
+        assert leg.realized == pytest.approx(leg.ohms, rel=5e-3)
+    drift = sizing.temperature_drift_db(design.resistor_drift, design.strip_length)
+    assert max(abs(value) for value in drift) <= sizing.RESISTOR_DRIFT_DB
+
+    single = sizing.build_design(branch, MEASURED, 8.0, length_by="unit")
+    assert single.leg("trim 0").series == 1
+    assert single.leg("trim 0").realized == pytest.approx(single.leg("trim 0").ohms, rel=1e-3)
+    assert design.area < single.area / 3
 
 
 def test_gate_resistor_time_constant():
