@@ -11,11 +11,12 @@ CORNER      ?= tt
 BENCHES     := function trim iip3 p1db sparam settle iddq
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check extracted clean
 
-all: venv cosim
+all: venv cosim extracted
 
 include rtl/cosim.mk
+include layout/layout.mk
 
 # ---- Python environment ----
 venv: $(VENV)/.done
@@ -63,6 +64,32 @@ floor: all
 # ---- width solver table ----
 sizing: venv
 	$(PYTHON) -m eldstep.sizing --corner tt --workdir build/sizing --output doc/sizing_table.txt
+
+# ---- crossings of the supply, temperature and process ranges ----
+# Outside CI. The supply crossings check the trim at their own point, while
+# the passives crossings keep the trim bench's whole grid. A missed row does
+# not stop the run, so the table is always written, and the exit status then
+# reports the miss. The commit and the state of the working tree are kept at
+# the start of the run for the document.
+CROSS_CONFIG  := crossings/eldstep_crossings.toml
+CROSS_OUT     := build/crossings
+CROSS_BENCHES := function trim iip3 p1db sparam settle iddq recovery
+CROSS_AT      := slow_cold_high:temp=-40:vdd=1.32 fast_hot_low:temp=85:vdd=1.08 \
+                 slow_mos_bcs fast_mos_wcs
+
+crossings: all
+	@mkdir -p $(CROSS_OUT); { git rev-parse --short HEAD; git status --porcelain; } > $(CROSS_OUT)/tree.txt
+	@status=0; for item in $(CROSS_AT); do \
+	    corner=$${item%%:*}; at=$$(echo "$$item:" | cut -d: -f2- | sed 's/:$$//; s/:/ --at /g'); \
+	    signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$corner $${at:+--at $$at} \
+	        --samples 0 -j 3 --out $(CROSS_OUT)/$$corner || status=1; \
+	done; \
+	for corner in tt slow_cold; do \
+	    signoff sim $(CROSS_CONFIG) iip3 --corner $$corner --samples 20 \
+	        -j 3 --out $(CROSS_OUT)/mismatch_$$corner || status=1; \
+	done; \
+	$(PYTHON) crossings/crossings_table.py $(CROSS_OUT) doc/crossings.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -34,12 +34,10 @@ XRG24         G24       gate24       VSS rhigh w=0.5u l=14.19u b=0
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 
-* Wiring to the five paths, kept because the selectors stay schematic.
-Cest_com      COM       VSS       10f
-Cest_p0       P0        VSS       5f
-Cest_p6       P6        VSS       5f
-Cest_p12      P12       VSS       5f
-Cest_p18      P18       VSS       5f
-Cest_p24      P24       VSS       5f
+* COM spans the five switches stacked beside the core, about 100 um of
+* TopMetal1 2 um wide at 5.649 aF/um2 and 2 x 37.383 aF/um of edge to the
+* substrate: 100 x 0.0861 fF = 8.6 fF. The wires from the paths to the core
+* are loaded in the top level, where their lengths are known.
+Cest_com      COM       VSS       8.6f
 
 .ends selector

@@ -1,0 +1,155 @@
+# ---------------------------------------------------------------------------
+# merge_parallel.py  Parallel fingers and strips of the extracted core
+# ---------------------------------------------------------------------------
+# Magic writes every transistor finger and every rppd strip of att_core as a
+# device of its own, 376 fingers and 676 strips, which makes a transient of
+# the macro about eight times slower than the schematic. Fingers that share
+# gate, bulk and both channel nets become one device with ng fingers and the
+# summed junction areas and perimeters of each side, and identical strips
+# between the same nets become one strip with m. Every capacitor and every
+# other line is kept as Magic wrote it.
+
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR_MODELS = ("rppd", "rhigh")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)$")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text, line):
+    match = VALUE.match(text)
+    if not match:
+        raise NetlistError(f"line {line}: cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parameters(fields, line):
+    values = OrderedDict()
+    for field in fields:
+        if "=" not in field:
+            raise NetlistError(f"line {line}: {field!r} is not a parameter")
+        name, text = field.split("=", 1)
+        values[name.lower()] = text
+    return values
+
+
+def merge(lines):
+    """Merged netlist lines, and the device counts before and after."""
+    head, tail, body = [], [], []
+    transistors = OrderedDict()
+    resistors = OrderedDict()
+    inside = False
+    counts = {"fingers": 0, "strips": 0}
+
+    for index, raw in enumerate(lines, start=1):
+        line = raw.rstrip("\n")
+        if line.startswith("+"):
+            raise NetlistError(f"line {index}: continuation lines are not expected")
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = True
+            head.append(line)
+            continue
+        if fields and fields[0].lower() == ".ends":
+            inside = False
+            tail.append(line)
+            continue
+        if not inside or not fields or not fields[0].upper().startswith("X"):
+            (head if not inside and not tail else body if inside else tail).append(line)
+            continue
+
+        model = next((field for field in fields if field in MOS_MODELS + RESISTOR_MODELS), None)
+        if model is None:
+            body.append(line)
+            continue
+        position = fields.index(model)
+        nets = fields[1:position]
+        values = parameters(fields[position + 1:], index)
+
+        # Transistor fingers
+        if model in MOS_MODELS:
+            if len(nets) != 4:
+                raise NetlistError(f"line {index}: a transistor needs four nets")
+            drain, gate, source, bulk = nets
+            for name in ("w", "l", "as", "ad", "ps", "pd"):
+                if name not in values:
+                    raise NetlistError(f"line {index}: transistor without {name}")
+            if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
+                raise NetlistError(f"line {index}: a finger with ng or m is not expected")
+            counts["fingers"] += 1
+            key = (model, gate, bulk, values["l"], frozenset((drain, source)))
+            group = transistors.setdefault(key, {"nets": (drain, source), "w": 0.0,
+                                                 "count": 0, "area": {}, "perimeter": {},
+                                                 "extra": values, "name": fields[0]})
+            group["w"] += number(values["w"], index)
+            group["count"] += 1
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                group["area"][net] = group["area"].get(net, 0.0) + number(values[area], index)
+                group["perimeter"][net] = (group["perimeter"].get(net, 0.0)
+                                           + number(values[perimeter], index))
+            continue
+
+        # Resistor strips
+        if len(nets) != 3:
+            raise NetlistError(f"line {index}: a resistor needs three nets")
+        if "m" in values:
+            raise NetlistError(f"line {index}: a strip with m is not expected")
+        counts["strips"] += 1
+        ends = frozenset(nets[:2]) if nets[0] != nets[1] else (nets[0],)
+        key = (model, ends, nets[2], tuple(sorted(values.items())))
+        group = resistors.setdefault(key, {"nets": nets, "values": values, "count": 0,
+                                           "name": fields[0]})
+        group["count"] += 1
+
+    if not head or not tail:
+        raise NetlistError("no .subckt and .ends found")
+    if not transistors:
+        raise NetlistError("no transistor found")
+
+    merged = []
+    for (model, gate, bulk, length, _), group in transistors.items():
+        drain, source = group["nets"]
+        merged.append(
+            f"{group['name']} {drain} {gate} {source} {bulk} {model} "
+            f"w={group['w'] * 1e6:.6g}u l={length} ng={group['count']} "
+            f"ad={group['area'][drain] * 1e12:.6g}p pd={group['perimeter'][drain] * 1e6:.6g}u "
+            f"as={group['area'][source] * 1e12:.6g}p ps={group['perimeter'][source] * 1e6:.6g}u "
+            f"pre_layout=0")
+    for (model, _, _, _), group in resistors.items():
+        parts = " ".join(f"{name}={text}" for name, text in group["values"].items())
+        multiple = f" m={group['count']}" if group["count"] > 1 else ""
+        merged.append(f"{group['name']} {' '.join(group['nets'])} {model} {parts}{multiple}")
+
+    counts["devices"] = len(transistors)
+    counts["resistors"] = len(resistors)
+    return head + merged + body + tail, counts
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: merge_parallel.py EXTRACTED MERGED")
+    source, target = Path(argv[1]), Path(argv[2])
+    if not source.is_file():
+        raise SystemExit(f"merge_parallel: {source} is missing")
+    try:
+        lines, counts = merge(source.read_text().splitlines())
+    except NetlistError as error:
+        raise SystemExit(f"merge_parallel: {source}: {error}")
+    lines.insert(1, f"* {counts['fingers']} fingers merged into {counts['devices']} "
+                    f"transistors and {counts['strips']} strips into {counts['resistors']} "
+                    f"resistors by layout/merge_parallel.py")
+    target.write_text("\n".join(lines) + "\n")
+    print(f"merge_parallel: {counts['fingers']} fingers into {counts['devices']}, "
+          f"{counts['strips']} strips into {counts['resistors']}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
