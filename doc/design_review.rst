@@ -107,11 +107,12 @@ marked "later" is not built yet and stands in signoff/pending.
      - Settle bench, row settling (52.8 ns at slow_cold). Fault
        selector_rhigh_long (184 ns with the fault).
 
-2. Second review
-================
+2. Port and current cases
+=========================
 
-A second reading of the plan raised the cases below. Each was run once on the
-schematic at the corner named before a fix was chosen.
+A further reading of the plan raised the cases below, numbered R1 and R2 here.
+Each was run once on the schematic at the corner named before a fix was
+chosen.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +123,7 @@ schematic at the corner named before a fix was chosen.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - 12
+   * - R1
      - Through state with both ports AC-coupled. Nothing but leakage holds the
        ports at 0 V, so a +10 dBm blocker that opens the drain junctions
        leaves them charged. Run at tt with 20 pF coupling and no bleed: the
@@ -134,7 +135,7 @@ schematic at the corner named before a fix was chosen.
        0.76 mV at slow_cold.
      - Recovery bench, the project's own row recovery_through (at most 10 mV,
        every corner).
-   * - 13
+   * - R2
      - The quiescent current row would be judged on the synthesised decoder,
        before clock-tree synthesis adds buffers ahead of the clock gate. At
        1.2 V and 50 MHz the 0.5 uA decoder budget allows 8 fF of switched
@@ -147,7 +148,68 @@ schematic at the corner named before a fix was chosen.
      - Not built yet: the decoder's standard-cell netlist and its flow are
        listed in signoff/pending.
 
-3. Design failures found since
+3. Review of the plan for corners, layout, model and logic
+==========================================================
+
+The second round of review and the repairs taken before the core was drawn
+(items a to d) are listed below. The figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - Capacitance-only extraction makes VSS one ideal node, so resistance shared by a branch's input and output shunt returns (0.1 ohm moves the -24 dB step by 0.14 dB) is invisible.
+     - serious
+     - Each shunt leg returns on its own TopMetal1 strap to its own VSS pin (layout/att_core.py).
+     - A connectivity run over the drawn metal finds eight separate VSS pieces, so the shared resistance is 0 ohm against 0.02 ohm (doc/rc_check.rst). The RC run of make rc-check is void and stands in signoff/pending.
+   * - 13
+     - With att_core drawn, the M1 fault patches a cell that no bench simulates.
+     - serious
+     - The layout script reads every size from the cell, and the fault's build is make extracted, which redraws and re-extracts the core. The patch is regenerated on the new sizes.
+     - Fault m1_m12_half_width in signoff/eldstep.toml, run by CI's fault check on the extracted core. It was not run separately before landing.
+   * - 14
+     - Agreement on the macro's IIP3 cannot show that the model's cancellation is right.
+     - serious
+     - The model bench is to compare the -12 dB branch alone and the untrimmed steps as well.
+     - Not built yet: the model stands in signoff/pending. The branch-alone circuit exists as the core_iip3 bench (+38.37 dBm at tt on the schematic).
+   * - 15
+     - The selectors' wire loads stay estimated while the drawn core sets their length.
+     - serious
+     - The loads are computed from the drawn core's port positions (cells/eldstep.spice, cells/selector.spice), see item d.
+     - Sparam bench at every corner with the extracted core: return loss 11.685 dB and through loss 1.825 dB at slow_cold.
+   * - 16
+     - The passives-against-transistors crossings at 27 C and 1.2 V read only the trim residual.
+     - serious
+     - The trim bench runs its whole supply and temperature grid at both passives crossings (make crossings).
+     - doc/crossings.rst on the schematic: trimmed step error 0.0125 dB (ss with bcs) and 0.0145 dB (ff with wcs) over the grid.
+   * - a
+     - Settling was counted from the decoder's sampling edge, 18 ns after the code moved (52.8 ns against 70.8 ns from the code).
+     - serious
+     - Counted from the code input's vdd/2 crossing, every move half a nanosecond after a rising clock edge. A unit test moves the code by a known 4 ns.
+     - Settle bench, row settling: 72.25 ns at slow_cold on the schematic (signoff sim settle, commit 77cd66c). The extracted figure comes from CI.
+   * - b
+     - Cell comments cited the plan's rule numbers.
+     - minor
+     - Each comment gives the reason itself.
+     - grep for rule numbers in cells/, eldstep/sizing.py and doc/sizing_table.txt finds none.
+   * - c
+     - Resistor arrays were set by a 7.4 to 7.6 um trim unit strip, 8177 um2 of rppd.
+     - minor
+     - The solver chooses each branch's strip length (1.28 to 1.31 um) for the least drawn area within 0.002 dB of temperature drift, 1477 um2 in all.
+     - doc/sizing_table.txt section 7, schematic: step_error 0.055 to 0.023 dB, return_loss 11.73 to 11.78 dB, step_error_mismatch 0.052 to 0.059 dB over 10 samples.
+   * - d
+     - Selector wire loads were not taken from the drawn core.
+     - serious
+     - Each core-to-selector wire, the through wire and COM are computed from the port positions and TopMetal1's capacitance per um, with the arithmetic beside each capacitor.
+     - Sparam bench at every corner with the extracted core (signoff sim sparam, commit 5cc8753): worst return loss 11.685 dB, through loss 1.825 dB, both at slow_cold.
+
+4. Design failures found since
 ==============================
 
 The findings below came from simulation after the review, and each has a note
@@ -173,7 +235,7 @@ under notes/.
        from an initial block.
      - Decoder reset test: later.
 
-4. IM3 floor of the two-tone bench
+5. IM3 floor of the two-tone bench
 ==================================
 
 The iip3 bench fits all four tones, and the other significant products as

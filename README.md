@@ -40,13 +40,31 @@ RFIN ----o|  selector  |--P0 ---- through ------- |  selector  |o---- RFOUT
 The RF ports sit at 0 V DC and must be AC-coupled. A 10 kohm bleed at each
 port holds them there after a large signal.
 
+## Drawn core
+
+att_core is drawn by layout/att_core.py from the kit's PCells (`make layout`)
+and passes the kit's DRC deck and LVS in signoff/eldstep_core.toml. Its
+drawing is 285 by 260 um, att_core.area_um2 = 74083 and att_core.wiring_fF =
+3457 (signoff run of signoff/eldstep_core.toml, commit 2755019, extracted).
+The cancellation paper (Cheng et al., section V) reports 50 by 30 um for its
+four-branch Pi system and 0.0054 mm2 with its decoder, with smaller switches
+than eldstep's selectors and shunt legs. Every bench of signoff/eldstep.toml
+simulates the core's Magic extraction with parallel fingers and strips merged
+(`make extracted`, layout/merge_parallel.py), which keeps every capacitor.
+The picture is doc/att_core_layout.png, rendered by `make layout-png`.
+
 ## Results
 
 The table below is taken from sign-off's spec/table.md of the CI run of
 commit a6f3a85 (fresh clone, `bash .ci/run`, verdict SIGNOFF OPEN). Every
-figure comes from the schematic with estimated wire loads. No block is drawn
-yet, so no figure comes from an extracted layout, and the rows marked open are
-listed in signoff/pending.
+figure in it comes from the schematic with estimated wire loads, before the
+core was drawn and before settling was counted from the code change. Since
+then, with att_core extracted, the sparam bench reads 11.685 dB of return loss
+and 1.825 dB of through loss at slow_cold, the function bench 0.091 dB at tt,
+and the core's -12 dB branch alone +38.37 dBm at tt on the schematic; on the
+schematic settling from the code change reads 72.25 ns at slow_cold. The table
+is to be renewed from the first CI run with the extracted core, and the rows
+marked open are listed in signoff/pending.
 
 | row | limit | worst | where | status |
 |-----|-------|-------|-------|--------|
