@@ -231,10 +231,10 @@ smallest margins are these: the settling time at ``slow_cold_high`` (66.8 ns
 against 100 ns), the return loss at ``fast_hot_low`` (11.87 dB against
 10 dB) and the through loss at ``fast_hot_low`` (1.96 dB against 3.0 dB).
 
-The untrimmed step error is close to 0.1 dB at every crossing, against 0.022
-to 0.031 dB over the grid at the typical corner (``signoff sim
+The untrimmed step error is close to 0.1 dB at every crossing, against 0.014
+to 0.023 dB over the grid at the typical corner (``signoff sim
 signoff/eldstep.toml trim --corner tt --samples 10``, schematic, commit
-8bd256e with uncommitted changes to ``att_core``). Its sign follows the resistor and capacitor
+2755019). Its sign follows the resistor and capacitor
 models and neither the transistors nor the temperature. With bcs passives the
 steps come out about 0.1 dB large and every branch is trimmed to code 7, and
 with wcs passives they come out 0.1 dB small and every branch takes code 9.
