@@ -172,7 +172,7 @@ The second round of review and the repairs taken before the core was drawn
      - With att_core drawn, the M1 fault patches a cell that no bench simulates.
      - serious
      - The layout script reads every size from the cell, and the fault's build is make extracted, which redraws and re-extracts the core. The patch is regenerated on the new sizes.
-     - Fault m1_m12_half_width in signoff/eldstep.toml, run by CI's fault check on the extracted core. It was not run separately before landing.
+     - Fault m1_m12_half_width in signoff/eldstep.toml: function_tt reads 0.772 dB against 0.5 dB on the extracted core (CI run of commit b0ad448).
    * - 14
      - Agreement on the macro's IIP3 cannot show that the model's cancellation is right.
      - serious
@@ -182,7 +182,7 @@ The second round of review and the repairs taken before the core was drawn
      - The selectors' wire loads stay estimated while the drawn core sets their length.
      - serious
      - The loads are computed from the drawn core's port positions (cells/eldstep.spice, cells/selector.spice), see item d.
-     - Sparam bench at every corner with the extracted core: return loss 11.685 dB and through loss 1.825 dB at slow_cold.
+     - Sparam bench at every corner with the extracted core: return loss 11.685 dB and through loss 1.825 dB at slow_cold (CI run of commit b0ad448).
    * - 16
      - The passives-against-transistors crossings at 27 C and 1.2 V read only the trim residual.
      - serious
@@ -192,7 +192,7 @@ The second round of review and the repairs taken before the core was drawn
      - Settling was counted from the decoder's sampling edge, 18 ns after the code moved (52.8 ns against 70.8 ns from the code).
      - serious
      - Counted from the code input's vdd/2 crossing, every move half a nanosecond after a rising clock edge. A unit test moves the code by a known 4 ns.
-     - Settle bench, row settling: 72.25 ns at slow_cold on the schematic (signoff sim settle, commit 77cd66c). The extracted figure comes from CI.
+     - Settle bench, row settling: 72.25 ns at slow_cold on the schematic (signoff sim settle, commit 77cd66c) and 71.54 ns with att_core extracted (CI run of commit b0ad448).
    * - b
      - Cell comments cited the plan's rule numbers.
      - minor
@@ -207,7 +207,7 @@ The second round of review and the repairs taken before the core was drawn
      - Selector wire loads were not taken from the drawn core.
      - serious
      - Each core-to-selector wire, the through wire and COM are computed from the port positions and TopMetal1's capacitance per um, with the arithmetic beside each capacitor.
-     - Sparam bench at every corner with the extracted core (signoff sim sparam, commit 5cc8753): worst return loss 11.685 dB, through loss 1.825 dB, both at slow_cold.
+     - Sparam bench at every corner with the extracted core (CI run of commit b0ad448): worst return loss 11.685 dB, through loss 1.825 dB, both at slow_cold.
 
 4. Design failures found since
 ==============================

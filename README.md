@@ -45,7 +45,7 @@ port holds them there after a large signal.
 att_core is drawn by layout/att_core.py from the kit's PCells (`make layout`)
 and passes the kit's DRC deck and LVS in signoff/eldstep_core.toml. Its
 drawing is 285 by 260 um, att_core.area_um2 = 74083 and att_core.wiring_fF =
-3457 (signoff run of signoff/eldstep_core.toml, commit 2755019, extracted).
+3457 (CI run of commit b0ad448, extracted).
 The cancellation paper (Cheng et al., section V) reports 50 by 30 um for its
 four-branch Pi system and 0.0054 mm2 with its decoder, with smaller switches
 than eldstep's selectors and shunt legs. Every bench of signoff/eldstep.toml
@@ -55,35 +55,42 @@ The picture is doc/att_core_layout.png, rendered by `make layout-png`.
 
 ## Results
 
-The table below is taken from sign-off's spec/table.md of the CI run of
-commit a6f3a85 (fresh clone, `bash .ci/run`, verdict SIGNOFF OPEN). Every
-figure in it comes from the schematic with estimated wire loads, before the
-core was drawn and before settling was counted from the code change. Since
-then, with att_core extracted, the sparam bench reads 11.685 dB of return loss
-and 1.825 dB of through loss at slow_cold, the function bench 0.091 dB at tt,
-and the core's -12 dB branch alone +38.37 dBm at tt on the schematic; on the
-schematic settling from the code change reads 72.25 ns at slow_cold. The table
-is to be renewed from the first CI run with the extracted core, and the rows
-marked open are listed in signoff/pending.
+The table below is taken from sign-off's report of the CI run of commit
+b0ad448 (fresh clone with an empty HOME, `bash .ci/run`). signoff/eldstep.toml
+ends SIGNOFF OPEN and signoff/eldstep_core.toml SIGNOFF PASS. att_core is
+simulated as its extracted layout (merged by `make extracted`), while the
+selectors and gate buffers stay schematic with estimated wire loads computed
+from the drawn core's port positions. The rows marked open are listed in
+signoff/pending.
 
 | row | limit | worst | where | status |
 |-----|-------|-------|-------|--------|
-| function_tt: largest step deviation at 1 GHz, trim code 8 | at most 0.5 dB | 0.026 dB | tt | met |
-| function: the same at every corner | at most 1.0 dB | 0.140 dB | fast_hot | met |
-| step_error: trimmed at 27 C, 1.2 V, every supply and temperature | at most 0.4 dB | 0.053 dB | fast_hot, 85 C, 1.08 V | met |
-| step_error_untrimmed: error at trim code 8 | reported | 0.163 dB (greatest) | all 27 points | reported |
-| iip3_m12: two-tone IIP3 at -12 dB | at least +20 dBm | +29.98 dBm | slow_cold | met |
-| iip3_m12_mismatch: 20 fixed-seed samples | at least +17 dBm | +33.51 dBm | tt | met |
-| return_loss: 0.4 to 2.5 GHz, every state, codes 0, 8, 15 | at least 10 dB | 11.73 dB | slow_cold | met |
-| through_il: at 2.5 GHz | at most 3.0 dB | 1.82 dB | slow_cold | met |
-| settling: within 0.1 dB after a code change | at most 100 ns | 52.8 ns | slow_cold | met |
+| function_tt: largest step deviation at 1 GHz, trim code 8 | at most 0.5 dB | 0.091 dB | tt | met |
+| function: the same at every corner | at most 1.0 dB | 0.189 dB | fast_hot | met |
+| step_error: trimmed at 27 C, 1.2 V, every supply and temperature | at most 0.4 dB | 0.038 dB | tt, -40 C, 1.32 V | met |
+| step_error_untrimmed: error at trim code 8 | reported | 0.013 to 0.189 dB | 27 points | reported |
+| step_error_mismatch: 10 samples at tt, 85 C, 1.08 V | at most 0.4 dB | 0.067 dB | sample 9 | met |
+| iip3_m12: two-tone IIP3 at -12 dB | at least +20 dBm | +28.83 dBm | slow_cold | met |
+| iip3_m12_mismatch: 20 fixed-seed samples | at least +17 dBm | +32.68 dBm | tt | met |
+| core_iip3_m12: -12 dB branch of att_core alone | at least +20 dBm | +32.55 dBm | slow_cold | met |
+| return_loss: 0.4 to 2.5 GHz, every state, codes 0, 8, 15 | at least 10 dB | 11.69 dB | slow_cold | met |
+| through_il: at 2.5 GHz | at most 3.0 dB | 1.83 dB | slow_cold | met |
+| settling: within 0.1 dB, counted from the code change | at most 100 ns | 71.5 ns | slow_cold | met |
 | iddq: static code, analog macro only | at most 2 uA | 0.019 uA | tt | met, decoder share open |
-| iip3_m12_stretch | at least +26 dBm | +29.98 dBm | slow_cold | met (stretch) |
-| ip1db_m12: input 1 dB compression at -12 dB | at least 0 dBm | +11.28 dBm | fast_hot | met (stretch) |
-| recovery_through: port DC 2 us after a +10 dBm blocker (own row) | at most 10 mV | 0.76 mV | slow_cold | met |
+| iip3_m12_stretch | at least +26 dBm | +28.83 dBm | slow_cold | met (stretch) |
+| ip1db_m12: input 1 dB compression at -12 dB | at least 0 dBm | +11.1 dBm | fast_hot | met (stretch) |
+| recovery_through: port DC 2 us after a +10 dBm blocker (own row) | at most 10 mV | 0.75 mV | slow_cold | met |
 | model_agreement | at most 3 dB | | | open, model not built |
 | decoder_bench, decoder_reset | 0 | | | open, bench not built |
 | flow_route, flow_antenna, flow_slack, flow_derate | see limits | | | open, flow not built |
+
+The same run catches every planted fault with the core extracted: the
+half-width M1 gives function_tt 0.772 dB, the long selector gate resistor
+settling 202.9 ns, and the interchanged trim sub-legs fail LVS. The supply
+crossings of the sparam bench (own rows) read 12.20 dB and 1.38 dB at
+slow_cold with 1.32 V, and 11.76 dB and 1.96 dB at fast_hot with 1.08 V. The
+crossings of process against passives and of temperature against supply ran
+on the schematic (doc/crossings.rst).
 
 ## Use
 
