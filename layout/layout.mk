@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# layout.mk  drawing, picture and resistance check of att_core
+# layout.mk  drawing, extraction and checks of att_core
 # ---------------------------------------------------------------------------
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -22,7 +22,7 @@ layout-png: layout
 # ---- function bench on the capacitance-only and the RC extraction ----
 # Outside CI. Each run has its own folder, and the table of steps is written
 # from both logs.
-rc-check: all layout
+rc-check: all
 	signoff sim layout/c_check.toml function --corner tt -j 1 --out $(RC_OUT)/c
 	signoff sim layout/rc_check.toml function --corner tt -j 1 --out $(RC_OUT)/rc
 	$(PYTHON) layout/rc_steps.py $(RC_OUT)/c $(RC_OUT)/rc

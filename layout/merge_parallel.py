@@ -62,8 +62,11 @@ def merge(lines):
             inside = False
             tail.append(line)
             continue
-        if not inside or not fields or not fields[0].upper().startswith("X"):
-            (head if not inside and not tail else body if inside else tail).append(line)
+        if not inside:
+            (tail if tail else head).append(line)
+            continue
+        if not fields or not fields[0].upper().startswith("X"):
+            body.append(line)
             continue
 
         model = next((field for field in fields if field in MOS_MODELS + RESISTOR_MODELS), None)
