@@ -38,6 +38,21 @@ MAX_STRIP_WIDTH = 5.0
 MIN_STRIP_LENGTH = 0.5
 MAX_STRIP_LENGTH = 12.0
 UNIT_STRIP_WIDTH = 0.5
+
+# Current rating of a strip. +10 dBm at a 50 ohm port is 1 V peak, and each
+# leg is taken with that whole voltage across it and its switch ideal (20 mA
+# at most, the port's own current). The peak is held against the DC limits of
+# the SG13G2 process specification (11 years at 105 C): rppd 1.2 mA/um of
+# width (section 2.8), and Metal1 1 mA/um (section 2.15) on the head's Metal1,
+# which is 0.04 um narrower than the strip. Metal1 binds on every strip wider
+# than 0.24 um. A leg over the rating takes strips in series at the branch's
+# one length, which keeps its end fraction: each strip then sees a share of the
+# voltage, at about the area of one strip as long as the chain.
+V_PEAK = 1.0
+I_PORT = 20e-3
+J_RPPD = 1.2e-3
+J_HEAD = 1.0e-3
+HEAD_INSET = 0.04
 GRID = 0.005
 
 # rppd outline as the SG13_dev rppd PCell draws it (b=0), measured in KLayout.
@@ -614,15 +629,32 @@ class Strips:
         return replace(self, ohms=self.ohms / parallel, parallel=self.parallel * parallel)
 
 
-def strips_for(ohms, length):
+def strip_rating(width):
+    """Peak current one strip may carry at +10 dBm, A."""
+    return min(J_RPPD * width, J_HEAD * (width - HEAD_INSET))
+
+
+def leg_current(ohms):
+    return min(I_PORT, V_PEAK / ohms)
+
+
+def strips_for(ohms, length, current=None, odd=False):
+    """Strips of one length for a leg of ohms that carries current at +10 dBm.
+
+    odd asks for an odd count in series, so that a chain ends on the far head
+    (the R1 halves run from a port on top to M1 below)."""
+    current = leg_current(ohms) if current is None else current
     narrowest = rppd_ohms(MIN_STRIP_WIDTH, length)
-    if ohms > narrowest * (1.0 + 1e-9):
-        series = math.ceil(ohms / narrowest - 1e-9)
-        width = max(MIN_STRIP_WIDTH, snap(rppd_width(ohms / series, length)))
-        return Strips(ohms, 1, series, width, length)
-    parallel = max(1, math.ceil(rppd_width(ohms, length) / MAX_STRIP_WIDTH - 1e-9))
-    width = max(MIN_STRIP_WIDTH, snap(rppd_width(ohms * parallel, length)))
-    return Strips(ohms, parallel, 1, width, length)
+    least = math.ceil(ohms / narrowest - 1e-9) if ohms > narrowest * (1.0 + 1e-9) else 1
+    for series in range(least, least + 64):
+        if odd and series % 2 == 0:
+            continue
+        ohms_strip = ohms / series
+        parallel = max(1, math.ceil(rppd_width(ohms_strip, length) / MAX_STRIP_WIDTH - 1e-9))
+        width = max(MIN_STRIP_WIDTH, snap(rppd_width(ohms_strip * parallel, length)))
+        if current / parallel <= strip_rating(width) * (1.0 + 1e-9):
+            return Strips(ohms, parallel, series, width, length)
+    raise SolverError(f"no chain of {length} um strips carries {current * 1e3:.1f} mA in {ohms:.1f} ohm")
 
 
 def fingers_for(width_um):
@@ -656,7 +688,8 @@ def branch_strips(branch, length, unit=None):
     """One side of a branch: an R1 half, the shunt main leg and the trim sub-legs."""
     if unit is None:
         unit = strips_for(unit_ohms(branch), length)
-    legs = [("R1 half", strips_for((1.0 - branch.f1) * branch.series_ohms / 2, length)),
+    series_leg = (1.0 - branch.f1) * branch.series_ohms
+    legs = [("R1 half", strips_for(series_leg / 2, length, leg_current(series_leg), odd=True)),
             ("shunt main", strips_for(main_ohms(branch), length))]
     legs += [(f"trim {bit}", unit.copies(2 ** bit)) for bit in range(TRIM_BITS)]
     return legs
@@ -921,6 +954,17 @@ TABLE_NOTES = [
     "  state. Over mismatch the untrimmed step spreads wider (0.072 to 0.101 dB over 40",
     "  samples), so the trimmed error sits nearer half an LSB. Its mean over the 40",
     "  samples rises from 0.034 to 0.039 dB and its worst from 0.054 to 0.059 dB.",
+    "",
+    "8. Current rating",
+    "",
+    "  The sizes of section 7 put up to 10 mA peak at +10 dBm through one strip of a",
+    "  main shunt leg, over the 1.2 mA/um of rppd and the 1 mA/um of the Metal1 on its",
+    "  head. The solver now gives every strip its peak current within both, with the",
+    "  whole volt across its leg, and chains a main leg's strips in series where one",
+    "  strip would carry too much. The least-area length of the -12 to -24 dB branches",
+    "  moves from 1.28 to 1.68 um, the rppd area rises from 1477 to 2175 um2, and the",
+    "  end fraction stays common to each branch. The rows with these sizes come from",
+    "  the CI run that the README names.",
 ]
 
 

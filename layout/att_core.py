@@ -703,10 +703,10 @@ def draw_branch(sheet, branch, legs, y0):
     a_top = y_switch + max(s.finger_max for s in shunts) + 1.4
     lower = max(s.bottom.height() for s in shunts)
     L = max(series.length, max(s.length for s in shunts))
-    y_body = max(a_top + 0.6 + lower + HEAD,
+    y_body = snap(max(a_top + 0.6 + lower + HEAD,
                  y_vss + vss_height + 1.0 + series.collector + GAP + HEAD,
-                 y_vss + vss_height + 1.0 + series.collector + GAP + 1.0 + series.active / 2 - series.length / 2)
-    y_m1 = y_body + series.length / 2 - series.active / 2
+                 y_vss + vss_height + 1.0 + series.collector + GAP + 1.0 + series.active / 2 - series.length / 2))
+    y_m1 = snap(y_body + series.length / 2 - series.active / 2)
     y_track = min(y_body - HEAD, y_m1 - 1.0) - GAP
     upper = y_body + L + HEAD
     for shunt in shunts:

@@ -19,10 +19,15 @@ layout-png: layout
 	$(KLAYOUT) -r layout/att_core_png.py -rd gds=$(LAYOUT_GDS) -rd png=$(LAYOUT_PNG) \
 	    -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp
 
+# ---- metal shared by the ground returns: one VSS net a shunt leg ----
+VSS_LEGS := 8
+vss-return: layout
+	$(PYTHON_EXE) layout/vss_return.py $(LAYOUT_GDS) $(VSS_LEGS)
+
 # ---- function bench on the capacitance-only and the RC extraction ----
 # Outside CI. Each run has its own folder, and the table of steps is written
 # from both logs.
-rc-check: all
+rc-check: all vss-return
 	signoff sim layout/c_check.toml function --corner tt -j 1 --out $(RC_OUT)/c
 	signoff sim layout/rc_check.toml function --corner tt -j 1 --out $(RC_OUT)/rc
 	$(PYTHON) layout/rc_steps.py $(RC_OUT)/c $(RC_OUT)/rc

@@ -181,13 +181,40 @@ def test_strip_coefficient_with_length():
     assert sizing.rppd_tc(0.5) * 1e6 == pytest.approx(-222.0, abs=0.1)
 
 
-def lone(ohms):
-    return lambda length: [("r", sizing.strips_for(ohms, length))]
+def lone(ohms, current=None):
+    return lambda length: [("r", sizing.strips_for(ohms, length, current))]
 
 
 def test_least_area_length_of_a_low_value():
     # area grows with length for any fixed count, so the shortest strip wins
-    assert sizing.least_area_length(lone(12.0)) == pytest.approx(0.5)
+    # while the current rating does not bind
+    assert sizing.least_area_length(lone(12.0, 1e-3)) == pytest.approx(0.5)
+
+
+def test_strip_rating_binds_on_metal1():
+    # Metal1 over the head is 0.04 um narrower than the strip, at 1 mA/um
+    assert sizing.strip_rating(3.1) == pytest.approx(3.06e-3)
+    assert sizing.strip_rating(0.5) == pytest.approx(0.46e-3)
+
+
+def test_strips_in_series_carry_a_volt():
+    # -6 dB main shunt leg: 132 ohm with 1 V peak is 7.58 mA. One 1.31 um strip
+    # is 3.1 um wide (3.06 mA rated); n strips in series are n times as wide
+    # for the same leg. Two in series are two chains of 3.1 um strips (3.79 mA
+    # each, over), three are two chains of 4.65 um strips (4.61 mA rated).
+    strips = sizing.strips_for(132.0, 1.31)
+    assert (strips.parallel, strips.series) == (2, 3)
+    assert strips.realized == pytest.approx(132.0, rel=5e-3)
+    assert 1.0 / 132.0 / strips.parallel <= sizing.strip_rating(strips.width)
+    # R1 halves end on the far head, so their count in series is odd
+    half = sizing.strips_for(66.0, 1.31, 1.0 / 132.0, odd=True)
+    assert half.series % 2 == 1
+    assert 1.0 / 132.0 / half.parallel <= sizing.strip_rating(half.width)
+
+
+def test_no_chain_carries_the_current():
+    with pytest.raises(sizing.SolverError, match="carries"):
+        sizing.strips_for(1.0, 0.5, 100.0)
 
 
 def test_least_area_length_of_a_high_value():
