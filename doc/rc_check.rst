@@ -17,10 +17,12 @@ of every state. The two must agree within 0.05 dB.
 2. Shared return metal
 ----------------------
 
-A connectivity run of KLayout over Metal1 to TopMetal1 and their vias, without
-the substrate, finds eight separate nets that carry the VSS label, one for each
-shunt leg. The metal common to the input and output returns of a branch, up to
-the VSS pins, is therefore none, and its resistance is 0 ohm in every branch.
+``make vss-return`` runs layout/vss_return.py on the drawing. It connects
+Metal1 to TopMetal1 through their vias, without the substrate, and counts the
+separate metal nets that carry the VSS label. On the drawing of commit 411ff14
+it finds eight, one for each shunt leg. The metal common to the input and
+output returns of a branch, up to the VSS pins, is therefore none, and its
+resistance is 0 ohm in every branch against the 0.02 ohm allowed.
 
 3. Steps
 --------
@@ -31,7 +33,9 @@ The table below gives the step of each state relative to the through state.
 
 The capacitance-only run gives the steps in the first column. The RC run
 cannot stand beside it, for the reason given in section 4, so the check rests
-on the shared resistance of section 2.
+on the shared resistance of section 2. Both runs are of the earlier drawing
+named in section 4, before the main shunt legs became chains of strips in
+series, and were not repeated on the present one.
 
 ======== ============== ==============
 state    C only, dB     RC, dB (void)
