@@ -201,14 +201,22 @@ def sameness_text(folders):
             + ", which changed in the working tree while they ran.")
 
 
-def netlist_text(netlists):
+def netlist_text(netlists, folder):
     if not netlists:
         raise ValueError("the runs hold no figure")
-    kinds = sorted(netlists)
-    if kinds == ["schematic"]:
-        return "Every figure comes from the schematic (the netlist column of spec/values.csv)."
-    return ("The figures come from these netlists, by the netlist column of spec/values.csv: "
-            + ", ".join(kinds) + ".")
+    files = sorted((folder / "netlists").glob("*.spice"))
+    if not files:
+        raise FileNotFoundError(f"{folder / 'netlists'} holds no netlist")
+    schematic = [p.name.split(".")[0] for p in files if p.name.endswith(".schematic.spice")]
+    drawn = [p.name.split(".")[0] for p in files if not p.name.endswith(".schematic.spice")]
+    text = ""
+    if drawn:
+        text = ("The runs simulated the extraction of " + ", ".join(f"``{c}``" for c in drawn)
+                + " and the schematics of " + ", ".join(f"``{c}``" for c in schematic)
+                + " (the netlists folder of each run).")
+    else:
+        text = "Every cell was simulated as its schematic (the netlists folder of each run)."
+    return text + " Sign-off's netlist column of spec/values.csv reads " + ", ".join(sorted(netlists)) + "."
 
 
 def generated(folder, corners, rows):
@@ -223,7 +231,7 @@ def generated(folder, corners, rows):
     folders = [folder / c["name"] for c in corners] + [folder / f"mismatch_{c}" for c in MISMATCH_CORNERS]
     run = (f"The figures below were made by ``make crossings``, which runs ``signoff sim`` on "
            f"``{CONFIG.relative_to(ROOT)}`` into ``{folder}``. {tree_text(folder)} "
-           f"{netlist_text(netlists)} {sameness_text(folders)}")
+           f"{netlist_text(netlists, folders[0])} {sameness_text(folders)}")
     lines = [BEGIN, "",
              "2. Run", "======", "",
              *textwrap.wrap(run, 79, break_on_hyphens=False), "",

@@ -37,17 +37,11 @@ spec/table.md and spec/values.csv. Section 5 is written by hand.
 
 The figures below were made by ``make crossings``, which runs ``signoff sim``
 on ``crossings/eldstep_crossings.toml`` into ``build/crossings``. The run
-started at commit 77cd66c, and the working tree held uncommitted changes to
-``Makefile``, ``cells/att_core.spice``, ``cells/selector.spice``,
-``doc/sizing_table.txt``, ``eldstep/sizing.py``, ``signoff/eldstep.toml``,
-``signoff/eldstep_core.toml``, ``tests/test_sizing.py``, ``crossings/``,
-``doc/att_core_layout.png``, ``doc/crossings.rst``, ``layout/``,
-``notes/layout-fault-open-drain.md``, ``notes/layout-implant-slivers.md``,
-``notes/layout-via-margins.md``, ``notes/port-bus-capacitance.md``,
-``notes/settling-counted-from-edge.md``,
-``tests/faults/att_core_trim_swap.patch``. Every figure comes from the
-schematic (the netlist column of spec/values.csv). Every run simulated the same
-cell netlists.
+started at commit 0b4c93f, and the working tree held uncommitted changes to
+``rtl/eldstep_dec_model.sv``. The runs simulated the extraction of ``att_core``
+and the schematics of ``gate_drv``, ``selector`` (the netlists folder of each
+run). Sign-off's netlist column of spec/values.csv reads schematic. Every run
+simulated the same cell netlists.
 
 The crossings are defined as follows.
 
@@ -108,80 +102,80 @@ stand in each run folder's spec/table.md.
    * - ``function``
      - at most 1
      - dB
-     - 0.1076 met
-     - 0.1023 met
-     - 0.0996 met
-     - 0.0989 met
+     - 0.0555 met
+     - 0.2197 met
+     - 0.2225 met
+     - 0.0569 met
    * - ``step_error``
      - at most 0.4
      - dB
-     - 0.0181 met
-     - 0.0055 met
-     - 0.0125 met at -40 C, 1.08 V
-     - 0.0145 met at -40 C, 1.32 V
+     - 0.0482 met
+     - 0.0382 met
+     - 0.0402 met at 85 C, 1.32 V
+     - 0.0543 met at 27 C, 1.08 V
    * - ``step_error_untrimmed``
      - no limit
      - dB
-     - 0.1071 measured (stretch)
-     - 0.1028 measured (stretch)
-     - 0.0954 to 0.1004 measured (stretch)
-     - 0.095 to 0.1038 measured (stretch)
+     - 0.0482 measured (stretch)
+     - 0.219 measured (stretch)
+     - 0.2173 to 0.2223 measured (stretch)
+     - 0.0489 to 0.0543 measured (stretch)
    * - ``iip3_m12``
      - at least 20
      - dBm
-     - 34.58 met
-     - 31.24 met
-     - 31.41 met
-     - 34.51 met
+     - 33.46 met
+     - 30.1 met
+     - 30.46 met
+     - 33.65 met
    * - ``return_loss``
      - at least 10
      - dB
-     - 12.32 met
-     - 11.87 met
-     - 12.017 met
-     - 12.277 met
+     - 11.855 met
+     - 11.713 met
+     - 11.858 met
+     - 12.049 met
    * - ``through_il``
      - at most 3
      - dB
-     - 1.372 met
-     - 1.956 met
-     - 1.704 met
-     - 1.588 met
+     - 1.384 met
+     - 1.967 met
+     - 1.714 met
+     - 1.6 met
    * - ``settling``
      - at most 100
      - ns
-     - 66.83 met
-     - 53.99 met
-     - 55.39 met
-     - 63.8 met
+     - 66.6 met
+     - 53.63 met
+     - 55.27 met
+     - 63.23 met
    * - ``iddq``
      - at most 2
      - uA
-     - 0.0046159 met
-     - 0.35396 met
-     - 0.0040032 met
-     - 0.097529 met
+     - 0.0045849 met
+     - 0.35344 met
+     - 0.0039669 met
+     - 0.096983 met
    * - ``iip3_m12_stretch``
      - at least 26
      - dBm
-     - 34.58 met (stretch)
-     - 31.24 met (stretch)
-     - 31.41 met (stretch)
-     - 34.51 met (stretch)
+     - 33.46 met (stretch)
+     - 30.1 met (stretch)
+     - 30.46 met (stretch)
+     - 33.65 met (stretch)
    * - ``ip1db_m12``
      - at least 0
      - dBm
-     - 12.49 met (stretch)
-     - 10.89 met (stretch)
-     - 11.78 met (stretch)
-     - 11.69 met (stretch)
+     - 12.26 met (stretch)
+     - 10.43 met (stretch)
+     - 11.53 met (stretch)
+     - 11.13 met (stretch)
    * - ``recovery_through``
      - at most 10
      - mV
-     - 0.63631 met
-     - 0.062304 met
-     - 0.012863 met
-     - 0.58229 met
+     - 0.57437 met
+     - 0.073397 met
+     - 0.01304 met
+     - 0.40649 met
 
 4. IIP3 mismatch run
 ====================
@@ -205,18 +199,18 @@ slow cold corner, with the same seeds at both.
      - ``tt``
      - 20
      - at least 17
-     - 33.61 at sample 5
-     - 33.61
-     - 33.72
+     - 32.58 at sample 5
+     - 32.58
+     - 32.67
      - dBm
      - met
    * - ``iip3_m12_mismatch``
      - ``slow_cold``
      - 20
      - at least 17
-     - 29.96 at sample 5
-     - 29.96
-     - 30.11
+     - 28.66 at sample 1
+     - 28.66
+     - 28.79
      - dBm
      - met
 
@@ -225,28 +219,26 @@ slow cold corner, with the same seeds at both.
 5. Findings
 ===========
 
-In the run of section 2 every block works at every crossing, and every row is
-met on the schematic. No crossing case is therefore listed as open. The
-smallest margins are these: the settling time at ``slow_cold_high`` (66.8 ns
-against 100 ns), the return loss at ``fast_hot_low`` (11.87 dB against
-10 dB) and the through loss at ``fast_hot_low`` (1.96 dB against 3.0 dB).
+In the run of section 2 every block works at every crossing with att_core
+extracted, and every row is met. No crossing case is therefore listed as open.
+The smallest margins are these: the settling time at ``slow_cold_high``
+(66.6 ns against 100 ns), the return loss at ``fast_hot_low`` (11.71 dB
+against 10 dB) and the through loss at ``fast_hot_low`` (1.97 dB against
+3.0 dB). The lowest IIP3 at -12 dB is +28.66 dBm, in the mismatch run at
+``slow_cold``.
 
-The untrimmed step error is close to 0.1 dB at every crossing, against 0.014
-to 0.023 dB over the grid at the typical corner (``signoff sim
-signoff/eldstep.toml trim --corner tt --samples 10``, schematic, commit
-2755019). Its sign follows the resistor and capacitor
-models and neither the transistors nor the temperature. With bcs passives the
-steps come out about 0.1 dB large and every branch is trimmed to code 7, and
-with wcs passives they come out 0.1 dB small and every branch takes code 9.
-The trimmed error stays below 0.02 dB over the whole grid of both passives
-crossings, so codes chosen at 27 C and 1.2 V hold with the passives against
-the transistors. The cause of the resistor-dependent part has not been
-isolated by a separate run. An ideal Pi whose resistors all move by 10 %
-changes by only 0.02 dB, so the part does not come from the resistors alone.
+The crossing ``slow_cold_high`` ran from ``make crossings``. The other three
+crossings and the two mismatch runs were then started by hand with the same
+``signoff sim`` commands and run folders, when the target was changed to run
+its crossings at once, and the tables were written by
+crossings/crossings_table.py from all six folders.
+
+The untrimmed step error follows the resistor and capacitor models. With bcs
+passives (``slow_mos_bcs``) the steps come out about 0.22 dB off and every
+branch is trimmed to code 6, and with wcs passives (``fast_mos_wcs``)
+they stay within 0.055 dB at code 8. The trimmed error stays within 0.055 dB
+over the whole grid of both passives crossings, so codes chosen at 27 C and
+1.2 V hold with the passives against the transistors.
 
 The IIP3 mismatch run moves the -12 dB IIP3 by less than 0.2 dB over 20
 samples at either corner, far from the 17 dBm limit.
-
-Every figure here comes from the schematic, with ``att_core`` not yet drawn
-and without its estimated wire loads. Once the core has its layout key,
-``make crossings`` simulates its extraction and renews sections 2 to 4.

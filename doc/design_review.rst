@@ -167,7 +167,7 @@ The second round of review and the repairs taken before the core was drawn
      - Capacitance-only extraction makes VSS one ideal node, so resistance shared by a branch's input and output shunt returns (0.1 ohm moves the -24 dB step by 0.14 dB) is invisible.
      - serious
      - Each shunt leg returns on its own TopMetal1 strap to its own VSS pin (layout/att_core.py).
-     - A connectivity run over the drawn metal finds eight separate VSS pieces, so the shared resistance is 0 ohm against 0.02 ohm (doc/rc_check.rst). The RC run of make rc-check is void and stands in signoff/pending.
+     - make vss-return connects the drawn metal without the substrate and finds eight separate VSS nets, so the shared resistance is 0 ohm against 0.02 ohm (doc/rc_check.rst). The RC run of make rc-check is void and stands in signoff/pending as a tool matter.
    * - 13
      - With att_core drawn, the M1 fault patches a cell that no bench simulates.
      - serious
@@ -187,7 +187,7 @@ The second round of review and the repairs taken before the core was drawn
      - The passives-against-transistors crossings at 27 C and 1.2 V read only the trim residual.
      - serious
      - The trim bench runs its whole supply and temperature grid at both passives crossings (make crossings).
-     - doc/crossings.rst on the schematic: trimmed step error 0.0125 dB (ss with bcs) and 0.0145 dB (ff with wcs) over the grid.
+     - doc/crossings.rst with att_core extracted (make crossings from commit 0b4c93f): trimmed step error within 0.0402 dB (ss with bcs) and 0.0543 dB (ff with wcs) over the grid.
    * - a
      - Settling was counted from the decoder's sampling edge, 18 ns after the code moved (52.8 ns against 70.8 ns from the code).
      - serious
@@ -201,7 +201,7 @@ The second round of review and the repairs taken before the core was drawn
    * - c
      - Resistor arrays were set by a 7.4 to 7.6 um trim unit strip, 8177 um2 of rppd.
      - minor
-     - The solver chooses each branch's strip length (1.28 to 1.31 um) for the least drawn area within 0.002 dB of temperature drift, 1477 um2 in all.
+     - The solver chooses each branch's strip length for the least drawn area within 0.002 dB of temperature drift, 1477 um2 in all at 1.28 to 1.31 um. Once every strip was held within its current rating (section 4), 2175 um2 at 1.31 to 1.685 um.
      - doc/sizing_table.txt section 7, schematic: step_error 0.055 to 0.023 dB, return_loss 11.73 to 11.78 dB, step_error_mismatch 0.052 to 0.059 dB over 10 samples.
    * - d
      - Selector wire loads were not taken from the drawn core.
@@ -234,6 +234,37 @@ under notes/.
      - A declaration initialiser gives no reset edge. Benches drive rst_n
        from an initial block.
      - Decoder reset test: later.
+   * - Main shunt strips at up to 10 mA peak at +10 dBm, over the rppd
+       rating of 1.2 mA/um and the head Metal1 rating of 1 mA/um.
+     - Strip count and width came from resistance and area alone. The solver
+       now holds every strip within both ratings and chains a main leg's
+       strips in series at the branch's one length.
+     - layout/att_core.py reports no strip over its rating. Sparam and iip3
+       benches on the redrawn extracted core at slow_cold: return loss
+       11.635 dB, iip3_m12 +28.71 dBm (signoff sim on commit 0b4c93f).
+   * - Port buses on 10 um of Metal2 put 53 to 75 fF on each core port.
+     - Port buses moved to TopMetal1, 2 um wide for the same current.
+     - Extraction of att_core (att_core.wiring_fF) and the sparam bench.
+   * - Implant slivers between parallel rppd strips failed pSD.b and EXTB.b.
+     - One pSD and one EXTBlock box over each whole row.
+     - signoff's DRC of att_core in every CI run.
+   * - TopVia1 snapped 2.5 nm over its Metal5 pad edge (TV1.c).
+     - Via arrays are fitted with 5 nm more than the enclosure.
+     - signoff's DRC of att_core in every CI run.
+   * - The planted trim swap first left a drain open instead of swapping.
+     - Every sub-leg track runs over the whole bank of switches.
+     - Fault att_core_trim_swap fails LVS with the chains interchanged.
+   * - The function bench on the extracted core stalled past 30 minutes.
+     - KLU solver, and parallel fingers and strips merged with every
+       capacitor kept (make extracted).
+     - Every bench of signoff/eldstep.toml in CI.
+   * - Ports charged to +0.3 V after a +10 dBm blocker in the through state.
+     - A 10 kohm rhigh bleed from each port to VSS.
+     - Project row recovery_through at every corner.
+   * - Seven of eight shunt legs floated in the RC extraction.
+     - None in the drawing. The RC run stays open as a tool matter in
+       signoff/pending, and make vss-return finds no shared return metal.
+     - doc/rc_check.rst.
 
 5. IM3 floor of the two-tone bench
 ==================================
