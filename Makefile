@@ -11,7 +11,7 @@ CORNER      ?= tt
 BENCHES     := function trim iip3 p1db sparam settle iddq
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow clean
 
 all: venv cosim extracted
 
@@ -73,24 +73,31 @@ sizing: venv
 # the start of the run for the document.
 CROSS_CONFIG  := crossings/eldstep_crossings.toml
 CROSS_OUT     := build/crossings
-CROSS_J       ?= 3
+CROSS_J       ?= 2
 CROSS_BENCHES := function trim iip3 p1db sparam settle iddq recovery
 CROSS_AT      := slow_cold_high:temp=-40:vdd=1.32 fast_hot_low:temp=85:vdd=1.08 \
                  slow_mos_bcs fast_mos_wcs
 
 crossings: all
 	@mkdir -p $(CROSS_OUT); { git rev-parse --short HEAD; git status --porcelain; } > $(CROSS_OUT)/tree.txt
-	@status=0; for item in $(CROSS_AT); do \
+	@pids=""; for item in $(CROSS_AT); do \
 	    corner=$${item%%:*}; at=$$(echo "$$item:" | cut -d: -f2- | sed 's/:$$//; s/:/ --at /g'); \
 	    signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$corner $${at:+--at $$at} \
-	        --samples 0 -j $(CROSS_J) --out $(CROSS_OUT)/$$corner || status=1; \
+	        --samples 0 -j $(CROSS_J) --out $(CROSS_OUT)/$$corner > $(CROSS_OUT)/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
 	for corner in tt slow_cold; do \
 	    signoff sim $(CROSS_CONFIG) iip3 --corner $$corner --samples 20 \
-	        -j $(CROSS_J) --out $(CROSS_OUT)/mismatch_$$corner || status=1; \
+	        -j $(CROSS_J) --out $(CROSS_OUT)/mismatch_$$corner > $(CROSS_OUT)/mismatch_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) crossings/crossings_table.py $(CROSS_OUT) doc/crossings.rst || status=1; \
 	exit $$status
+
+# ---- decoder through the stock OpenROAD flow ----
+flow: venv
+	$(PYTHON) flow/flow_run.py
 
 clean:
 	rm -rf build spec

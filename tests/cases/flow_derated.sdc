@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------------------
+# flow_derated.sdc  Derates as write_sdc leaves them, one value each
+# ---------------------------------------------------------------------------
+create_clock -name clk -period 20.0000 [get_ports {clk}]
+set_clock_uncertainty -setup 0.2000 clk
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500

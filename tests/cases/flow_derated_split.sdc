@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# flow_derated_split.sdc  Derates split by type, path and edge
+# ---------------------------------------------------------------------------
+set_timing_derate -cell_delay -early -clock 0.9500
+set_timing_derate -cell_delay -early -data 0.9700
+set_timing_derate -net_delay -early 0.9400
+set_timing_derate -cell_delay -late 1.0600
+set_timing_derate -net_delay -late -rise 1.0500
+set_timing_derate -net_delay -late -fall 1.0800
+set_timing_derate -cell_check -late 1.0100
