@@ -8,14 +8,15 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/eldstep.toml
 BENCH       ?= function
 CORNER      ?= tt
-BENCHES     := function trim iip3 p1db sparam settle iddq
-TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt
+BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
+TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder clean
 
-all: venv cosim extracted
+all: venv cosim decoder extracted
 
 include rtl/cosim.mk
+include rtl/decoder.mk
 include layout/layout.mk
 
 # ---- Python environment ----
