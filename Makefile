@@ -11,7 +11,7 @@ CORNER      ?= tt
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table clean
 
 all: venv cosim decoder extracted
 
@@ -95,6 +95,11 @@ crossings: all
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) crossings/crossings_table.py $(CROSS_OUT) doc/crossings.rst || status=1; \
 	exit $$status
+
+# ---- model table, every setting and trim code at three corners ----
+model-table: all
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eldstep.model --table --corner tt slow_cold fast_hot \
+	    --core build/extracted/att_core_merged.spice --workdir build/model --output doc/model_table.txt
 
 # ---- decoder through the stock OpenROAD flow ----
 flow: venv

@@ -174,37 +174,45 @@ wrdata gate.dat cg
 """
 
 
-def write_spiceinit(workdir):
+def kit_models():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SweepError("PDK_ROOT is not set, so the kit's models cannot be found")
-    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    return Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def write_spiceinit(workdir):
+    osdi = kit_models().parent / "osdi"
     lines = ["set num_threads=1"]
     for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
         lines.append(f"osdi '{osdi / (name + '.osdi')}'")
     (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def run_deck(deck, workdir, outputs, name="sweeps"):
+    """Run one ngspice deck in workdir after removing its old output files."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    if shutil.which("ngspice") is None:
+        raise SweepError("ngspice is not on PATH")
+    for output in outputs:
+        (workdir / output).unlink(missing_ok=True)
+
+    (workdir / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"],
+                            cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SweepError(f"ngspice failed in {workdir} (see {name}.log)")
+    return workdir
 
 
 def run_sweeps(corner, workdir):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    models = write_spiceinit(workdir)
-    if shutil.which("ngspice") is None:
-        raise SweepError("ngspice is not on PATH")
-    for name in ("series.dat", "shunt.dat", "gate.dat"):
-        (workdir / name).unlink(missing_ok=True)
-
-    deck = SWEEP_DECK.format(corner=corner.name, models=models, mos=corner.mos,
+    deck = SWEEP_DECK.format(corner=corner.name, models=kit_models(), mos=corner.mos,
                              temp=corner.temp, vdd=corner.vdd, width=SWEEP_WIDTH_UM,
                              fingers=SWEEP_FINGERS, half=SWEEP_HALF_RANGE,
                              step=SWEEP_STEP)
-    (workdir / "sweeps.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", "sweeps.log", "sweeps.sp"],
-                            cwd=workdir, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SweepError(f"ngspice failed in {workdir} (see sweeps.log)")
-    return workdir
+    return run_deck(deck, workdir, ("series.dat", "shunt.dat", "gate.dat"))
 
 
 def read_columns(path, columns):
@@ -223,23 +231,27 @@ def read_columns(path, columns):
     return data
 
 
-def read_sweep(path):
-    data = read_columns(path, 2)
+def read_sweep(path, half_range=SWEEP_HALF_RANGE, columns=2):
+    data = read_columns(path, columns)
     voltage, current = data[:, 0], data[:, 1]
     if len(voltage) < 21:
         raise SweepError(f"sweep file {path} holds only {len(voltage)} points")
     if np.any(np.diff(voltage) <= 0):
         raise SweepError(f"sweep file {path} is not a rising voltage sweep")
-    if voltage[0] > -0.9 * SWEEP_HALF_RANGE or voltage[-1] < 0.9 * SWEEP_HALF_RANGE:
+    if voltage[0] > -0.9 * half_range or voltage[-1] < 0.9 * half_range:
         raise SweepError(f"sweep file {path} spans {voltage[0]:g} to {voltage[-1]:g} V, "
-                         f"not +-{SWEEP_HALF_RANGE:g} V")
+                         f"not +-{half_range:g} V")
     return voltage, current
+
+
+def fit_polynomial(x, y, degree=FIT_DEGREE):
+    """Coefficients c0, c1, ... of y against x, least squares."""
+    return np.polynomial.polynomial.polyfit(x, y, degree)
 
 
 def fit_switch(voltage, current, width_um):
     inside = np.abs(voltage) <= SWEEP_HALF_RANGE + 1e-9
-    coefficients = np.polynomial.polynomial.polyfit(voltage[inside], current[inside],
-                                                    FIT_DEGREE)
+    coefficients = fit_polynomial(voltage[inside], current[inside])
     g1, g3 = coefficients[1], coefficients[3]
     if not g1 > 0:
         raise SweepError("the sweep gives no positive on-conductance")
