@@ -1,0 +1,188 @@
+eldstep: 0 to 24 dB step attenuator for IHP SG13G2
+===================================================
+
+1. Design
+---------
+
+eldstep is a trimmed 50 ohm step attenuator for the receive path of a
+sub-3 GHz transceiver, placed between the antenna filter and the LNA. It
+gives 0, 6, 12, 18 or 24 dB of attenuation relative to its through state, on
+one 1.2 V supply, with every device an sg13_lv transistor, an rppd resistor or
+an rhigh resistor.
+
+The signal takes one of five paths. An input selector of series switches
+connects RFIN to a through wire or to one of four Pi branches, and an output
+selector connects the same path to RFOUT. Each Pi branch is sized for IM3
+cancellation after Cheng et al., "A Wideband IM3 Cancellation Technique for
+CMOS Pi- and T-attenuators" (section II-A and Appendix A): the third-order
+drain-source current of its series switch cancels that of its two shunt
+switches at the load, so a high IIP3 comes without wide switches. Each shunt
+leg carries a 4-bit binary trim bank whose switches sit at the same fraction
+of their leg's resistance as the main switch, so a trim code moves the step and
+leaves the cancellation in place. A synthesisable decoder turns a 3-bit code
+into path enables with break-before-make, and CMOS buffers drive the switch
+gates. The series gates are fed through rhigh resistors, so that they follow
+the channel at RF.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+                     clk rst_n code[2:0] trim6..trim24[3:0]
+                                    |
+                          +---------------------+
+                          |     eldstep_dec     |
+                          +---------------------+
+                       en[4:0]  sh[3:0]  tg6..tg24[3:0]
+                                    |
+                          +---------------------+
+                          |   gate_drv  x 25    |
+                          +---------------------+
+                                    |
+              +------------+                          +------------+
+    RFIN ----o|  selector  |--P0 ---- through ------- |  selector  |o---- RFOUT
+              |   (input)  |--P6  [ Pi -6 dB  + trim ]|  (output)  |
+              |            |--P12 [ Pi -12 dB + trim ]|            |
+              |            |--P18 [ Pi -18 dB + trim ]|            |
+              |            |--P24 [ Pi -24 dB + trim ]|            |
+              +------------+        att_core          +------------+
+
+The four Pi branches and their trim banks form the drawn core att_core,
+shown below (``make layout-png``). It passes the kit's DRC deck and LVS, and
+every figure of section 6 that names the extracted core was simulated on its
+Magic extraction with every capacitor kept.
+
+.. image:: att_core_layout.png
+   :width: 60%
+
+2. Pins
+-------
+
+The macro's pins are listed in the table below. The decoder's pins are
+digital and run on the same 1.2 V supply.
+
+============== ========= =====================================================
+Pin            Direction Function
+============== ========= =====================================================
+RFIN           analog    RF input, 50 ohm, at 0 V DC
+RFOUT          analog    RF output, 50 ohm, at 0 V DC
+VDD            supply    1.2 V for the gate buffers and the decoder
+VSS            supply    ground of the switches, resistor bodies and substrate
+clk            input     50 MHz clock of the decoder
+rst_n          input     asynchronous reset, active low, to -24 dB
+code[2:0]      input     attenuation code, synchronous to clk
+trim6[3:0]     input     trim code of the -6 dB branch, static
+trim12[3:0]    input     trim code of the -12 dB branch, static
+trim18[3:0]    input     trim code of the -18 dB branch, static
+trim24[3:0]    input     trim code of the -24 dB branch, static
+============== ========= =====================================================
+
+3. Operating conditions
+-----------------------
+
+Every row of section 6 holds over the conditions below.
+
+======================== ================== ====================================
+Parameter                Range              Note
+======================== ================== ====================================
+Supply VDD               1.08 to 1.32 V     one supply
+Temperature              -40 to 85 C        junction
+Process                  tt, ss, ff         with the matching resistor corners
+Source and load          50 ohm             100 fF of pad capacitance each side
+Frequency                0.4 to 2.5 GHz     return loss band
+Input power              up to +10 dBm      metal and resistor current ratings
+Clock                    50 MHz             decoder only
+======================== ================== ====================================
+
+4. Code map and decoder timing
+------------------------------
+
+The code selects a path as follows. Codes 5 to 7 select the -24 dB path,
+which is also the reset state.
+
+======= ============ ===========
+code    path         attenuation
+======= ============ ===========
+0       through      0 dB
+1       Pi -6 dB     6 dB
+2       Pi -12 dB    12 dB
+3       Pi -18 dB    18 dB
+4 to 7  Pi -24 dB    24 dB
+======= ============ ===========
+
+The code is sampled on the rising edge of clk. When the sampled path differs
+from the present one, the decoder runs one break cycle: every series enable
+goes low while the old branch's shunt enable stays high, so the old branch is
+shunted while its series gates decay and the gain never rises during a change.
+On the next edge the new path's series and shunt enables rise and the old
+shunt enable falls. A code that changes during the break is taken at its end.
+The decoder stops its own clock with the kit's latch clock gate whenever the
+code is static, so a static code draws no clock current inside the macro.
+
+The timing is summarised in the table below.
+
+=================================== =========== ===============================
+Parameter                           Value       Note
+=================================== =========== ===============================
+Code setup to clk rising            SETUP       constraint of the routed decoder
+Code hold after clk rising          HOLD        constraint of the routed decoder
+Sampling edge to new path           1 cycle     the break cycle, 20 ns at 50 MHz
+Output settled within 0.1 dB        SETTLE      from the code change, slow_cold
+Reset to -24 dB                     immediate   no clock needed
+Reset release                       2 cycles    synchronised inside the decoder
+=================================== =========== ===============================
+
+5. Trim procedure
+-----------------
+
+Each die is trimmed once at 27 C and 1.2 V. The procedure measures S21 at
+1 GHz in the through state and in every branch at each of the 16 trim codes,
+and picks for each branch the code whose attenuation relative to the through
+state lies nearest its nominal step. The four codes are then applied as the
+static inputs trim6 to trim24. One LSB moves a step by about 0.1 dB, and code
+8 is nominal. The trim gates follow each branch's registered shunt enable, so
+a branch holds its code in reset with no clock.
+
+6. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification and of the project's
+own, with its limit, its figure at the typical corner (tt, 27 C, 1.2 V, where
+the row runs there), its worst figure and where that was found. The analog
+rows simulate the extracted att_core with the selectors and gate buffers as
+schematics with wire loads computed from the drawn core's port positions.
+
+.. begin characteristics
+.. end characteristics
+
+7. Typical curves
+-----------------
+
+The curves below are drawn by ``doc/plot_curves.py`` from the recorded runs
+that each names.
+
+.. image:: curve_sparam.png
+   :width: 70%
+
+.. image:: curve_step_error.png
+   :width: 70%
+
+.. image:: curve_settling.png
+   :width: 70%
+
+8. Application notes
+--------------------
+
+The RF ports sit at 0 V DC, so the parts on either side must be AC-coupled. A
+bleed of about 10 kohm at each port holds it at ground after a large signal
+has forward-biased the drain junctions of the selectors.
+
+VDD feeds the 25 gate buffers and the decoder. With a static code the macro
+draws no current but leakage. A code change charges the gates of the old and
+new paths once.
+
+Reset sets the -24 dB path at once, with no clock, which is the safe state
+for the LNA at power-up. Trim codes apply in reset as well.
+
+eldstep has no feedback amplifier, no self-biased block and no memory, so no
+stability, start-up or pattern figures apply.
