@@ -47,6 +47,8 @@ def source_of(name):
         return "routed decoder"
     if name.startswith("core_"):
         return "extracted core"
+    if name == "iddq":
+        return "extracted core, schematic selectors, decoder cells"
     return "extracted core, schematic selectors"
 
 

@@ -6,15 +6,16 @@ eldstep CI run time
 ==============
 
 Every bench runs one ngspice process on one thread, so the time of a run is
-its CPU time. The times below are the wall-clock life of each run folder in the
-CI run of commit b0ad448 (a fresh clone with an empty HOME, ``bash .ci/run``,
-8 cores, att_core extracted and merged by ``make extracted``), taken from the
-first and last file each run wrote. The fault runs are read from sign-off's
-check times.
+its CPU time. The flow bench runs OpenROAD on one thread, and the decoder
+bench runs Icarus. The times below are the wall-clock life of each run folder
+in the CI run of commit 6b99aea (a fresh clone with an empty HOME, ``bash
+.ci/run``, 8 cores, att_core extracted and merged by ``make extracted``),
+taken from the first and last file each run wrote by
+``doc/run_times.py build/signoff``. The trim bench runs nine supply and
+temperature points at every corner, summed in its corner's column, and ten
+mismatch samples at tt; the iip3 bench adds 20 mismatch samples at tt.
 
-The table below gives the seconds of each bench at each corner. The trim bench
-runs nine supply and temperature points at every corner and ten mismatch
-samples at tt, and the iip3 bench adds 20 mismatch samples at tt.
+The table below gives the seconds of each bench at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -23,75 +24,103 @@ samples at tt, and the iip3 bench adds 20 mismatch samples at tt.
      - tt
      - slow_cold
      - fast_hot
-     - Samples
+     - samples
+     - other
      - Sum
+   * - decoder_tb
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 0
+   * - flow
+     - 153
+     - 
+     - 
+     - 
+     - 
+     - 153
    * - function
-     - 378
-     - 380
-     - 380
-     -
-     - 1138
-   * - trim (9 points each)
-     - 161
-     - 179
-     - 151
-     - 186
-     - 678
-   * - iip3
-     - 156
-     - 160
-     - 170
-     - 3406
-     - 3892
-   * - p1db
-     - 306
-     - 307
-     - 271
-     -
-     - 884
-   * - sparam (with the supply rows)
-     - 10
-     - 22
-     - 21
-     -
-     - 54
-   * - settle
-     -
-     - 505
-     -
-     -
-     - 505
+     - 550
+     - 550
+     - 545
+     - 
+     - 
+     - 1644
    * - iddq
-     - 24
-     -
-     -
-     -
-     - 24
-   * - recovery
-     - 88
-     - 89
-     - 96
-     -
      - 273
+     - 
+     - 
+     - 
+     - 
+     - 273
+   * - iip3
+     - 206
+     - 202
+     - 203
+     - 3737
+     - 
+     - 4348
+   * - model
+     - 318
+     - 307
+     - 348
+     - 
+     - 
+     - 974
+   * - p1db
+     - 373
+     - 389
+     - 370
+     - 
+     - 
+     - 1133
+   * - recovery
+     - 105
+     - 112
+     - 91
+     - 
+     - 
+     - 307
+   * - settle
+     - 
+     - 1426
+     - 
+     - 
+     - 
+     - 1426
+   * - sparam
+     - 13
+     - 26
+     - 22
+     - 
+     - 
+     - 61
+   * - trim
+     - 214
+     - 262
+     - 238
+     - 182
+     - 
+     - 896
    * - core_iip3 (eldstep_core)
-     - 66
-     - 67
-     - 65
-     -
-     - 198
+     - 104
+     - 108
+     - 110
+     - 
+     - 
+     - 322
 
 2. Budget
 =========
 
-The benches sum to 7646 s, and the two circuit faults of signoff/eldstep.toml
-took 427 s of wall time for their reruns of function_tt and settling. In all
-about 135 core-minutes, against 36.6 with the schematic core (CI run of commit
-a6f3a85), because the extracted core carries 4131 capacitors. On 8 cores the
-whole of ``.ci/run`` took 29 minutes, of which sign-off's spec check of the
-macro took 1127 s. The two-tone mismatch run is the largest share at 57
-core-minutes. DRC, LVS and extraction of att_core take under a minute.
-
-On a machine with 2 cores the same run is estimated at about 75 minutes,
-inside CI's 120 minutes but over the 30 minutes aimed at. The decoder's own
-bench, its flow and the model are not built yet, so their time is not counted
-here.
+The benches sum to 11536 s, about 192 core-minutes, against 135 in the CI
+run of commit b0ad448. The increase is the model bench (974 s), the iddq
+bench with the decoder at transistor level (273 s against 24 s), the flow
+(153 s) and the longer extracted runs of the redrawn core. Sign-off's spec
+check of the macro took 1381 s of wall time and its three fault reruns 475 s.
+DRC, LVS and extraction of att_core take under a minute. The whole of
+``.ci/run`` took 34 minutes on 8 cores, over the 30 minutes aimed at. The
+two-tone mismatch run is still the largest share. On a machine with 2 cores
+the same run is estimated at about 100 minutes, inside CI's 120 minutes.

@@ -10,7 +10,7 @@ requirements and the plan. Each finding below gives the case that failed, its
 severity, the fix taken or the reason for none, and the test or run that covers
 it. The figures in the last column come from the schematic, in the CI run of
 commit a6f3a85 unless stated, and each names its bench and corner. A cover
-marked "later" is not built yet and stands in signoff/pending.
+that names a later run gives its figure there.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,9 @@ marked "later" is not built yet and stands in signoff/pending.
      - Each trim gate is the registered shunt enable ANDed with the static
        trim input (rtl/eldstep_dec.sv).
      - Function bench, reset state (function_tt, function). Decoder bench
-       check with no clock: later.
+       (row decoder_bench) and reset test (row decoder_reset) check the trim
+       gates in reset with no clock: 0 failures and 0 unknowns over 3292 and
+       50 checks (signoff sim decoder_tb, commit df94da4).
    * - 5
      - M1 of the -12 dB branch at half width leaves IIP3 above +20 dBm, so the
        fault cannot fail iip3_m12.
@@ -68,7 +70,8 @@ marked "later" is not built yet and stands in signoff/pending.
      - serious
      - The model adds the third-order charge of every junction and off switch
        from C-V sweeps.
-     - Row model_agreement: later.
+     - Row model_agreement: 0.99, 1.30 and 2.46 dB at tt, slow_cold and
+       fast_hot (model bench, working tree of commit 70634bd).
    * - 7
      - The iip3 bench over 100 ns at three corners, 20 samples and fault
        reruns alone exceeds 60 core-minutes.
@@ -83,7 +86,9 @@ marked "later" is not built yet and stands in signoff/pending.
      - The decoder gates its own clock with sg13g2_lgcp_1, and every flop sits
        behind the gate. The iddq bench is to include the decoder as standard
        cells at transistor level.
-     - Iddq bench covers the analog macro only. Decoder share: later.
+     - Iddq bench with the decoder as standard cells at transistor level and
+       its clock running: 0.680 uA at tt, 0.661 uA of it the decoder (signoff
+       sim iddq, commit df94da4).
    * - 9
      - Shunts that fall with the series enables let the output rise 11 dB
        above the -24 dB level for about 6 ns.
@@ -97,7 +102,8 @@ marked "later" is not built yet and stands in signoff/pending.
      - minor
      - Accepted, because every shunt enable goes high at reset and the output
        stays at or below the through level.
-     - Decoder bench expected outputs: later.
+     - Decoder bench (row decoder_bench), reset asserted in every state
+       against the reference model: 0 failures.
    * - 11
      - R_g C_g of 6 ns gives a bootstrap corner of 53 MHz, not 40 MHz, because
        C_gs is half of C_g in triode.
@@ -145,8 +151,9 @@ chosen.
        clock gate. The iddq bench is to run on the routed netlist with its
        clock wire load, and the flow must not buffer the clock ahead of the
        gate.
-     - Not built yet: the decoder's standard-cell netlist and its flow are
-       listed in signoff/pending.
+     - Flow bench: no cell between the clk port and the clock gate in the
+       routed decoder (own row flow_clock_gate_direct), routed clock net
+       6.9 fF against the 45 fF of the iddq bench.
 
 3. Review of the plan for corners, layout, model and logic
 ==========================================================
@@ -172,12 +179,12 @@ The second round of review and the repairs taken before the core was drawn
      - With att_core drawn, the M1 fault patches a cell that no bench simulates.
      - serious
      - The layout script reads every size from the cell, and the fault's build is make extracted, which redraws and re-extracts the core. The patch is regenerated on the new sizes.
-     - Fault m1_m12_half_width in signoff/eldstep.toml: function_tt reads 0.772 dB against 0.5 dB on the extracted core (CI run of commit b0ad448).
+     - Fault m1_m12_half_width in signoff/eldstep.toml: function_tt reads 0.792 dB against 0.5 dB on the extracted core (CI run of commit 6b99aea). The same patch moves the model's -12 dB step from 12.094 to 12.784 dB and its IIP3 from +33.61 to +29.08 dBm (model bench at tt on a patched copy).
    * - 14
      - Agreement on the macro's IIP3 cannot show that the model's cancellation is right.
      - serious
      - The model bench is to compare the -12 dB branch alone and the untrimmed steps as well.
-     - Not built yet: the model stands in signoff/pending. The branch-alone circuit exists as the core_iip3 bench (+38.37 dBm at tt on the schematic).
+     - Model bench, own rows model_core_agreement (at most 3 dB) and model_step_agreement (at most 0.1 dB): 2.11, 2.65 and 4.00 dB at tt, slow_cold and fast_hot, and within 0.008 dB (signoff sim of the model bench at each corner on the working tree of commit 70634bd). The miss at fast_hot stands in signoff/pending.
    * - 15
      - The selectors' wire loads stay estimated while the drawn core sets their length.
      - serious
@@ -233,7 +240,8 @@ under notes/.
    * - Decoder outputs unknown in Icarus with reset low from time zero.
      - A declaration initialiser gives no reset edge. Benches drive rst_n
        from an initial block.
-     - Decoder reset test: later.
+     - Decoder reset test (row decoder_reset), which also drives the
+       registers unknown with the clock low, high and stopped.
    * - Main shunt strips at up to 10 mA peak at +10 dBm, over the rppd
        rating of 1.2 mA/um and the head Metal1 rating of 1 mA/um.
      - Strip count and width came from resistance and area alone. The solver
@@ -261,6 +269,17 @@ under notes/.
    * - Ports charged to +0.3 V after a +10 dBm blocker in the through state.
      - A 10 kohm rhigh bleed from each port to VSS.
      - Project row recovery_through at every corner.
+   * - Decoder drew 0.66 uA with its clock gated, over its 0.5 uA share.
+     - The kit's latch clock gate toggles inside on every clock cycle. No
+       fix, because the kit has no smaller clock gate and the row holds.
+     - iddq bench with the decoder as standard cells at transistor level:
+       0.680 uA against 2 uA at tt.
+   * - The model reads the -12 dB branch alone 2.1 to 4.0 dB high.
+     - M1's gate follows its channel only through its capacitance, and the
+       floating gate's charge term is not modelled yet. Body-effect and
+       gate-departure terms closed part of the gap.
+     - Row model_core_agreement, missed at fast_hot and listed in
+       signoff/pending.
    * - Seven of eight shunt legs floated in the RC extraction.
      - None in the drawing. The RC run stays open as a tool matter in
        signoff/pending, and make vss-return finds no shared return metal.
