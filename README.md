@@ -115,8 +115,10 @@ against input power and against the width of M1 are not drawn yet, and the
 RC check of the ground returns waits on the tool (signoff/pending).
 
 `signoff run --release` passed on signoff/eldstep_core.toml (SIGNOFF PASS,
-run on the working tree of commit 6b99aea). On signoff/eldstep.toml it cannot
-pass while signoff/pending holds an item; its result is RELEASE_MACRO.
+run on the working tree of commit 6b99aea). On signoff/eldstep.toml, run on the same tree, the
+release run ends SIGNOFF FAIL: its spec check fails on the one missed row,
+model_core_agreement (24 of 25 rows met), which a release does not allow
+open, and its three faults are caught.
 
 The crossings of the process, supply and temperature ranges ran with att_core
 extracted (`make crossings`, doc/crossings.rst), and every row was met there.
