@@ -90,26 +90,68 @@ def test_gate_not_reached():
         flow_run.gate_path_cells(case("flow_gate_path_missing.rpt"))
 
 
+# ---- clock wire from the parasitics ----
+# Two nets of a routed decoder, typed in small: the clock port net to the
+# clock gate and the gated clock net.
+CLOCK_NETS = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "eldstep_dec"
+*DIVIDER /
+*DELIMITER :
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*64 gclk
+*65 clk
+*264 clock_gate
+
+*PORTS
+clk I
+
+*D_NET *64 0.00069
+*CONN
+*I *264:GCLK O *D sg13g2_lgcp_1
+*I *265:A I *D sg13g2_buf_4
+*CAP
+1 *264:GCLK 0.00035
+2 *265:A 0.00034
+*END
+
+*D_NET *65 0.00691175
+*CONN
+*P clk I
+*I *264:CLK I *D sg13g2_lgcp_1
+*CAP
+1 clk 0.00326377
+2 *65:11 0.00326377
+3 *200:A2 *65:11 0.00012874
+*END
+"""
+
+
 def test_clock_wire_pf():
-    assert flow_run.net_capacitance_ff(case("flow_clock_net.spef"), "clk") == pytest.approx(6.91175, rel=1e-9)
+    assert flow_run.net_capacitance_ff(CLOCK_NETS, "clk") == pytest.approx(6.91175, rel=1e-9)
 
 
 def test_clock_wire_ff():
-    assert flow_run.net_capacitance_ff(case("flow_clock_net_ff.spef"), "clk") == pytest.approx(0.00691175, rel=1e-9)
+    text = CLOCK_NETS.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert flow_run.net_capacitance_ff(text, "clk") == pytest.approx(0.00691175, rel=1e-9)
 
 
 def test_gated_clock_wire():
-    assert flow_run.net_capacitance_ff(case("flow_clock_net.spef"), "gclk") == pytest.approx(0.69, rel=1e-9)
+    assert flow_run.net_capacitance_ff(CLOCK_NETS, "gclk") == pytest.approx(0.69, rel=1e-9)
 
 
 def test_clock_wire_garbled():
     with pytest.raises(ValueError):
-        flow_run.net_capacitance_ff(case("flow_clock_net_garbled.spef"), "clk")
+        flow_run.net_capacitance_ff(CLOCK_NETS.replace("*C_UNIT 1 PF\n", ""), "clk")
 
 
 def test_clock_wire_missing_net():
     with pytest.raises(ValueError):
-        flow_run.net_capacitance_ff(case("flow_clock_net.spef"), "rst_n")
+        flow_run.net_capacitance_ff(CLOCK_NETS, "rst_n")
 
 
 # ---- constraints ----
