@@ -11,7 +11,7 @@ CORNER      ?= tt
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table curves clean
 
 all: venv cosim decoder extracted
 
@@ -100,6 +100,13 @@ crossings: all
 model-table: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eldstep.model --table --corner tt slow_cold fast_hot \
 	    --core build/extracted/att_core_merged.spice --workdir build/model --output doc/model_table.txt
+
+# ---- datasheet curves, IIP3 against tone power and against the width of M1 ----
+# Outside CI. Both sweeps run at tt, two ngspice processes at a time, and
+# doc/plot_curves.py draws them from the table.
+curves: all
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/curve_sweeps.py --workdir build/curves \
+	    --output doc/curve_table.txt
 
 # ---- decoder through the stock OpenROAD flow ----
 flow: venv

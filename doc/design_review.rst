@@ -184,7 +184,7 @@ The second round of review and the repairs taken before the core was drawn
      - Agreement on the macro's IIP3 cannot show that the model's cancellation is right.
      - serious
      - The model bench is to compare the -12 dB branch alone and the untrimmed steps as well.
-     - Model bench, own rows model_core_agreement (at most 3 dB) and model_step_agreement (at most 0.1 dB): 2.11, 2.65 and 4.00 dB at tt, slow_cold and fast_hot, and within 0.008 dB (signoff sim of the model bench at each corner on the working tree of commit 70634bd). The miss at fast_hot stands in signoff/pending.
+     - Model bench, own rows model_core_agreement (at most 3 dB) and model_step_agreement (at most 0.1 dB): 1.95, 2.47 and 2.02 dB at tt, slow_cold and fast_hot, and within 0.009 dB (signoff sim of the model bench at each corner on the working tree of commit 26d31ca, with the off switches' subthreshold current modelled). The first model read 4.00 dB at fast_hot (notes/model-core-agreement.md).
    * - 15
      - The selectors' wire loads stay estimated while the drawn core sets their length.
      - serious
@@ -274,12 +274,12 @@ under notes/.
        fix, because the kit has no smaller clock gate and the row holds.
      - iddq bench with the decoder as standard cells at transistor level:
        0.680 uA against 2 uA at tt.
-   * - The model reads the -12 dB branch alone 2.1 to 4.0 dB high.
-     - M1's gate follows its channel only through its capacitance, and the
-       floating gate's charge term is not modelled yet. Body-effect and
-       gate-departure terms closed part of the gap.
-     - Row model_core_agreement, missed at fast_hot and listed in
-       signoff/pending.
+   * - The model read the -12 dB branch alone 2.1 to 4.0 dB high.
+     - The off selector switches across the branch ports conduct in
+       subthreshold at fast_hot, and the model carried off switches as
+       charges only. Their DC current is now swept and modelled, and the
+       series switch's gate charge is added as well.
+     - Row model_core_agreement, 1.95 to 2.47 dB at the three corners.
    * - Seven of eight shunt legs floated in the RC extraction.
      - None in the drawing. The RC run stays open as a tool matter in
        signoff/pending, and make vss-return finds no shared return metal.

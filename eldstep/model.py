@@ -44,6 +44,14 @@ CV_RANGE = 0.3
 CV_STEP = 0.02
 CV_FREQUENCY = 1e8
 CV_DEGREE = 4
+CHARGE_DRAIN = (0.1, 0.025)
+CHARGE_COMMON = (0.3, 0.1)
+CHARGE_GATE = (0.05, 0.05)
+CHARGE_DEGREE = 4
+OFF_DRAIN = (0.06, 0.005)
+OFF_COMMON = (0.06, 0.01)
+OFF_GATE = (0.06, 0.01)
+OFF_DEGREE = 5
 STRIP_VOLTS = 0.01
 
 KIT_DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh"}
@@ -235,6 +243,31 @@ class ChargeFit:
 
 
 @dataclass(frozen=True)
+class GateCharge:
+    """Gate charge of an on series switch beyond its linear gate capacitance,
+    q = sum of coefficient vd^i vc^j vx^k over orders two and three, per um."""
+    terms: tuple         # (coefficient C/um, (i, j, k))
+
+
+@dataclass(frozen=True)
+class OffSwitch:
+    """Off switch at zero bias: gate capacitances per um, and its channel's
+    subthreshold current i = g1 vd + sum of coefficient vd^i vc^j vx^k over
+    orders two and three, per um, with vx the gate against the channel midpoint."""
+    gate_drain_um: float
+    gate_source_um: float
+    gate_body_um: float
+    g1_um: float
+    terms: tuple         # (coefficient A/um, (i, j, k))
+
+    def follow(self, width_um, load_farads):
+        """Share of the channel midpoint that a floating gate follows through
+        its own capacitances, against the body and the load on its node."""
+        channel = (self.gate_drain_um + self.gate_source_um) * width_um
+        return channel / (channel + self.gate_body_um * width_um + load_farads)
+
+
+@dataclass(frozen=True)
 class Parameters:
     series: SeriesFit
     shunt: ShuntFit
@@ -242,7 +275,9 @@ class Parameters:
     off_held: ChargeFit     # off switch, gate held at VSS, drain to source
     off_across: ChargeFit   # off switch, gate floating, drain to source
     off_common: ChargeFit   # off switch, gate floating, drain and source to the body
+    off: OffSwitch
     strips: dict            # (kind, w um, l um) -> (ohms, farads to the body)
+    gate_charge: GateCharge = GateCharge(())
 
 
 SWEEP_DECK = """\
@@ -288,6 +323,45 @@ vm_common x d_common 0
 xm_common d_common g_common d_common 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
 rg_common g_common 0 1g
 
+* off switch gate capacitances at zero bias
+vcap_g cap_g 0 dc 0 ac 1
+vcap_d cap_d 0 0
+vcap_s cap_s 0 0
+xm_cap cap_d cap_g cap_s 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+
+* off switch conduction, drain and source about oc, gate at oc + ox
+vod od 0 0
+voc oc 0 0
+vox ox 0 dc 0
+eod d_off oc od 0 0.5
+eos s_off oc od 0 -0.5
+eog g_off oc ox 0 1
+vm_off d_off dm_off 0
+xm_off dm_off g_off s_off 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+
+* gate charge of the series switch, channel on, gate bootstrapped, one copy
+* for each AC drive (vd, vc and the gate)
+vqd qd 0 dc 0
+vqc qc 0 dc 0
+vqx qx 0 dc 0
+vad qd_d qd dc 0 ac 1
+ed_d d_d qc qd_d 0 0.5
+es_d s_d qc qd_d 0 -0.5
+ex_d x_d qc qx 0 1
+vg_d g_d x_d dc {{vdd}}
+xm_d d_d g_d s_d 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+vac qc_c qc dc 0 ac 1
+ed_c d_c qc_c qd 0 0.5
+es_c s_c qc_c qd 0 -0.5
+ex_c x_c qc_c qx 0 1
+vg_c g_c x_c dc {{vdd}}
+xm_c d_c g_c s_c 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+ed_g d_g qc qd 0 0.5
+es_g s_g qc qd 0 -0.5
+ex_g x_g qc qx 0 1
+vg_g g_g x_g dc {{vdd}} ac 1
+xm_g d_g g_g s_g 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+
 * resistor strips, each geometry of the netlist
 {strips}
 
@@ -309,6 +383,45 @@ while count < {cv_points}
   let count = count + 1
 end
 
+* gate charge derivatives over vd, vc and vx
+let gate_index = 0
+while gate_index < {charge_gate_points}
+  let common_index = 0
+  while common_index < {charge_common_points}
+    let drain_index = 0
+    while drain_index < {charge_drain_points}
+      let gate_level = -{charge_gate} + gate_index * {charge_gate_step}
+      let common_level = -{charge_common} + common_index * {charge_common_step}
+      let drain_level = -{charge_drain} + drain_index * {charge_drain_step}
+      alter vqx dc = gate_level
+      alter vqc dc = common_level
+      alter vqd dc = drain_level
+      ac lin 1 {cv_frequency} {cv_frequency}
+      let q_drain = imag(i(vg_d)) / (2 * pi * {cv_frequency})
+      let q_common = imag(i(vg_c)) / (2 * pi * {cv_frequency})
+      let q_gate = imag(i(vg_g)) / (2 * pi * {cv_frequency})
+      echo "$&drain_level $&common_level $&gate_level $&q_drain $&q_common $&q_gate" >> gate_charge.dat
+      destroy all
+      let drain_index = drain_index + 1
+    end
+    let common_index = common_index + 1
+  end
+  let gate_index = gate_index + 1
+end
+
+* off switch conduction, one drain and midpoint sweep a gate level
+set appendwrite
+let off_index = 0
+while off_index < {off_gate_points}
+  let off_level = -{off_gate} + off_index * {off_gate_step}
+  alter vox dc = off_level
+  dc vod -{off_drain} {off_drain} {off_drain_step} voc -{off_common} {off_common} {off_common_step}
+  wrdata off_conduction.dat i(vm_off) v(oc) v(g_off,oc)
+  destroy all
+  let off_index = off_index + 1
+end
+unset appendwrite
+
 dc vd -{drain} {drain} {drain_step} vc -{common} {common} {common_step}
 wrdata series.dat i(vm_series) v(vc)
 dc vd -{drain} {drain} {drain_step} vgo -{gate} {gate} {gate_step}
@@ -326,12 +439,17 @@ op
 {strip_ohms}
 ac lin 1 {cv_frequency} {cv_frequency}
 {strip_farads}
+let c_gate_drain = imag(i(vcap_d)) / (2 * pi * {cv_frequency})
+let c_gate_source = imag(i(vcap_s)) / (2 * pi * {cv_frequency})
+let c_gate_total = imag(i(vcap_g)) / (2 * pi * {cv_frequency})
+echo "$&c_gate_drain $&c_gate_source $&c_gate_total" > off_gate.dat
 .endc
 .end
 """
 
 SWEEP_OUTPUTS = ("series.dat", "series_gate.dat", "series_gate_low.dat", "series_gate_high.dat",
-                 "shunt.dat", "cv.dat", "strip_ohms.dat", "strip_farads.dat")
+                 "shunt.dat", "cv.dat", "gate_charge.dat", "off_conduction.dat", "off_gate.dat",
+                 "strip_ohms.dat", "strip_farads.dat")
 
 
 def corner_header(corner):
@@ -340,6 +458,16 @@ def corner_header(corner):
                       f".lib {models}/cornerRES.lib {corner.res}",
                       f".temp {corner.temp:g}",
                       f".param vdd={corner.vdd:g}"])
+
+
+def grid_fields(prefix, drain, common, gate):
+    """Half range, step and point count of each control of a swept grid."""
+    fields = {}
+    for name, (half, step) in (("drain", drain), ("common", common), ("gate", gate)):
+        fields[f"{prefix}_{name}"] = half
+        fields[f"{prefix}_{name}_step"] = step
+        fields[f"{prefix}_{name}_points"] = round(2 * half / step) + 1
+    return fields
 
 
 def sweep_deck(header, geometries):
@@ -361,7 +489,10 @@ def sweep_deck(header, geometries):
         common=COMMON_RANGE, common_step=COMMON_STEP, shunt_step=SHUNT_STEP,
         gate=GATE_RANGE, gate_step=GATE_STEP, gate_common=GATE_COMMON,
         cv_points=round(2 * CV_RANGE / CV_STEP) + 1, cv_range=CV_RANGE, cv_step=CV_STEP,
-        cv_frequency=CV_FREQUENCY, strip_ohms="\n".join(ohms), strip_farads="\n".join(farads))
+        cv_frequency=CV_FREQUENCY,
+        **grid_fields("charge", CHARGE_DRAIN, CHARGE_COMMON, CHARGE_GATE),
+        **grid_fields("off", OFF_DRAIN, OFF_COMMON, OFF_GATE),
+        strip_ohms="\n".join(ohms), strip_farads="\n".join(farads))
 
 
 def run_model_sweeps(header, geometries, workdir):
@@ -438,6 +569,79 @@ def fit_cv(path, width_um=SWEEP_WIDTH_UM):
     return fits, gate
 
 
+def monomials(degree):
+    return [powers for order in range(1, degree + 1)
+            for powers in itertools.product(range(order + 1), repeat=3) if sum(powers) == order]
+
+
+def fit_gate_charge(path, width_um=SWEEP_WIDTH_UM):
+    """Gate charge q(vd, vc, vx) from its three derivatives, least squares."""
+    data = read_columns(path, 6)
+    levels, derivatives = data[:, :3], data[:, 3:6]
+    for column, (half, _) in enumerate((CHARGE_DRAIN, CHARGE_COMMON, CHARGE_GATE)):
+        span(path, levels[:, column], half, f"column {column + 1}")
+
+    # ngspice gives the current out of the gate source, so the gate's own
+    # capacitance sets the sign
+    sign = 1.0 if np.mean(derivatives[:, 2]) > 0 else -1.0
+    derivatives = sign * derivatives / width_um
+    gate_um = float(np.mean(derivatives[:, 2]))
+    if not 0.5e-15 < gate_um < 5e-15:
+        raise SweepError(f"gate capacitance {gate_um:g} F/um in {path} is implausible")
+
+    terms = monomials(CHARGE_DEGREE)
+    rows, targets = [], []
+    for variable in range(3):
+        block = np.zeros((len(data), len(terms)))
+        for index, powers in enumerate(terms):
+            if powers[variable]:
+                lowered = list(powers)
+                lowered[variable] -= 1
+                block[:, index] = powers[variable] * np.prod(levels ** lowered, axis=1)
+        rows.append(block)
+        targets.append(derivatives[:, variable])
+    coefficients, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
+    return GateCharge(tuple((float(value), powers) for value, powers in zip(coefficients, terms)
+                            if sum(powers) in (2, 3)))
+
+
+def span(path, values, half, name):
+    if values.min() > -0.9 * half or values.max() < 0.9 * half:
+        raise SweepError(f"sweep file {path} does not span +-{half:g} V in {name}")
+
+
+def fit_off_switch(conduction_path, gate_path, width_um=SWEEP_WIDTH_UM):
+    """Gate capacitances and subthreshold conduction of an off switch."""
+    data = read_columns(conduction_path, 6)
+    drain, current, common, gate = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    for values, (half, _), name in ((drain, OFF_DRAIN, "vd"), (common, OFF_COMMON, "vc"),
+                                    (gate, OFF_GATE, "vx")):
+        span(conduction_path, values, half, name)
+
+    # the channel current is odd in vd, so only odd powers of vd enter
+    terms = [powers for powers in monomials(OFF_DEGREE) if powers[0] % 2]
+    levels = np.column_stack([drain, common, gate])
+    basis = np.column_stack([np.prod(levels ** np.array(powers), axis=1) for powers in terms])
+    coefficients, *_ = np.linalg.lstsq(basis, current / width_um, rcond=None)
+    fitted = dict(zip(terms, coefficients))
+    if not fitted[(1, 0, 0)] > 0:
+        raise SweepError(f"sweep file {conduction_path} gives no positive off conductance")
+
+    caps = read_columns(gate_path, 3)[0] / width_um
+    # The drain and source sources carry the gate's displacement current to
+    # ground, while the gate source delivers it, so its sign is the other way.
+    gate_drain, gate_source, total = caps[0], caps[1], -caps[2]
+    body = total - gate_drain - gate_source
+    for value, name in ((gate_drain, "gate to drain"), (gate_source, "gate to source"),
+                        (body, "gate to body")):
+        if not 0.01e-15 < value < 2e-15:
+            raise SweepError(f"off switch {name} capacitance {value:g} F/um in {gate_path} "
+                             "is implausible")
+    return OffSwitch(gate_drain, gate_source, body, float(fitted[(1, 0, 0)]),
+                     tuple((float(value), powers) for powers, value in fitted.items()
+                           if sum(powers) in (2, 3)))
+
+
 def read_strips(path, positive_limit):
     path = Path(path)
     if not path.is_file():
@@ -467,8 +671,9 @@ def load_parameters(workdir):
     strips = {key: (ohms[key], farads[key]) for key in ohms}
     gates = [workdir / f"series_gate{part}.dat" for part in ("", "_low", "_high")]
     series = fit_series(workdir / "series.dat", gates, gate)
-    return Parameters(series, fit_shunt(workdir / "shunt.dat"),
-                      junction, held, across, common, strips)
+    off = fit_off_switch(workdir / "off_conduction.dat", workdir / "off_gate.dat")
+    return Parameters(series, fit_shunt(workdir / "shunt.dat"), junction, held, across, common, off,
+                      strips, fit_gate_charge(workdir / "gate_charge.dat"))
 
 
 # ---------------------------------------------------------------------------
@@ -511,11 +716,15 @@ class Circuit:
     def capacitance(self, a, b, farads):
         self.capacitances.append((self.node(a), self.node(b), farads))
 
-    def element(self, name, group, a, b, terms, charge=False, gate=None):
+    def element(self, name, group, a, b, terms, charge=False, gate=None, channel=None):
+        """channel = (drain, source, gate) takes the controls from a switch other
+        than a to b, for a charge that one of its terminals carries."""
         a, b = self.node(a), self.node(b)
-        controls = [((a, 1.0), (b, -1.0)), ((a, 0.5), (b, 0.5))]
+        drain, source = (a, b) if channel is None else map(self.node, channel[:2])
+        gate = gate if channel is None else channel[2]
+        controls = [((drain, 1.0), (source, -1.0)), ((drain, 0.5), (source, 0.5))]
         if gate is not None:
-            controls.append(((self.node(gate), 1.0), (a, -0.5), (b, -0.5)))
+            controls.append(((self.node(gate), 1.0), (drain, -0.5), (source, -0.5)))
         self.nonlinear.append(Nonlinear(name, group, a, b, terms, tuple(controls), charge))
 
     def ports(self, source, load, pad=PAD_FARADS):
@@ -790,10 +999,12 @@ def build_circuit(elements, driven, parameters, source, load, pad=PAD_FARADS):
             a, b = element.nodes[:2]
             resistive.setdefault(a, []).append(b)
             resistive.setdefault(b, []).append(a)
+    loads = node_loads(elements, parameters)
 
     for element in elements:
         if element.kind == "nmos":
-            add_switch(circuit, element, parameters, *gate_state(element, driven, resistive))
+            add_switch(circuit, element, parameters, *gate_state(element, driven, resistive),
+                       gate_load=loads.get(element.nodes[1], 0.0))
         elif element.kind in ("rppd", "rhigh"):
             ohms, farads = strip_values(element, parameters)
             a, b, body = element.nodes
@@ -827,7 +1038,34 @@ def add_charge(circuit, name, group, a, b, fit, width):
     circuit.element(name, group, a, b, charge_terms(fit, width), charge=True)
 
 
-def add_switch(circuit, element, parameters, on, held):
+def add_conduction(circuit, name, drain, source, off, width, follow):
+    """Subthreshold current of an off switch whose gate moves by follow times
+    the channel midpoint, so that vx = (follow - 1) vc."""
+    circuit.conductance(drain, source, off.g1_um * width)
+    a, b = circuit.node(drain), circuit.node(source)
+    controls = (((a, 1.0), (b, -1.0)), ((a, 0.5), (b, 0.5)),
+                ((a, 0.5 * (follow - 1)), (b, 0.5 * (follow - 1))))
+    circuit.nonlinear.append(Nonlinear(f"{name}:channel", "off switches", a, b,
+                                       tuple((value * width, powers) for value, powers in off.terms),
+                                       controls))
+
+
+def node_loads(elements, parameters):
+    """Capacitance of the wiring and resistor strips on each node, switches left out."""
+    loads = {}
+    for element in elements:
+        if element.kind == "capacitor":
+            farads = element.params["value"]
+        elif element.kind in ("rppd", "rhigh"):
+            farads = element.params.get("m", 1.0) * strip_values(element, parameters)[1] / 2
+        else:
+            continue
+        for node in element.nodes[:2]:
+            loads[node] = loads.get(node, 0.0) + farads
+    return loads
+
+
+def add_switch(circuit, element, parameters, on, held, gate_load=0.0):
     drain, _, source, body = element.nodes
     if body not in GROUNDS:
         raise ModelError(f"body of {element.name} is not at VSS")
@@ -852,6 +1090,7 @@ def add_switch(circuit, element, parameters, on, held):
         else:
             add_charge(circuit, element.name, "off switches", node, "0", parameters.off_held,
                        width)
+            add_conduction(circuit, element.name, node, "0", parameters.off, width, follow=0.0)
         return
 
     # series switch, gate floating behind its rhigh
@@ -867,6 +1106,13 @@ def add_switch(circuit, element, parameters, on, held):
                          (fit.gx1_um * width, (1, 0, 1)), (fit.gx2_um * width, (1, 0, 2)),
                          (fit.gcx_um * width, (1, 1, 1))),
                         gate=gate)
+
+        # The gate floats, so its second-order charge moves it against the
+        # channel. Half of the charge returns through each channel end.
+        halves = tuple((value * width / 2, powers) for value, powers in parameters.gate_charge.terms)
+        for end in (drain, source):
+            circuit.element(f"{element.name}:gate:{end}", f"{group} switches", gate, end, halves,
+                            charge=True, channel=(drain, source, gate))
         for node in signal:
             add_charge(circuit, f"{element.name}:{node}", "junctions", node, "0",
                        parameters.junction, width / 2)
@@ -876,6 +1122,8 @@ def add_switch(circuit, element, parameters, on, held):
         for node in signal:
             add_charge(circuit, f"{element.name}:{node}", "off switches", node, "0",
                        parameters.off_common, width / 2)
+        add_conduction(circuit, element.name, drain, source, parameters.off, width,
+                       follow=parameters.off.follow(width, gate_load))
 
 
 # ---------------------------------------------------------------------------
@@ -978,6 +1226,10 @@ def format_table(results, command, core):
                            ("off switch, gate floating", parameters.off_across),
                            ("off switch to the body", parameters.off_common)):
             add(f"  {label:<34}{fit.c_um * 1e15:>11.4f}{fit.q3_um * 1e15:>13.4f}")
+        off = parameters.off
+        add(f"  off switch gate to drain, source and body {off.gate_drain_um * 1e15:.4f}, "
+            f"{off.gate_source_um * 1e15:.4f} and {off.gate_body_um * 1e15:.4f} fF/um, "
+            f"off conductance {off.g1_um * 1e9:.4f} nS/um")
         add("")
         add(f"  {'setting':<9}{'code':>5}{'S21 dB':>9}{'error dB':>10}{'IIP3 dBm':>10}"
             f"{'NF dB':>8}{'RL dB':>8}")

@@ -9,18 +9,19 @@ import numpy as np
 import pytest
 
 from eldstep import model
-from eldstep.model import ChargeFit, Parameters, SeriesFit, ShuntFit
+from eldstep.model import ChargeFit, OffSwitch, Parameters, SeriesFit, ShuntFit
 from eldstep.sizing import SweepError
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
 
 NO_CHARGE = ChargeFit(0.0, 0.0, 0.0)
+NO_LEAKAGE = OffSwitch(0.47e-15, 0.47e-15, 0.1e-15, 0.0, ())
 
 # the paper's switches: equal third-order conductance per width, no other term
 PAPER = Parameters(SeriesFit(650.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -4.5e-3, 0.0),
                    ShuntFit(650.0, 0.0, -4.5e-3),
-                   NO_CHARGE, NO_CHARGE, NO_CHARGE, NO_CHARGE, {})
+                   NO_CHARGE, NO_CHARGE, NO_CHARGE, NO_CHARGE, NO_LEAKAGE, {})
 
 
 def pi_circuit(cell, parameters=PAPER):
@@ -182,6 +183,77 @@ def test_charge_fit_integrates_capacitance(tmp_path):
     assert gate == pytest.approx(1.7e-15)
 
 
+def grid(*controls):
+    axes = [np.arange(-half, half + 1e-9, step) for half, step in controls]
+    return [axis.ravel() for axis in np.meshgrid(*axes, indexing="ij")]
+
+
+def test_gate_charge_fit_recovers_polynomial(tmp_path):
+    # q = 1.5e-16 vd^2 - 2.4e-16 vd^2 vx + 5e-17 vx^2 on top of 1.7e-15 vx, per um
+    vd, vc, vx = grid(model.CHARGE_DRAIN, model.CHARGE_COMMON, model.CHARGE_GATE)
+    d_vd = 2 * 1.5e-16 * vd - 2 * 2.4e-16 * vd * vx
+    d_vc = np.zeros_like(vd)
+    d_vx = 1.7e-15 - 2.4e-16 * vd ** 2 + 2 * 5e-17 * vx
+    # ngspice reads the gate's current out of its source, so every column is negative
+    np.savetxt(tmp_path / "gate_charge.dat",
+               np.column_stack([vd, vc, vx, -10 * d_vd, -10 * d_vc, -10 * d_vx]))
+    terms = dict((powers, value) for value, powers in
+                 model.fit_gate_charge(tmp_path / "gate_charge.dat").terms)
+    assert terms[(2, 0, 0)] == pytest.approx(1.5e-16, rel=1e-6)
+    assert terms[(2, 0, 1)] == pytest.approx(-2.4e-16, rel=1e-6)
+    assert terms[(0, 0, 2)] == pytest.approx(5e-17, rel=1e-6)
+    assert abs(terms[(0, 2, 0)]) < 1e-22
+
+
+def test_off_switch_fit_recovers_polynomial(tmp_path):
+    vd, vc, vx = grid(model.OFF_DRAIN, model.OFF_COMMON, model.OFF_GATE)
+    current = 10 * (1.5e-8 * vd + 3.2e-7 * vd * vx - 6e-8 * vd * vc + 3.7e-6 * vd * vx ** 2)
+    np.savetxt(tmp_path / "off_conduction.dat",
+               np.column_stack([vd, current, vd, vc, vd, vx]))
+    np.savetxt(tmp_path / "off_gate.dat", [[4.7e-15, 4.6e-15, -10.3e-15]])
+    off = model.fit_off_switch(tmp_path / "off_conduction.dat", tmp_path / "off_gate.dat")
+    terms = dict((powers, value) for value, powers in off.terms)
+    assert off.g1_um == pytest.approx(1.5e-8, rel=1e-6)
+    assert terms[(1, 0, 1)] == pytest.approx(3.2e-7, rel=1e-6)
+    assert terms[(1, 1, 0)] == pytest.approx(-6e-8, rel=1e-6)
+    assert terms[(1, 0, 2)] == pytest.approx(3.7e-6, rel=1e-6)
+    assert (off.gate_drain_um, off.gate_source_um, off.gate_body_um) == pytest.approx(
+        (4.7e-16, 4.6e-16, 1.0e-16), rel=1e-9)
+    # a gate with no load follows by its own capacitances, a loaded one less
+    assert off.follow(100, 0.0) == pytest.approx(0.93 / 1.03, rel=1e-9)
+    assert off.follow(50, 10.3e-15) < off.follow(100, 10.3e-15) < off.follow(100, 0.0)
+
+
+def test_off_switch_sweep_short_of_range_fails(tmp_path):
+    vd, vc, vx = grid(model.OFF_DRAIN, model.OFF_COMMON, (0.02, 0.01))
+    np.savetxt(tmp_path / "off_conduction.dat", np.column_stack([vd, 1e-8 * vd, vd, vc, vd, vx]))
+    np.savetxt(tmp_path / "off_gate.dat", [[4.7e-15, 4.6e-15, -10.3e-15]])
+    with pytest.raises(SweepError, match="does not span"):
+        model.fit_off_switch(tmp_path / "off_conduction.dat", tmp_path / "off_gate.dat")
+    vd, vc, vx = grid(model.OFF_DRAIN, model.OFF_COMMON, model.OFF_GATE)
+    np.savetxt(tmp_path / "off_conduction.dat", np.column_stack([vd, 1e-8 * vd, vd, vc, vd, vx]))
+    (tmp_path / "off_gate.dat").unlink()
+    with pytest.raises(SweepError, match="missing"):
+        model.fit_off_switch(tmp_path / "off_conduction.dat", tmp_path / "off_gate.dat")
+
+
+def test_off_switch_current_reaches_the_load():
+    # Only a cubic channel current, 1 mA/V^3 per um. With 50 ohm on either
+    # side of the 50-ohm series resistor the output tone is a third of the
+    # EMF, and the IM3 current 3/4 g3 A^3 works into 50 || 100 ohm.
+    g3 = 1e-3
+    off = OffSwitch(0.47e-15, 0.47e-15, 0.1e-15, 0.0, ((g3, (3, 0, 0)),))
+    parameters = Parameters(PAPER.series, PAPER.shunt, NO_CHARGE, NO_CHARGE, NO_CHARGE,
+                            NO_CHARGE, off, {})
+    cells = model.read_subckts(CASES / "model_paper_pi.spice")
+    circuit = model.cell_circuit(cells, "off_shunt", parameters, "in", "out", {"g": False},
+                                 pad=0.0)
+    tone = model.TONE_EMF / 3
+    im3 = 0.75 * g3 * 10 * tone ** 3 * (50 * 100 / 150)
+    expected = model.PIN_DBM + 10 * math.log10(tone / im3)
+    assert model.figures(circuit).iip3_dbm == pytest.approx(expected, abs=0.01)
+
+
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(SweepError, match="missing"):
         model.fit_cv(tmp_path / "cv.dat")
@@ -227,10 +299,10 @@ def macro_cells(core_text=None):
 def test_macro_reads_the_cells():
     cells = macro_cells()
     parameters = Parameters(PAPER.series, PAPER.shunt, NO_CHARGE, NO_CHARGE, NO_CHARGE,
-                            NO_CHARGE, kit_strips(cells))
+                            NO_CHARGE, NO_LEAKAGE, kit_strips(cells))
     circuit = model.macro_circuit(cells, parameters, 12, 8)
     switches = sorted(e.name for e in circuit.nonlinear
-                      if e.group in ("selector switches", "branch switches"))
+                      if e.group in ("selector switches", "branch switches") and ":" not in e.name)
     assert switches == ["xcore.xm1_12", "xcore.xmsi_12", "xcore.xmso_12", "xcore.xmti3_12",
                         "xcore.xmto3_12", "xseli.xm12", "xselo.xm12"]
     assert model.figures(circuit).gain_db == pytest.approx(-13.4, abs=0.3)
@@ -244,7 +316,7 @@ def test_half_width_m1_moves_the_step(tmp_path):
     steps = []
     for cells in (macro_cells(), macro_cells(tmp_path / "att_core.spice")):
         parameters = Parameters(PAPER.series, PAPER.shunt, NO_CHARGE, NO_CHARGE, NO_CHARGE,
-                                NO_CHARGE, kit_strips(cells))
+                                NO_CHARGE, NO_LEAKAGE, kit_strips(cells))
         through = model.figures(model.macro_circuit(cells, parameters, 0))
         branch = model.figures(model.macro_circuit(cells, parameters, 12))
         steps.append(model.step_db(through, branch))

@@ -49,3 +49,9 @@ RB   out   vss   83.5450
 .subckt series_50 in out vss
 RS   in    out   50
 .ends series_50
+
+* series 50 ohm with an off switch from its output to VSS, gate held
+.subckt off_shunt in out g vss
+RS   in    out   50
+XM   out   g     vss   vss sg13_lv_nmos w=10u l=0.13u ng=4
+.ends off_shunt

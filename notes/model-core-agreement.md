@@ -3,45 +3,55 @@
 ## Failure
 
 The model bench compares the model's IIP3 of the -12 dB Pi branch alone with
-the transistors' (the core two-tone deck, extracted att_core). The model reads
-high at every corner, by 2.11 dB at tt, 2.65 dB at slow_cold and 4.00 dB at
-fast_hot, where the 3 dB row misses. The macro's IIP3 agrees within 0.99,
-1.30 and 2.46 dB, and every untrimmed step within 0.008 dB.
+the transistors' (the core two-tone deck, extracted att_core). In the CI run
+of commit 6b99aea the model read high at every corner, by 2.11 dB at tt,
+2.65 dB at slow_cold and 4.00 dB at fast_hot, where the 3 dB row missed.
+
+## First cause looked at: the floating gate's charge
+
+Copies of the tt deck with parts of the branch made linear pointed at M1,
+whose gate floats behind its rhigh. The gate charge of a switch in triode
+carries a vds^2 term, which moves a floating gate and adds to M1's
+third-order current through the vd vx term. The model now sweeps the gate
+charge against vd, vc and vx (AC at each point of a grid) and puts its
+second- and third-order part into the network. It moved the branch IIP3 by
+0.12 dB at tt and 0.04 dB at fast_hot, far less than the 0.7 dB estimated
+beforehand, so it was not the cause.
 
 ## Cause
 
-The branch alone has its IM3 from the cancellation residual of M1 against the
-shunt switches, so a small error in M1's own IM3 becomes a large error in the
-residual. Copies of the tt deck with the off selector switches removed and
-one side of the cancellation made linear (switches replaced by resistors of
-their on-resistance) gave:
+The other paths' selector switches are off, with their gates behind rhigh at
+VSS, and sit across the branch ports. Their far ends hang on the off branches,
+so nearly the whole port voltage lies across them. At fast_hot their
+subthreshold current is about 25 times that at tt and strongly nonlinear, and
+the model carried off switches as charges only. Rerunning the fast_hot core
+deck with every off gate at -0.3 V raised the transistors' IIP3 from 34.83 to
+37.52 dBm. With only the selectors' off gates at -0.3 V it was 37.60 dBm, and
+with only the trim and branch gates there it was 34.95 dBm.
 
-| circuit at tt, no off selector switches | transistors | model |
-|---|---|---|
-| whole branch | 37.23 dBm | 40.40 dBm |
-| M1 alone (shunt switches linear) | 34.16 dBm | 35.52 dBm |
-| shunt switches alone (M1 linear) | 36.79 dBm | 36.88 dBm |
-
-The shunt switches agree, and M1 alone reads 1.4 dB high. M1's body sits at
-VSS while its gate follows the channel only through its gate capacitance
-against its rhigh and the 6.3 fF of extracted wiring from g1_12 to VSS. With
-an ideal bootstrap (gate held at the channel midpoint plus vdd by a source)
-M1 alone in a Pi of ideal resistors read 37.82 dBm on transistors, and 37.22
-dBm with its rhigh, against 37.82 dBm from the model. The body-effect terms
-(vd vc and vd vc^2) and the gate departure terms (vd vx, vd vx^2, vd vc vx)
-from the DC sweeps, with the gate node in the network, took most of the
-wiring's effect into account but not all of it. The gate's capacitance to the
-body with the channel moving was swept too and is 0.004 fF/um, too small to
-matter. A tone spacing of 300 MHz moved the transistors' branch IIP3 by
-0.07 dB, so the low-frequency products at the bootstrap corner are not the
-cause.
+A resistive 12 dB Pi with M1 and the two main shunt switches only (no off
+switches, no strips) gave 41.46 dBm on transistors against 42.17 dBm from the
+model at tt, and 43.70 against 43.56 dBm at fast_hot, so the switches' own
+fits were not at fault.
 
 ## Fix
 
-Not done. The next term to add is the floating gate's second-order charge:
-in triode the gate charge carries a vds^2 / (12 Vov) term, which moves the
-floating gate by about 0.14 vds^2 and, through vd vx, adds about 6 % to M1's
-third-order current. By the residual above that is worth about 0.7 dB at tt.
-It needs a swept gate charge against vds with the channel on, which the DC
-sweeps cannot give. The model_core_agreement row stays listed as missed at
-fast_hot until then.
+The model sweeps an off switch's DC current over a grid of vd, vc and the
+gate's departure vx (each within +-60 mV, so that the fit gives the slopes at
+the bias point) and its gate capacitances at zero bias. Each off switch gets
+the subthreshold current's second- and third-order terms. A gate held at VSS
+has vx = -vc, and a floating gate follows the channel midpoint by its
+capacitive divider against the body and the wiring and rhigh load on its node.
+
+Model bench after the fix (signoff sim of the model bench, one corner each,
+extracted att_core, selectors and buffers schematic):
+
+| corner    | transistors | model     | core agreement | macro agreement |
+|-----------|-------------|-----------|----------------|-----------------|
+| tt        | 36.19 dBm   | 38.14 dBm | 1.95 dB        | 0.84 dB         |
+| slow_cold | 32.21 dBm   | 34.69 dBm | 2.47 dB        | 1.09 dB         |
+| fast_hot  | 34.83 dBm   | 36.85 dBm | 2.02 dB        | 1.21 dB         |
+
+The model still reads about 2 dB high on the branch alone. The remaining
+part at tt is mostly M1 against the shunt switches (0.7 dB in the resistive
+Pi above), magnified by the cancellation.
