@@ -435,8 +435,29 @@ that each names.
 .. image:: curve_settling.png
    :width: 70%
 
-The curves of IIP3 against input power at -12 dB and of the -12 dB IIP3
-against the width of M1 are not drawn yet, and stand in signoff/pending.
+The two-tone curves come from ``make curves`` at tt, which wrote
+doc/curve_table.txt at commit 3592f88. The curve of output power against
+input power is the macro at -12 dB and trim code 8 with att_core extracted.
+The transistors' IM3 follows the slope of 3 up to -10 dBm per tone, and the
+IIP3 taken from each point stays within 0.1 dB of +32.6 dBm over that range.
+It falls to +32.2 dBm at -5 dBm and to +25.9 dBm at 0 dBm per tone, where
+higher-order products take over. The model is weakly nonlinear, so its IM3
+keeps the slope of 3, and it reads +33.5 dBm, 0.85 dB above the transistors.
+
+.. image:: curve_iip3_power.png
+   :width: 70%
+
+The curve of IIP3 against the width of M1 is the -12 dB branch alone, on the
+schematic att_core with M1 scaled from 0.5 to 1.6 times its drawn width and
+its finger count scaled with it. It shows the cancellation. The transistors
+peak at +38.5 dBm at the drawn 56.465 um (57.1 um by a parabola through the
+three best points), and the model peaks at 54.5 um, 0.8 dB higher. At half
+the width the IIP3 is 8.8 dB lower. Above the peak it falls slowly, because
+the off selector switches and the junctions set a floor that does not
+cancel.
+
+.. image:: curve_iip3_width.png
+   :width: 70%
 
 8. Application notes
 --------------------

@@ -179,7 +179,7 @@ The second round of review and the repairs taken before the core was drawn
      - With att_core drawn, the M1 fault patches a cell that no bench simulates.
      - serious
      - The layout script reads every size from the cell, and the fault's build is make extracted, which redraws and re-extracts the core. The patch is regenerated on the new sizes.
-     - Fault m1_m12_half_width in signoff/eldstep.toml: function_tt reads 0.792 dB against 0.5 dB on the extracted core (CI run of commit 6b99aea). The same patch moves the model's -12 dB step from 12.094 to 12.784 dB and its IIP3 from +33.61 to +29.08 dBm (model bench at tt on a patched copy).
+     - Fault m1_m12_half_width in signoff/eldstep.toml: function_tt reads 0.792 dB against 0.5 dB on the extracted core (CI run of commit 6b99aea). The same patch moves the model's -12 dB step from 12.094 to 12.784 dB and its IIP3 from +33.47 to +28.98 dBm (model bench at tt, signoff sim on a clone of commit 3592f88 with the patch applied and make all rerun).
    * - 14
      - Agreement on the macro's IIP3 cannot show that the model's cancellation is right.
      - serious
