@@ -23,9 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from eldstep import model
-from eldstep.measure import dbm_from_peak, iip3_dbm, load_wrdata, tone_phasors
+from eldstep.measure import dbm_from_peak, iip3_dbm
 from eldstep.sizing import CORNERS, SweepError
-from iip3_post import BEAT, F1, F2, GAIN_RANGE_DB, MIN_SAMPLES_PER_PERIOD, NUISANCE, TONES
+from iip3_post import F1, F2, GAIN_RANGE_DB, record_phasors
 from model_run import BenchError, deck_with_cells, run_ngspice
 
 # ---- sweeps ----
@@ -75,19 +75,7 @@ class ToneFigures:
 
 def measure_tones(path, pin_dbm):
     """Output tone, IM3 and IIP3 of a two-tone record taken at pin_dbm per tone."""
-    data = load_wrdata(path)
-    if data.shape[1] != 2:
-        raise ValueError(f"{path}: expected time and one voltage, got {data.shape[1]} columns")
-    t, v = data[:, 0], data[:, 1]
-
-    start = t[-1] - BEAT
-    if t[0] > start + 1e-3 * BEAT:
-        raise ValueError(f"{path}: record of {(t[-1] - t[0]) * 1e9:.2f} ns is shorter "
-                         f"than one beat period ({BEAT * 1e9:.2f} ns)")
-    window = t >= start
-    if np.count_nonzero(window) < MIN_SAMPLES_PER_PERIOD * F2 * BEAT:
-        raise ValueError(f"{path}: fewer than {MIN_SAMPLES_PER_PERIOD} samples per period")
-    fund_low, fund_high, im3_low, im3_high = tone_phasors(t[window], v[window], TONES, NUISANCE)
+    fund_low, fund_high, im3_low, im3_high = record_phasors(path)
 
     # The gain is taken against the power actually applied, so the range
     # of the iip3 bench holds at every point of the sweep.

@@ -28,7 +28,8 @@ GAIN_RANGE_DB = (-17.0, -9.0)
 MIN_SAMPLES_PER_PERIOD = 50
 
 
-def measure_record(path):
+def record_phasors(path):
+    """Phasors of the two tones and the two IM3 sidebands over the last beat period."""
     data = load_wrdata(path)
     if data.shape[1] != 2:
         raise ValueError(f"{path}: expected time and v(out), got {data.shape[1]} columns")
@@ -41,8 +42,11 @@ def measure_record(path):
     window = t >= start
     if np.count_nonzero(window) < MIN_SAMPLES_PER_PERIOD * F2 * BEAT:
         raise ValueError(f"{path}: fewer than {MIN_SAMPLES_PER_PERIOD} samples per period")
+    return tone_phasors(t[window], v[window], TONES, NUISANCE)
 
-    fund_low, fund_high, im3_low, im3_high = tone_phasors(t[window], v[window], TONES, NUISANCE)
+
+def measure_record(path):
+    fund_low, fund_high, im3_low, im3_high = record_phasors(path)
     fund = (fund_low, fund_high)
     im3 = (im3_low, im3_high)
 
