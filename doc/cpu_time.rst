@@ -8,12 +8,15 @@ eldstep CI run time
 Every bench runs one ngspice process on one thread, so the time of a run is
 its CPU time. The flow bench runs OpenROAD on one thread, and the decoder
 bench runs Icarus. The times below are the wall-clock life of each run folder
-in the CI run of commit 6b99aea (a fresh clone with an empty HOME, ``bash
+in the CI run of commit f49611d (a fresh clone with an empty HOME, ``bash
 .ci/run``, 8 cores, att_core extracted and merged by ``make extracted``),
 taken from the first and last file each run wrote by
-``doc/run_times.py build/signoff``. The trim bench runs nine supply and
-temperature points at every corner, summed in its corner's column, and ten
-mismatch samples at tt; the iip3 bench adds 20 mismatch samples at tt.
+``doc/run_times.py build/signoff``. The eldstep_core column comes from the
+``signoff run --release`` of the same clone right after CI, because that run
+replaced the CI run's folder before it was read. The trim bench runs nine
+supply and temperature points at every corner, summed in its corner's
+column, and ten mismatch samples at tt. The iip3 bench adds 20 mismatch
+samples at tt.
 
 The table below gives the seconds of each bench at each corner.
 
@@ -35,92 +38,93 @@ The table below gives the seconds of each bench at each corner.
      - 
      - 0
    * - flow
-     - 153
+     - 72
      - 
      - 
      - 
      - 
-     - 153
+     - 72
    * - function
-     - 550
-     - 550
-     - 545
+     - 254
+     - 257
+     - 246
      - 
      - 
-     - 1644
+     - 757
    * - iddq
-     - 273
+     - 136
      - 
      - 
      - 
      - 
-     - 273
+     - 136
    * - iip3
-     - 206
-     - 202
-     - 203
-     - 3737
+     - 113
+     - 109
+     - 108
+     - 1690
      - 
-     - 4348
+     - 2021
    * - model
-     - 318
-     - 307
-     - 348
+     - 138
+     - 127
+     - 131
      - 
      - 
-     - 974
+     - 396
    * - p1db
-     - 373
-     - 389
-     - 370
+     - 156
+     - 165
+     - 160
      - 
      - 
-     - 1133
+     - 481
    * - recovery
-     - 105
-     - 112
-     - 91
+     - 43
+     - 41
+     - 39
      - 
      - 
-     - 307
+     - 123
    * - settle
      - 
-     - 1426
+     - 678
      - 
      - 
      - 
-     - 1426
+     - 678
    * - sparam
-     - 13
-     - 26
-     - 22
+     - 6
+     - 12
+     - 12
      - 
      - 
-     - 61
+     - 31
    * - trim
-     - 214
-     - 262
-     - 238
-     - 182
+     - 119
+     - 130
+     - 122
+     - 119
      - 
-     - 896
+     - 490
    * - core_iip3 (eldstep_core)
-     - 104
-     - 108
-     - 110
+     - 42
+     - 42
+     - 40
      - 
      - 
-     - 322
+     - 125
 
 2. Budget
 =========
 
-The benches sum to 11536 s, about 192 core-minutes, against 135 in the CI
-run of commit b0ad448. The increase is the model bench (974 s), the iddq
-bench with the decoder at transistor level (273 s against 24 s), the flow
-(153 s) and the longer extracted runs of the redrawn core. Sign-off's spec
-check of the macro took 1381 s of wall time and its three fault reruns 475 s.
-DRC, LVS and extraction of att_core take under a minute. The whole of
-``.ci/run`` took 34 minutes on 8 cores, over the 30 minutes aimed at. The
-two-tone mismatch run is still the largest share. On a machine with 2 cores
-the same run is estimated at about 100 minutes, inside CI's 120 minutes.
+The benches sum to 5311 s, about 89 core-minutes. The same benches took
+11536 s in the CI run of commit 6b99aea, when CI took 34 minutes on 8 cores.
+Every bench ran about half as fast in that run, including benches that have
+not changed since, and the cause was not looked into. Sign-off's spec check of the macro took 650 s of wall
+time and its three fault reruns 317 s. DRC, LVS and extraction of att_core
+took 30 s. The whole of ``.ci/run`` took 17.8 minutes on 8 cores, inside the
+30 minutes aimed at. The settling bench at slow_cold (678 s) is the longest
+single run and sets the spec check's wall time. On a machine with 2 cores
+the benches alone take about 45 minutes, and the whole run with its fault
+reruns is estimated at about an hour, inside CI's 120 minutes.
