@@ -101,7 +101,7 @@ model-table: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eldstep.model --table --corner tt slow_cold fast_hot \
 	    --core build/extracted/att_core_merged.spice --workdir build/model --output doc/model_table.txt
 
-# ---- datasheet curves, IIP3 against tone power and against the width of M1 ----
+# ---- datasheet curves and model checks against the transistors ----
 # Outside CI. Both sweeps run at tt, two ngspice processes at a time, and
 # doc/plot_curves.py draws them from the table.
 curves: all

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# curve_sweeps.py  IIP3 against tone power and M1 width
+# curve_sweeps.py  IIP3 and trim-code sweeps, transistors against model
 # ---------------------------------------------------------------------------
 import os
 
@@ -25,8 +25,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from eldstep import model
 from eldstep.measure import dbm_from_peak, iip3_dbm
 from eldstep.sizing import CORNERS, SweepError
-from iip3_post import F1, F2, GAIN_RANGE_DB, record_phasors
-from model_run import BenchError, deck_with_cells, run_ngspice
+from iip3_post import F1, F2, GAIN_RANGE_DB, MIN_SAMPLES_PER_PERIOD, PIN_DBM, record_phasors
+from model_run import AC_FREQUENCY, BenchError, deck_with_cells, run_ngspice, s21_deck
 
 # ---- sweeps ----
 CORNER = "tt"
@@ -37,6 +37,10 @@ FINE_SCALES = tuple(round(0.5 + 0.025 * index, 3) for index in range(45))
 CORE_POWER_DBM = -15.0
 SERIES_SWITCH = "xm1_12"
 WIDTH_GRID_UM = 0.005
+SPACING = F2 - F1
+MODEL_FREQUENCIES_GHZ = tuple(round(0.4 + 0.1 * index, 1) for index in range(22))
+CHECK_FREQUENCIES_GHZ = (0.5, 1.0, 1.5, 2.5)
+CHECK_CODES = (0, 4, 12, 15)
 JOBS = 2
 
 EXTRACTED = ROOT / "build/extracted/att_core_merged.spice"
@@ -47,6 +51,12 @@ MACRO_CELLS = (ROOT / "cells/selector.spice", EXTRACTED, ROOT / "cells/gate_drv.
 SOLVER_OPTIONS = ".options klu"
 
 TONE_LINE = re.compile(r"^(VT[12]\s+\S+\s+\S+\s+dc 0 sin\(0 )([0-9.]+)( )", re.MULTILINE)
+TONE_FREQUENCY = re.compile(r"^(VT([12])\s+\S+\s+\S+\s+dc 0 sin\(0 \S+ )([0-9.]+)g\)",
+                            re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+BENCH_TONES = f"{F1 / 1e9:.2f} and {F2 / 1e9:.2f} GHz"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+S21_LINE = re.compile(rf"^s21_(\w+)\s*=\s*({NUMBER})\s*,\s*({NUMBER})\s*$")
 SWITCH_LINE = re.compile(rf"^({SERIES_SWITCH}\s.*?\bw=)([0-9.]+)u(.*?\bng=)(\d+)",
                          re.MULTILINE | re.IGNORECASE)
 
@@ -73,9 +83,9 @@ class ToneFigures:
     gain_db: float
 
 
-def measure_tones(path, pin_dbm):
+def measure_tones(path, pin_dbm, f1=F1, f2=F2):
     """Output tone, IM3 and IIP3 of a two-tone record taken at pin_dbm per tone."""
-    fund_low, fund_high, im3_low, im3_high = record_phasors(path)
+    fund_low, fund_high, im3_low, im3_high = record_phasors(path, f1, f2)
 
     # The gain is taken against the power actually applied, so the range
     # of the iip3 bench holds at every point of the sweep.
@@ -93,10 +103,10 @@ def measure_tones(path, pin_dbm):
                        iip3, gain_db)
 
 
-def model_tones(solver, pin_dbm):
+def model_tones(solver, pin_dbm, f1=F1, f2=F2):
     """The model's figures at pin_dbm. Its spectra are two-sided, so a tone's
     peak is twice its component."""
-    fundamental, im3, _ = model.two_tone(solver, tone_emf(pin_dbm))
+    fundamental, im3, _ = model.two_tone(solver, tone_emf(pin_dbm), f1, f2)
     iip3 = model.iip3_dbm(fundamental, im3, pin_dbm)
     lower = abs(fundamental[(1, 0)]) / abs(im3[(2, -1)])
     upper = abs(fundamental[(0, 1)]) / abs(im3[(-1, 2)])
@@ -110,16 +120,77 @@ def model_tones(solver, pin_dbm):
 # Decks and netlists
 # ---------------------------------------------------------------------------
 
-def power_deck(pin_dbm, header, netlist):
-    """The iip3 deck with its tone EMF set for pin_dbm."""
+def tone_deck(header, netlist, pin_dbm=PIN_DBM, f1=F1, f2=F2):
+    """The iip3 deck with its tone EMF set for pin_dbm and its tones at f1 and f2."""
     deck = deck_with_cells(ROOT / "benches/iip3.sp", header, netlist)
     emf = f"{tone_emf(pin_dbm):.6g}"
     deck, count = TONE_LINE.subn(lambda match: match.group(1) + emf + match.group(3), deck)
     if count != 2:
         raise CurveError(f"benches/iip3.sp: found {count} tone sources, expected 2")
+
+    tones = {"1": f"{f1 / 1e9:.2f}", "2": f"{f2 / 1e9:.2f}"}
+    if any(abs(float(text) * 1e9 - tone) > 1.0 for text, tone in zip(tones.values(), (f1, f2))):
+        raise CurveError(f"tones at {f1:g} and {f2:g} Hz are off the 10 MHz grid of the deck")
+    deck, count = TONE_FREQUENCY.subn(
+        lambda match: f"{match.group(1)}{tones[match.group(2)]}g)", deck)
+    if count != 2:
+        raise CurveError(f"benches/iip3.sp: found {count} tone frequencies, expected 2")
+    check_tran(deck, f1, f2)
+
     power = f"{pin_dbm:g} dBm"
+    bench_tones = f"{tones['1']} and {tones['2']} GHz"
     return "\n".join(line.replace("-15 dBm", power).replace("0.1125 V", f"{emf} V")
+                     .replace(BENCH_TONES, bench_tones)
                      if line.startswith("*") else line for line in deck.splitlines()) + "\n"
+
+
+def check_tran(deck, f1, f2):
+    """The transient must hold one beat period, sampled finely at the upper tone."""
+    lines = TRAN_LINE.findall(deck)
+    if len(lines) != 1:
+        raise CurveError(f"benches/iip3.sp: {len(lines)} tran lines, expected 1")
+    step, stop, start, ceiling = (model.spice_number(field) for field in lines[0])
+    beat = 1 / (f2 - f1)
+    if stop - start < beat:
+        raise CurveError(f"benches/iip3.sp: the tran record of {(stop - start) * 1e9:.2f} ns "
+                         f"is shorter than the beat period of {beat * 1e9:.2f} ns")
+    if 1 / (f2 * max(step, ceiling)) < MIN_SAMPLES_PER_PERIOD:
+        raise CurveError(f"benches/iip3.sp: a tran step of {max(step, ceiling) * 1e12:g} ps "
+                         f"gives fewer than {MIN_SAMPLES_PER_PERIOD} samples per period "
+                         f"at {f2 / 1e9:.2f} GHz")
+
+
+def code_deck(header, netlist):
+    """S21 of the through state and of every branch at each checked trim code."""
+    title = (f"eldstep S21 at {AC_FREQUENCY / 1e9:g} GHz, through and every branch at trim "
+             f"codes {', '.join(map(str, CHECK_CODES))}")
+    return s21_deck(title, header, netlist, code_states())
+
+
+def code_states():
+    """(label, parameters) of the through state and each branch at each code."""
+    states = [("through", (("path", 0),))]
+    for code in CHECK_CODES:
+        for step in model.STEPS:
+            states.append((f"{step}_code_{code}", (("path", step), (f"c{step}", code))))
+    return states
+
+
+def parse_codes(log):
+    found = {}
+    for line in log.splitlines():
+        match = S21_LINE.match(line.strip())
+        if match:
+            label = match.group(1)
+            if label in found:
+                raise CurveError(f"S21 of {label} given twice")
+            found[label] = complex(float(match.group(2)), float(match.group(3)))
+    missing = [label for label, _ in code_states() if label not in found]
+    if missing:
+        raise CurveError(f"no S21 line for {', '.join(missing)}")
+    if any(value == 0 for value in found.values()):
+        raise CurveError("an S21 of zero")
+    return found
 
 
 def drawn_switch(text):
@@ -184,6 +255,18 @@ def run_jobs(jobs):
         raise CurveError(f"{len(failed)} of {len(results)} runs failed: {', '.join(failed)}")
 
 
+def power_folder(workdir, pin_dbm):
+    return workdir / "power" / f"pin_{pin_dbm:+.0f}"
+
+
+def frequency_folder(workdir, ghz):
+    """Run of the tones at ghz. The bench's own tones are section 1's run at the
+    bench's tone power."""
+    if ghz * 1e9 == F1:
+        return power_folder(workdir, PIN_DBM)
+    return workdir / "frequency" / f"f1_{ghz:.2f}"
+
+
 def tree_state():
     def git(*args):
         result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
@@ -207,20 +290,25 @@ def relative(path):
 # Table
 # ---------------------------------------------------------------------------
 
-def format_table(command, tree, corner, power_rows, width_rows, fine_rows, drawn):
+def format_table(command, tree, corner, power_rows, width_rows, fine_rows, drawn,
+                 frequency_rows, check_rows, step_rows):
     drawn_um, drawn_fingers = drawn
     lines = [f"generated by: {command}",
              f"commit: {tree}",
              f"power sweep netlist: extracted ({relative(EXTRACTED)})",
              f"width sweep netlist: schematic ({relative(SCHEMATIC)})",
+             f"frequency sweep netlist: extracted ({relative(EXTRACTED)})",
+             f"trim code netlist: extracted ({relative(EXTRACTED)})",
              f"corner: {corner.name} ({corner.mos}, {corner.res}, {corner.temp:g} C, "
              f"{corner.vdd:g} V)",
              ""]
     add = lines.append
     add(f"Two-tone IIP3 of eldstep at -{STEP} dB, trim code {model.MID_CODE}, tones at "
-        f"{F1 / 1e9:.2f} and {F2 / 1e9:.2f} GHz.")
-    add("Transistor figures come from ngspice transients of the benches' decks, fitted over")
-    add("one beat period, and model figures from eldstep.model at the same tone EMF.")
+        f"{F1 / 1e9:.2f} and {F2 / 1e9:.2f} GHz in")
+    add("sections 1 to 3 and across the band in section 4. Section 5 holds the steps at other")
+    add("trim codes. Transistor figures come from ngspice runs of the benches' decks, the")
+    add("transients fitted over one beat period, and model figures from eldstep.model at the")
+    add("same tone EMF.")
     add("Input powers are available powers of one tone. The fundamental is the output")
     add("tone next to the worse IM3 sideband, and IIP3 is extrapolated from each point.")
     add("")
@@ -263,6 +351,43 @@ def format_table(command, tree, corner, power_rows, width_rows, fine_rows, drawn
     for label, section, (width, iip3, vertex, top) in (("transistors", 2, transistors),
                                                        ("model", 3, fine)):
         add(f"  {label:<13}{section:>8d}{width:>10.3f}{iip3:>10.2f}{vertex:>11.3f}{top:>10.2f}")
+    add("")
+
+    add("4. IIP3 against frequency, macro on the iip3 deck, extracted att_core, tones of")
+    add(f"   {PIN_DBM:g} dBm at f1 and f1 + {SPACING / 1e6:g} MHz")
+    add("")
+    add("  The model at every frequency:")
+    add("")
+    add(f"  {'f1 GHz':>6}{'gain dB':>10}{'IIP3 dBm':>10}")
+    for ghz, model_figures in frequency_rows:
+        add(f"  {ghz:>6.2f}{model_figures.gain_db:>10.3f}{model_figures.iip3_dbm:>10.2f}")
+    add("")
+    add(f"  The transistors at {len(check_rows)} of the frequencies, with the model less the "
+        "transistors.")
+    add(f"  The point at {F1 / 1e9:.2f} GHz is the {PIN_DBM:g} dBm record of section 1.")
+    add("")
+    add(f"  {'':6}{'transistors':<20}{'model'}")
+    add(f"  {'f1 GHz':>6}{'gain dB':>10}{'IIP3 dBm':>10}{'gain dB':>10}{'IIP3 dBm':>10}"
+        f"{'diff dB':>9}")
+    for ghz, transistors, model_figures in check_rows:
+        add(f"  {ghz:>6.2f}{transistors.gain_db:>10.3f}{transistors.iip3_dbm:>10.2f}"
+            f"{model_figures.gain_db:>10.3f}{model_figures.iip3_dbm:>10.2f}"
+            f"{model_figures.iip3_dbm - transistors.iip3_dbm:>9.2f}")
+    add("")
+
+    add(f"5. Steps against the through state at {AC_FREQUENCY / 1e9:g} GHz, macro on an AC "
+        "deck, extracted att_core")
+    add("")
+    add("  The difference is the model less the transistors.")
+    add("")
+    add(f"  {'code':>4}{'branch dB':>11}{'transistors dB':>16}{'model dB':>10}{'diff dB':>9}")
+    for code, step, transistors, model_step in step_rows:
+        add(f"  {code:>4d}{step:>11d}{transistors:>16.4f}{model_step:>10.4f}"
+            f"{model_step - transistors:>9.4f}")
+    code, step, transistors, model_step = max(step_rows, key=lambda row: abs(row[3] - row[2]))
+    add("")
+    add(f"Worst step difference over codes {', '.join(map(str, CHECK_CODES))}: "
+        f"{model_step - transistors:+.4f} dB, -{step} dB at code {code}.")
     return "\n".join(lines) + "\n"
 
 
@@ -291,6 +416,8 @@ def main(argv=None):
     tree = tree_state()
 
     corner = CORNERS[CORNER]
+    if PIN_DBM not in POWERS_DBM:
+        raise CurveError(f"the power sweep leaves out the bench's {PIN_DBM:g} dBm")
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     for path in (EXTRACTED, SCHEMATIC, *MACRO_CELLS):
@@ -322,8 +449,13 @@ def main(argv=None):
     sweeps = workdir / "sweeps"
 
     def power_run(pin_dbm):
-        folder = workdir / "power" / f"pin_{pin_dbm:+.0f}"
-        return lambda: run_ngspice(folder, "iip3", power_deck(pin_dbm, header, macro_netlist))
+        deck = tone_deck(header, macro_netlist, pin_dbm)
+        return lambda: run_ngspice(power_folder(workdir, pin_dbm), "iip3", deck)
+
+    def frequency_run(ghz):
+        f1 = ghz * 1e9
+        deck = tone_deck(header, macro_netlist, PIN_DBM, f1, f1 + SPACING)
+        return lambda: run_ngspice(frequency_folder(workdir, ghz), "iip3", deck)
 
     def width_run(folder):
         deck = deck_with_cells(ROOT / "benches/core_iip3.sp", header, folder / "att_core.spice")
@@ -333,6 +465,10 @@ def main(argv=None):
                                                              geometries, sweeps))]
     jobs += [(f"power {pin:+.0f} dBm", power_run(pin)) for pin in POWERS_DBM]
     jobs += [(f"width x{scale:.3f}", width_run(width_folders[scale])) for scale in SCALES]
+    jobs += [(f"tones {ghz:.2f} GHz", frequency_run(ghz)) for ghz in CHECK_FREQUENCIES_GHZ
+             if ghz * 1e9 != F1]
+    trim_deck = code_deck(header, macro_netlist)
+    jobs.append(("trim codes", lambda: run_ngspice(workdir / "codes", "codes", trim_deck)))
     run_jobs(jobs)
     parameters = model.load_parameters(sweeps)
 
@@ -340,7 +476,7 @@ def main(argv=None):
     solver = model.macro_circuit(macro_cells, parameters, STEP, model.MID_CODE).prepared()
     power_rows = []
     for pin in POWERS_DBM:
-        record = workdir / "power" / f"pin_{pin:+.0f}" / "iip3.txt"
+        record = power_folder(workdir, pin) / "iip3.txt"
         power_rows.append((measure_tones(record, pin), model_tones(solver, pin)))
 
     # ---- width sweep ----
@@ -356,7 +492,36 @@ def main(argv=None):
         circuit = model.branch_circuit(scaled_cells(schematic_cells, width), parameters, STEP)
         fine_rows.append((scale, width, model_tones(circuit.prepared(), CORE_POWER_DBM).iip3_dbm))
 
-    table = format_table(command, tree, corner, power_rows, width_rows, fine_rows, drawn)
+    # ---- frequency sweep ----
+    frequency_rows = []
+    for ghz in MODEL_FREQUENCIES_GHZ:
+        f1 = ghz * 1e9
+        frequency_rows.append((ghz, model_tones(solver, PIN_DBM, f1, f1 + SPACING)))
+    check_rows = []
+    for ghz in CHECK_FREQUENCIES_GHZ:
+        f1 = ghz * 1e9
+        record = frequency_folder(workdir, ghz) / "iip3.txt"
+        check_rows.append((ghz, measure_tones(record, PIN_DBM, f1, f1 + SPACING),
+                           model_tones(solver, PIN_DBM, f1, f1 + SPACING)))
+
+    # ---- steps at the checked codes ----
+    transistors = parse_codes((workdir / "codes" / "codes.log").read_text())
+    flat = model.macro_elements(macro_cells)
+
+    def model_s21(setting, code=model.MID_CODE):
+        circuit = model.macro_circuit(macro_cells, parameters, setting, code, flat=flat)
+        return circuit.prepared().ports(AC_FREQUENCY)[0]
+
+    through = model_s21(0)
+    step_rows = []
+    for code in CHECK_CODES:
+        for step in model.STEPS:
+            measured = transistors[f"{step}_code_{code}"]
+            step_rows.append((code, step, 20 * math.log10(abs(transistors["through"] / measured)),
+                              20 * math.log10(abs(through / model_s21(step, code)))))
+
+    table = format_table(command, tree, corner, power_rows, width_rows, fine_rows, drawn,
+                         frequency_rows, check_rows, step_rows)
     sys.stdout.write(table)
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)

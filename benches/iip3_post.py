@@ -12,15 +12,19 @@ from eldstep.measure import dbm_from_peak, iip3_dbm, load_wrdata, tone_phasors
 
 F1 = 1.00e9
 F2 = 1.03e9
-BEAT = 1 / (F2 - F1)
 PIN_DBM = -15.0
 
+
 # ---- fitted frequencies ----
-TONES = [F1, F2, 2 * F1 - F2, 2 * F2 - F1]
-NUISANCE = [F2 - F1, 2 * (F2 - F1),
-            3 * F1 - 2 * F2, 3 * F2 - 2 * F1,
-            2 * F1, F1 + F2, 2 * F2,
-            3 * F1, 2 * F1 + F2, F1 + 2 * F2, 3 * F2]
+def fitted_frequencies(f1, f2):
+    """Both tones and IM3 sidebands, and the products fitted beside them."""
+    tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    nuisance = [f2 - f1, 2 * (f2 - f1),
+                3 * f1 - 2 * f2, 3 * f2 - 2 * f1,
+                2 * f1, f1 + f2, 2 * f2,
+                3 * f1, 2 * f1 + f2, f1 + 2 * f2, 3 * f2]
+    return tones, nuisance
+
 
 # The -12 dB state with its selectors must show a gain near -13 dB. A gain
 # far from it means the wrong state or a broken path, not a linear one.
@@ -28,21 +32,24 @@ GAIN_RANGE_DB = (-17.0, -9.0)
 MIN_SAMPLES_PER_PERIOD = 50
 
 
-def record_phasors(path):
+def record_phasors(path, f1=F1, f2=F2):
     """Phasors of the two tones and the two IM3 sidebands over the last beat period."""
     data = load_wrdata(path)
     if data.shape[1] != 2:
         raise ValueError(f"{path}: expected time and v(out), got {data.shape[1]} columns")
     t, v = data[:, 0], data[:, 1]
 
-    start = t[-1] - BEAT
-    if t[0] > start + 1e-3 * BEAT:
+    beat = 1 / (f2 - f1)
+    start = t[-1] - beat
+    if t[0] > start + 1e-3 * beat:
         raise ValueError(f"{path}: record of {(t[-1] - t[0]) * 1e9:.2f} ns is shorter "
-                         f"than one beat period ({BEAT * 1e9:.2f} ns)")
+                         f"than one beat period ({beat * 1e9:.2f} ns)")
     window = t >= start
-    if np.count_nonzero(window) < MIN_SAMPLES_PER_PERIOD * F2 * BEAT:
-        raise ValueError(f"{path}: fewer than {MIN_SAMPLES_PER_PERIOD} samples per period")
-    return tone_phasors(t[window], v[window], TONES, NUISANCE)
+    if np.count_nonzero(window) < MIN_SAMPLES_PER_PERIOD * f2 * beat:
+        raise ValueError(f"{path}: fewer than {MIN_SAMPLES_PER_PERIOD} samples per period "
+                         f"at {f2 / 1e9:.2f} GHz")
+    tones, nuisance = fitted_frequencies(f1, f2)
+    return tone_phasors(t[window], v[window], tones, nuisance)
 
 
 def measure_record(path):

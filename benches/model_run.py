@@ -63,8 +63,9 @@ def two_tone_iip3(folder, bench, header, netlist):
     return iip3
 
 
-def ac_deck(header, netlist):
-    lines = ["* eldstep S21 at 1 GHz of every setting, trim code 8",
+def s21_deck(title, header, netlist, states):
+    """AC deck of S21 at 1 GHz in each state, given as (label, ((parameter, value), ...))."""
+    lines = [f"* {title}",
              f".include {header}",
              f".include {netlist}",
              f".include {ROOT}/cells/eldstep.spice",
@@ -75,14 +76,19 @@ def ac_deck(header, netlist):
              "CPO out 0 100f",
              "RL  out 0 50",
              ".control"]
-    for setting in model.SETTINGS:
+    for label, settings in states:
         # the source EMF is 2 V, so S21 is v(out) itself
-        lines += [f"alterparam path={setting}", "reset",
-                  f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+        lines += [f"alterparam {name}={value}" for name, value in settings]
+        lines += ["reset", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                   "let s21re = real(v(out))", "let s21im = imag(v(out))",
-                  f'echo "s21_p{setting} = $&s21re,$&s21im"', "destroy all"]
+                  f'echo "s21_{label} = $&s21re,$&s21im"', "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ac_deck(header, netlist):
+    states = [(f"p{setting}", (("path", setting),)) for setting in model.SETTINGS]
+    return s21_deck("eldstep S21 at 1 GHz of every setting, trim code 8", header, netlist, states)
 
 
 def parse_s21(log):

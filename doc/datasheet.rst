@@ -436,7 +436,7 @@ that each names.
    :width: 70%
 
 The two-tone curves come from ``make curves`` at tt, which wrote
-doc/curve_table.txt at commit 3592f88. The curve of output power against
+doc/curve_table.txt at commit COMMIT_PLACEHOLDER. The curve of output power against
 input power is the macro at -12 dB and trim code 8 with att_core extracted.
 The transistors' IM3 follows the slope of 3 up to -10 dBm per tone, and the
 IIP3 taken from each point stays within 0.1 dB of +32.6 dBm over that range.
@@ -458,6 +458,20 @@ cancel.
 
 .. image:: curve_iip3_width.png
    :width: 70%
+
+The IIP3 at -12 dB falls with frequency, from +33.3 dBm at 0.5 GHz to
++30.4 dBm at 2.5 GHz on the transistors. The model line covers 0.4 to
+2.5 GHz and reads 0.5 to 1.1 dB above the transistors at the four checked
+points, with the gap closing toward 2.5 GHz. The tones are 30 MHz apart at
+-15 dBm each.
+
+.. image:: curve_iip3_frequency.png
+   :width: 70%
+
+The model's steps at every trim code (doc/model_table.txt) were checked
+against the transistors' S21 at 1 GHz for every branch at codes 0, 4, 12
+and 15 (section 5 of doc/curve_table.txt). The 16 steps agree within
+0.008 dB.
 
 8. Application notes
 --------------------

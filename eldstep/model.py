@@ -773,8 +773,8 @@ class Solver:
         return 2 * volts[load, 0], 2 * volts[source, 0] - 1, 2 * volts[load, 1] - 1
 
 
-def frequency_of(key):
-    return key[0] * F1 + key[1] * F2
+def frequency_of(key, f1=F1, f2=F2):
+    return key[0] * f1 + key[1] * f2
 
 
 def add_keys(*keys):
@@ -834,7 +834,7 @@ def inject(vector, element, current):
         vector[element.b] += current
 
 
-def two_tone(solver, emf=TONE_EMF):
+def two_tone(solver, emf=TONE_EMF, f1=F1, f2=F2):
     """Fundamental and IM3 at the load, two-sided, and IM3 by contribution group."""
     circuit = solver.circuit
     size = len(circuit.nodes)
@@ -844,7 +844,7 @@ def two_tone(solver, emf=TONE_EMF):
     for key in ((1, 0), (0, 1)):
         drive = np.zeros(size, dtype=complex)
         drive[circuit.source] = emf / 2 / PORT_OHMS
-        first[key] = solver.solve(frequency_of(key), drive)
+        first[key] = solver.solve(frequency_of(key, f1, f2), drive)
         first[(-key[0], -key[1])] = np.conj(first[key])
     controls1 = [controls(element, first) for element in circuit.nonlinear]
 
@@ -852,11 +852,11 @@ def two_tone(solver, emf=TONE_EMF):
     second = {}
     for key in SECOND:
         drive = np.zeros(size, dtype=complex)
-        omega = 2j * math.pi * frequency_of(key)
+        omega = 2j * math.pi * frequency_of(key, f1, f2)
         for element, control in zip(circuit.nonlinear, controls1):
             current = second_order(element, control, key)
             inject(drive, element, omega * current if element.charge else current)
-        second[key] = solver.solve(frequency_of(key), drive)
+        second[key] = solver.solve(frequency_of(key, f1, f2), drive)
     controls2 = [controls(element, second) for element in circuit.nonlinear]
 
     # ---- third order, one column a group ----
@@ -864,12 +864,12 @@ def two_tone(solver, emf=TONE_EMF):
     im3, parts = {}, {}
     for key in THIRD:
         drive = np.zeros((size, len(groups)), dtype=complex)
-        omega = 2j * math.pi * frequency_of(key)
+        omega = 2j * math.pi * frequency_of(key, f1, f2)
         for element, one, two in zip(circuit.nonlinear, controls1, controls2):
             current = third_order(element, one, two, key)
             inject(drive[:, groups.index(element.group)], element,
                    omega * current if element.charge else current)
-        volts = solver.solve(frequency_of(key), drive)[circuit.load]
+        volts = solver.solve(frequency_of(key, f1, f2), drive)[circuit.load]
         im3[key] = volts.sum()
         parts[key] = dict(zip(groups, volts))
     fundamental = {key: first[key][circuit.load] for key in ((1, 0), (0, 1))}
@@ -1151,10 +1151,11 @@ class Figures:
         return noise_figure_db(self.s21, self.s22)
 
 
-def figures(circuit, frequency=F1):
+def figures(circuit, f1=F1, f2=F2):
+    """Port figures at f1, and IIP3 of tones at f1 and f2."""
     solver = circuit.prepared()
-    s21, s11, s22 = solver.ports(frequency)
-    fundamental, im3, parts = two_tone(solver)
+    s21, s11, s22 = solver.ports(f1)
+    fundamental, im3, parts = two_tone(solver, f1=f1, f2=f2)
     parts_dbm = {group: iip3_dbm(fundamental, {key: parts[key][group] for key in THIRD})
                  for group in parts[THIRD[0]]}
     return Figures(s21, s11, s22, iip3_dbm(fundamental, im3), parts_dbm)

@@ -254,6 +254,39 @@ def test_off_switch_current_reaches_the_load():
     assert model.figures(circuit).iip3_dbm == pytest.approx(expected, abs=0.01)
 
 
+def test_iip3_at_other_tones_sees_the_pads():
+    # The cubic off switch of the test above, now behind 1 pF pads at both
+    # ports. The nodal matrix [[a, -b], [-b, a]] with a = 2/50 + jwC and
+    # b = 1/50 gives the tone through b / (a^2 - b^2) and the IM3 current
+    # into a / (a^2 - b^2), each at its own frequency.
+    g3, pad = 1e-3, 1e-12
+    off = OffSwitch(0.47e-15, 0.47e-15, 0.1e-15, 0.0, ((g3, (3, 0, 0)),))
+    parameters = Parameters(PAPER.series, PAPER.shunt, NO_CHARGE, NO_CHARGE, NO_CHARGE,
+                            NO_CHARGE, off, {})
+    cells = model.read_subckts(CASES / "model_paper_pi.spice")
+    circuit = model.cell_circuit(cells, "off_shunt", parameters, "in", "out", {"g": False},
+                                 pad=pad)
+
+    def impedances(frequency):
+        a, b = 2 / 50 + 2j * math.pi * frequency * pad, 1 / 50
+        return b / (a * a - b * b), a / (a * a - b * b)
+
+    def expected(f1, f2):
+        tones = [abs(model.TONE_EMF / 50 * impedances(f)[0]) for f in (f1, f2)]
+        values = []
+        for tone, other, product in ((tones[0], tones[1], 2 * f1 - f2),
+                                     (tones[1], tones[0], 2 * f2 - f1)):
+            im3 = 0.75 * g3 * 10 * tone ** 2 * other * abs(impedances(product)[1])
+            values.append(model.PIN_DBM + 10 * math.log10(tone / im3))
+        return min(values)
+
+    figures = model.figures(circuit, 2.0e9, 2.03e9)
+    assert figures.iip3_dbm == pytest.approx(expected(2.0e9, 2.03e9), abs=0.01)
+    assert abs(figures.s21) == pytest.approx(abs(2 / 50 * impedances(2.0e9)[0]), rel=1e-9)
+    assert model.figures(circuit).iip3_dbm == pytest.approx(expected(1.0e9, 1.03e9), abs=0.01)
+    assert expected(2.0e9, 2.03e9) - expected(1.0e9, 1.03e9) > 1.0
+
+
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(SweepError, match="missing"):
         model.fit_cv(tmp_path / "cv.dat")
