@@ -436,7 +436,7 @@ that each names.
    :width: 70%
 
 The two-tone curves come from ``make curves`` at tt, which wrote
-doc/curve_table.txt at commit COMMIT_PLACEHOLDER. The curve of output power against
+doc/curve_table.txt at commit 3c26cad. The curve of output power against
 input power is the macro at -12 dB and trim code 8 with att_core extracted.
 The transistors' IM3 follows the slope of 3 up to -10 dBm per tone, and the
 IIP3 taken from each point stays within 0.1 dB of +32.6 dBm over that range.
