@@ -8,12 +8,10 @@ eldstep CI run time
 Every bench runs one ngspice process on one thread, so the time of a run is
 its CPU time. The flow bench runs OpenROAD on one thread, and the decoder
 bench runs Icarus. The times below are the wall-clock life of each run folder
-in the CI run of commit f49611d (a fresh clone with an empty HOME, ``bash
+in the CI run of commit 811fd49 (a fresh clone with an empty HOME, ``bash
 .ci/run``, 8 cores, att_core extracted and merged by ``make extracted``),
 taken from the first and last file each run wrote by
-``doc/run_times.py build/signoff``. The eldstep_core column comes from the
-``signoff run --release`` of the same clone right after CI, because that run
-replaced the CI run's folder before it was read. The trim bench runs nine
+``doc/run_times.py build/signoff``. The trim bench runs nine
 supply and temperature points at every corner, summed in its corner's
 column, and ten mismatch samples at tt. The iip3 bench adds 20 mismatch
 samples at tt.
@@ -38,93 +36,94 @@ The table below gives the seconds of each bench at each corner.
      - 
      - 0
    * - flow
-     - 72
+     - 77
      - 
      - 
      - 
      - 
-     - 72
+     - 77
    * - function
-     - 254
-     - 257
-     - 246
+     - 280
+     - 281
+     - 282
      - 
      - 
-     - 757
+     - 842
    * - iddq
-     - 136
+     - 173
      - 
      - 
      - 
      - 
-     - 136
+     - 173
    * - iip3
-     - 113
-     - 109
-     - 108
-     - 1690
+     - 103
+     - 106
+     - 126
+     - 1924
      - 
-     - 2021
+     - 2260
    * - model
-     - 138
-     - 127
-     - 131
+     - 153
+     - 146
+     - 149
      - 
      - 
-     - 396
+     - 448
    * - p1db
-     - 156
-     - 165
-     - 160
+     - 179
+     - 181
+     - 178
      - 
      - 
-     - 481
+     - 538
    * - recovery
-     - 43
-     - 41
-     - 39
+     - 47
+     - 52
+     - 48
      - 
      - 
-     - 123
+     - 147
    * - settle
      - 
-     - 678
+     - 790
      - 
      - 
      - 
-     - 678
+     - 790
    * - sparam
-     - 6
-     - 12
-     - 12
+     - 8
+     - 15
+     - 16
      - 
      - 
-     - 31
+     - 40
    * - trim
-     - 119
+     - 142
+     - 136
      - 130
-     - 122
-     - 119
+     - 141
      - 
-     - 490
+     - 548
    * - core_iip3 (eldstep_core)
      - 42
-     - 42
-     - 40
+     - 48
+     - 41
      - 
      - 
-     - 125
+     - 130
 
 2. Budget
 =========
 
-The benches sum to 5311 s, about 89 core-minutes. The same benches took
+The benches sum to 5994 s, about 100 core-minutes. The same benches took
 11536 s in the CI run of commit 6b99aea, when CI took 34 minutes on 8 cores.
 Every bench ran about half as fast in that run, including benches that have
-not changed since, and the cause was not looked into. Sign-off's spec check of the macro took 650 s of wall
-time and its three fault reruns 317 s. DRC, LVS and extraction of att_core
-took 30 s. The whole of ``.ci/run`` took 17.8 minutes on 8 cores, inside the
-30 minutes aimed at. The settling bench at slow_cold (678 s) is the longest
-single run and sets the spec check's wall time. On a machine with 2 cores
-the benches alone take about 45 minutes, and the whole run with its fault
-reruns is estimated at about an hour, inside CI's 120 minutes.
+not changed since, and the cause was not looked into. Sign-off's spec check
+of the macro took 760 s of wall time and its three fault reruns 328 s. DRC,
+LVS and extraction of att_core took 30 s. The whole of ``.ci/run`` took
+19.9 minutes on 8 cores, inside the 30 minutes aimed at. The settling bench
+at slow_cold (790 s) is the longest single run and sets the spec check's
+wall time. On a machine with 2 cores the benches alone take about 50
+minutes, and the whole run with its fault reruns is estimated at about an
+hour, inside CI's 120 minutes.
