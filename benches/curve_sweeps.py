@@ -26,7 +26,8 @@ from eldstep import model
 from eldstep.measure import dbm_from_peak, iip3_dbm
 from eldstep.sizing import CORNERS, SweepError
 from iip3_post import F1, F2, GAIN_RANGE_DB, MIN_SAMPLES_PER_PERIOD, PIN_DBM, record_phasors
-from model_run import AC_FREQUENCY, BenchError, deck_with_cells, run_ngspice, s21_deck
+from model_run import (AC_FREQUENCY, BenchError, deck_with_cells, parse_labels, run_ngspice,
+                       s21_deck)
 
 # ---- sweeps ----
 CORNER = "tt"
@@ -55,8 +56,6 @@ TONE_FREQUENCY = re.compile(r"^(VT([12])\s+\S+\s+\S+\s+dc 0 sin\(0 \S+ )([0-9.]+
                             re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 BENCH_TONES = f"{F1 / 1e9:.2f} and {F2 / 1e9:.2f} GHz"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-S21_LINE = re.compile(rf"^s21_(\w+)\s*=\s*({NUMBER})\s*,\s*({NUMBER})\s*$")
 SWITCH_LINE = re.compile(rf"^({SERIES_SWITCH}\s.*?\bw=)([0-9.]+)u(.*?\bng=)(\d+)",
                          re.MULTILINE | re.IGNORECASE)
 
@@ -177,20 +176,7 @@ def code_states():
 
 
 def parse_codes(log):
-    found = {}
-    for line in log.splitlines():
-        match = S21_LINE.match(line.strip())
-        if match:
-            label = match.group(1)
-            if label in found:
-                raise CurveError(f"S21 of {label} given twice")
-            found[label] = complex(float(match.group(2)), float(match.group(3)))
-    missing = [label for label, _ in code_states() if label not in found]
-    if missing:
-        raise CurveError(f"no S21 line for {', '.join(missing)}")
-    if any(value == 0 for value in found.values()):
-        raise CurveError("an S21 of zero")
-    return found
+    return parse_labels(log, [label for label, _ in code_states()])
 
 
 def drawn_switch(text):

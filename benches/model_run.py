@@ -22,7 +22,7 @@ from iip3_post import measure_record
 
 AC_FREQUENCY = 1e9
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_S21 = re.compile(rf"^s21_p(\d+)\s*=\s*({_NUMBER})\s*,\s*({_NUMBER})\s*$")
+_S21 = re.compile(rf"^s21_(\w+)\s*=\s*({_NUMBER})\s*,\s*({_NUMBER})\s*$")
 
 
 class BenchError(RuntimeError):
@@ -91,21 +91,27 @@ def ac_deck(header, netlist):
     return s21_deck("eldstep S21 at 1 GHz of every setting, trim code 8", header, netlist, states)
 
 
-def parse_s21(log):
+def parse_labels(log, labels):
+    """S21 of each state that s21_deck printed, by its label."""
     found = {}
     for line in log.splitlines():
         match = _S21.match(line.strip())
         if match:
-            setting = int(match.group(1))
-            if setting in found:
-                raise BenchError(f"S21 of setting {setting} given twice")
-            found[setting] = complex(float(match.group(2)), float(match.group(3)))
-    missing = [setting for setting in model.SETTINGS if setting not in found]
+            label = match.group(1)
+            if label in found:
+                raise BenchError(f"S21 of {label} given twice")
+            found[label] = complex(float(match.group(2)), float(match.group(3)))
+    missing = [label for label in labels if label not in found]
     if missing:
-        raise BenchError(f"no S21 line for settings {missing}")
-    if any(value == 0 for value in found.values()):
+        raise BenchError(f"no S21 line for {', '.join(missing)}")
+    if any(found[label] == 0 for label in labels):
         raise BenchError("an S21 of zero")
     return found
+
+
+def parse_s21(log):
+    found = parse_labels(log, [f"p{setting}" for setting in model.SETTINGS])
+    return {setting: found[f"p{setting}"] for setting in model.SETTINGS}
 
 
 def transistor_steps(s21):

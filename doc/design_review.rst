@@ -184,7 +184,7 @@ The second round of review and the repairs taken before the core was drawn
      - Agreement on the macro's IIP3 cannot show that the model's cancellation is right.
      - serious
      - The model bench is to compare the -12 dB branch alone and the untrimmed steps as well.
-     - Model bench, own rows model_core_agreement (at most 3 dB) and model_step_agreement (at most 0.1 dB): 1.95, 2.47 and 2.02 dB at tt, slow_cold and fast_hot, and within 0.009 dB (signoff sim of the model bench at each corner on the working tree of commit 26d31ca, with the off switches' subthreshold current modelled). The first model read 4.00 dB at fast_hot (notes/model-core-agreement.md).
+     - Model bench, own rows model_core_agreement (at most 3 dB) and model_step_agreement (at most 0.1 dB): 1.947, 2.472 and 2.017 dB at tt, slow_cold and fast_hot, and within 0.0088 dB (CI run of commit 811fd49, model against the extracted core, with the off switches' subthreshold current modelled). The first model read 4.00 dB at fast_hot (notes/model-core-agreement.md).
    * - 15
      - The selectors' wire loads stay estimated while the drawn core sets their length.
      - serious
@@ -279,7 +279,7 @@ under notes/.
        subthreshold at fast_hot, and the model carried off switches as
        charges only. Their DC current is now swept and modelled, and the
        series switch's gate charge is added as well.
-     - Row model_core_agreement, 1.95 to 2.47 dB at the three corners.
+     - Row model_core_agreement, 1.95 to 2.47 dB at the three corners (CI run of commit 811fd49).
    * - Seven of eight shunt legs floated in the RC extraction.
      - None in the drawing. The RC run stays open as a tool matter in
        signoff/pending, and make vss-return finds no shared return metal.

@@ -39,6 +39,12 @@ DRAWN = re.compile(r"drawn at ([0-9.]+) um")
 EXTRAPOLATED_FROM_DBM = -15.0
 
 
+def save(figure, output):
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def footer(figure, text):
     figure.text(0.01, 0.01, text, fontsize=7, color="0.35")
 
@@ -84,9 +90,7 @@ def plot_sparam(spec, label, output):
     top.legend(fontsize=8, ncol=5, loc="upper center")
     top.set_title("S-parameters at tt, trim code 8")
     footer(figure, f"{label}, sparam bench at tt")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # ---------------------------------------------------------------------------
@@ -110,9 +114,7 @@ def plot_trim(spec, label, output):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     footer(figure, f"{label}, trim bench at tt")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # ---------------------------------------------------------------------------
@@ -141,9 +143,7 @@ def plot_settling(spec, label, output):
     bottom.set_yticks(range(0, 5))
     bottom.grid(True, alpha=0.3)
     footer(figure, f"{label}, settle bench at slow_cold")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # ---------------------------------------------------------------------------
@@ -247,9 +247,7 @@ def plot_iip3_power(table, output):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
     curve_footer(figure, table, "power")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 def plot_iip3_width(table, output):
@@ -269,9 +267,7 @@ def plot_iip3_width(table, output):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, loc="lower right")
     curve_footer(figure, table, "width")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 def plot_iip3_frequency(table, output):
@@ -293,9 +289,7 @@ def plot_iip3_frequency(table, output):
     axes.legend(fontsize=8, loc="upper right")
     footer(figure, f"{table['run']}, tt: transistors {table['netlists']['frequency']}, "
                    "and model (labels: model less transistors)")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # ---------------------------------------------------------------------------

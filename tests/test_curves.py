@@ -212,3 +212,27 @@ def test_tone_deck_moves_both_tones(tmp_path):
         curve_sweeps.check_tran("tran 10p 78.334n 44.9n 10p\n", 2.5e9, 2.53e9)
     with pytest.raises(curve_sweeps.CurveError, match="shorter than the beat"):
         curve_sweeps.check_tran("tran 4p 60n 44.9n 4p\n", 2.5e9, 2.53e9)
+
+
+def code_log(skip=None, twice=None, zero=None):
+    lines = ["Circuit: eldstep"]
+    for index, (label, _) in enumerate(curve_sweeps.code_states()):
+        if label == skip:
+            continue
+        value = "0,0" if label == zero else f"{0.1 + 0.01 * index:g},{-0.02 * index:g}"
+        lines += [f"s21_{label} = {value}"] * (2 if label == twice else 1)
+    return "\n".join(lines)
+
+
+def test_code_log_reads_every_state():
+    found = curve_sweeps.parse_codes(code_log())
+    assert found["through"] == complex(0.1, 0.0)
+    assert found["24_code_15"] == complex(0.1 + 0.01 * 16, -0.02 * 16)
+
+
+@pytest.mark.parametrize("fault, message", [({"skip": "12_code_4"}, "no S21 line for 12_code_4"),
+                                            ({"twice": "through"}, "given twice"),
+                                            ({"zero": "6_code_0"}, "an S21 of zero")])
+def test_bad_code_log_fails(fault, message):
+    with pytest.raises(curve_sweeps.BenchError, match=message):
+        curve_sweeps.parse_codes(code_log(**fault))

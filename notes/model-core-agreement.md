@@ -44,7 +44,8 @@ has vx = -vc, and a floating gate follows the channel midpoint by its
 capacitive divider against the body and the wiring and rhigh load on its node.
 
 Model bench after the fix (signoff sim of the model bench, one corner each,
-extracted att_core, selectors and buffers schematic):
+on the working tree that became commit 3592f88, extracted att_core, selectors
+and buffers schematic; the CI run of commit 811fd49 gave the same figures):
 
 | corner    | transistors | model     | core agreement | macro agreement |
 |-----------|-------------|-----------|----------------|-----------------|
