@@ -11,7 +11,7 @@ CORNER      ?= tt
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table curves clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model clean
 
 all: venv cosim decoder extracted
 
@@ -107,6 +107,21 @@ model-table: all
 curves: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/curve_sweeps.py --workdir build/curves \
 	    --output doc/curve_table.txt
+
+# ---- the M1 fault seen by the model ----
+# Outside CI. The model bench runs at tt on the committed tree and on a copy
+# of it with the M1 fault applied and the core redrawn from the patched cell.
+FAULT_OUT := build/fault_model
+
+fault-model: all
+	rm -rf $(FAULT_OUT) && mkdir -p $(FAULT_OUT)/tree
+	git archive HEAD | tar -x -C $(FAULT_OUT)/tree
+	cd $(FAULT_OUT)/tree && patch -p1 < tests/faults/m1_m12_half_width.patch && $(MAKE) --no-print-directory all
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(FAULT_OUT)/good
+	cd $(FAULT_OUT)/tree && signoff sim signoff/eldstep.toml model --corner tt -j 1 --out ../fault
+	$(PYTHON) doc/fault_model.py $(FAULT_OUT)/good/spec/model/tt/command.log \
+	    $(FAULT_OUT)/fault/spec/model/tt/command.log --commit $$(git rev-parse --short HEAD) > $(FAULT_OUT)/table.txt
+	mv $(FAULT_OUT)/table.txt doc/fault_model.txt
 
 # ---- decoder through the stock OpenROAD flow ----
 flow: venv
