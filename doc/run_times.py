@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 CONFIGS = ("eldstep", "eldstep_core")
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
 
 
 def folder_seconds(folder):
