@@ -8,10 +8,11 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/eldstep.toml
 BENCH       ?= function
 CORNER      ?= tt
+SAMPLES     ?= 0
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table curves clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves clean
 
 all: venv cosim decoder extracted
 
@@ -32,13 +33,14 @@ test: venv
 	$(PYTHON) -m pytest tests -q
 
 # ---- one bench at one corner ----
+# Nominal runs. SAMPLES=N runs N mismatch samples for every row that has any.
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # ---- typical-corner table (settling at its own corner) ----
 table: all
 	@for item in $(TABLE_AT); do \
-	    signoff sim $(CONFIG) $${item%%:*} --corner $${item##*:} || exit 1; \
+	    signoff sim $(CONFIG) $${item%%:*} --corner $${item##*:} --samples $(SAMPLES) || exit 1; \
 	done
 
 # ---- whole sign-off, every configuration ----
@@ -95,6 +97,27 @@ crossings: all
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) crossings/crossings_table.py $(CROSS_OUT) doc/crossings.rst || status=1; \
 	exit $$status
+
+# ---- IIP3 and P1dB of every state at every corner ----
+# Outside CI. Nominal runs at trim code 8 at every corner of the locked
+# limits file, two at a time, each in its own folder. signoff's own exit status is not used, because the rows of the
+# -12 dB state have no figure in the other states' runs. The table reads
+# each run's post script output and marks a run without one as failed.
+STATES_OUT     := build/states
+STATES         := 0 6 12 18 24
+STATES_CORNERS  = $(shell $(PYTHON_BASE) doc/states_table.py --corners)
+STATES_J       ?= 2
+
+states: all
+	@rm -rf $(STATES_OUT); mkdir -p $(STATES_OUT)
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > $(STATES_OUT)/tree.txt
+	@for corner in $(STATES_CORNERS); do for state in $(STATES); do for bench in iip3 p1db; do \
+	    echo $$bench $$state $$corner; \
+	done; done; done | xargs -P $(STATES_J) -L 1 sh -c \
+	    'run=$(STATES_OUT)/$$0_m$$1_$$2; echo "$$0 -$$1 dB $$2"; \
+	     signoff sim $(CONFIG) $$0 --corner $$2 --at path=$$1 --samples 0 -j 1 --out $$run > $$run.log 2>&1; \
+	     echo "signoff exit status $$?" >> $$run.log'
+	$(PYTHON) doc/states_table.py --runs $(STATES_OUT) --output doc/states_table.txt
 
 # ---- model table, every setting and trim code at three corners ----
 model-table: all

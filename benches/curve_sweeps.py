@@ -25,9 +25,58 @@ sys.path.insert(0, str(ROOT / "benches"))
 from eldstep import model
 from eldstep.measure import dbm_from_peak, iip3_dbm
 from eldstep.sizing import CORNERS, SweepError
-from iip3_post import F1, F2, GAIN_RANGE_DB, MIN_SAMPLES_PER_PERIOD, PIN_DBM, record_phasors
+from iip3_post import (MIN_SAMPLES_PER_PERIOD, TWO_TONE_NAMES, gain_range, read_state,
+                       record_phasors, state_record)
 from model_run import (AC_FREQUENCY, BenchError, deck_with_cells, parse_labels, run_ngspice,
                        s21_deck)
+
+IIP3_DECK = ROOT / "benches/iip3.sp"
+CORE_DECK = ROOT / "benches/core_iip3.sp"
+
+# ---- bench's state and tones ----
+STATE_LINE = re.compile(r"^\.param\s+(path=.*)$", re.MULTILINE)
+TONE_PARAMS = re.compile(r"^\.param\s+f1=(\S+)\s+f2=(\S+)\s+pin_dbm=(\S+)\s*$", re.MULTILINE)
+TONE_SOURCE = re.compile(r"^VT([12])\s+\S+\s+\S+\s+dc 0 sin\(0 \{emf\} \{f([12])\}\)\s*$",
+                         re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+
+class CurveError(RuntimeError):
+    pass
+
+
+def deck_tones(path):
+    """Tone frequencies and power per tone that a two-tone deck sets in its body."""
+    text = path.read_text()
+    found = TONE_PARAMS.findall(text)
+    if len(found) != 1:
+        raise CurveError(f"{path.name}: {len(found)} .param lines of f1, f2 and pin_dbm, "
+                         "expected 1")
+    sources = sorted(TONE_SOURCE.findall(text))
+    if sources != [("1", "1"), ("2", "2")]:
+        raise CurveError(f"{path.name}: tone sources VT1 and VT2 must take {{emf}} and "
+                         f"{{f1}}, {{f2}}, found {sources}")
+    try:
+        return tuple(model.spice_number(field) for field in found[0])
+    except model.ModelError as error:
+        raise CurveError(f"{path.name}: {error}") from None
+
+
+def deck_state(path):
+    """State and -12 dB trim code that a deck sets in its body."""
+    found = STATE_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise CurveError(f"{path.name}: {len(found)} .param lines of path, expected 1")
+    values = dict(field.split("=", 1) for field in found[0].split())
+    if "c12" not in values:
+        raise CurveError(f"{path.name}: the .param line of path sets no c12")
+    try:
+        return int(model.spice_number(values["path"])), int(model.spice_number(values["c12"]))
+    except model.ModelError as error:
+        raise CurveError(f"{path.name}: {error}") from None
+
+
+F1, F2, PIN_DBM = deck_tones(IIP3_DECK)
 
 # ---- sweeps ----
 CORNER = "tt"
@@ -51,17 +100,8 @@ MACRO_CELLS = (ROOT / "cells/selector.spice", EXTRACTED, ROOT / "cells/gate_drv.
 # sign-off runs every bench of the macro with KLU (notes/extracted-core-solver.md)
 SOLVER_OPTIONS = ".options klu"
 
-TONE_LINE = re.compile(r"^(VT[12]\s+\S+\s+\S+\s+dc 0 sin\(0 )([0-9.]+)( )", re.MULTILINE)
-TONE_FREQUENCY = re.compile(r"^(VT([12])\s+\S+\s+\S+\s+dc 0 sin\(0 \S+ )([0-9.]+)g\)",
-                            re.MULTILINE)
-TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
-BENCH_TONES = f"{F1 / 1e9:.2f} and {F2 / 1e9:.2f} GHz"
 SWITCH_LINE = re.compile(rf"^({SERIES_SWITCH}\s.*?\bw=)([0-9.]+)u(.*?\bng=)(\d+)",
                          re.MULTILINE | re.IGNORECASE)
-
-
-class CurveError(RuntimeError):
-    pass
 
 
 def tone_emf(pin_dbm):
@@ -89,9 +129,10 @@ def measure_tones(path, pin_dbm, f1=F1, f2=F2):
     # The gain is taken against the power actually applied, so the range
     # of the iip3 bench holds at every point of the sweep.
     gain_db = dbm_from_peak(abs(fund_low)) - pin_dbm
-    if not GAIN_RANGE_DB[0] <= gain_db <= GAIN_RANGE_DB[1]:
+    low, high = gain_range(STEP)
+    if not low <= gain_db <= high:
         raise ValueError(f"{path}: gain at f1 is {gain_db:.2f} dB at {pin_dbm:g} dBm, outside "
-                         f"{GAIN_RANGE_DB[0]} to {GAIN_RANGE_DB[1]} dB")
+                         f"{low:g} to {high:g} dB")
 
     iip3 = iip3_dbm(pin_dbm, (fund_low, fund_high), (im3_low, im3_high))
     if abs(fund_low / im3_low) <= abs(fund_high / im3_high):
@@ -120,27 +161,26 @@ def model_tones(solver, pin_dbm, f1=F1, f2=F2):
 # ---------------------------------------------------------------------------
 
 def tone_deck(header, netlist, pin_dbm=PIN_DBM, f1=F1, f2=F2):
-    """The iip3 deck with its tone EMF set for pin_dbm and its tones at f1 and f2."""
-    deck = deck_with_cells(ROOT / "benches/iip3.sp", header, netlist)
-    emf = f"{tone_emf(pin_dbm):.6g}"
-    deck, count = TONE_LINE.subn(lambda match: match.group(1) + emf + match.group(3), deck)
-    if count != 2:
-        raise CurveError(f"benches/iip3.sp: found {count} tone sources, expected 2")
-
-    tones = {"1": f"{f1 / 1e9:.2f}", "2": f"{f2 / 1e9:.2f}"}
-    if any(abs(float(text) * 1e9 - tone) > 1.0 for text, tone in zip(tones.values(), (f1, f2))):
-        raise CurveError(f"tones at {f1:g} and {f2:g} Hz are off the 10 MHz grid of the deck")
-    deck, count = TONE_FREQUENCY.subn(
-        lambda match: f"{match.group(1)}{tones[match.group(2)]}g)", deck)
-    if count != 2:
-        raise CurveError(f"benches/iip3.sp: found {count} tone frequencies, expected 2")
+    """The iip3 deck with its tones at f1 and f2 and pin_dbm per tone."""
+    deck = deck_with_cells(IIP3_DECK, header, netlist)
+    deck_tones(IIP3_DECK)
+    line = f".param f1={f1:.10g} f2={f2:.10g} pin_dbm={pin_dbm:.6g}"
+    deck, count = TONE_PARAMS.subn(line, deck)
+    if count != 1:
+        raise CurveError(f"{IIP3_DECK.name}: found {count} lines of tone parameters, expected 1")
     check_tran(deck, f1, f2)
+    return deck
 
-    power = f"{pin_dbm:g} dBm"
-    bench_tones = f"{tones['1']} and {tones['2']} GHz"
-    return "\n".join(line.replace("-15 dBm", power).replace("0.1125 V", f"{emf} V")
-                     .replace(BENCH_TONES, bench_tones)
-                     if line.startswith("*") else line for line in deck.splitlines()) + "\n"
+
+def check_run(record, pin_dbm, f1, f2):
+    """The state record of a two-tone run must hold the -12 dB state, trim code 8
+    and the tones and power that the sweep asked for."""
+    values = read_state(state_record(record), TWO_TONE_NAMES)
+    asked = {"path": STEP, f"c{STEP}": model.MID_CODE, "f1": f1, "f2": f2, "pin_dbm": pin_dbm}
+    for name, value in asked.items():
+        if not math.isclose(values[name], value, rel_tol=1e-9, abs_tol=1e-9):
+            raise CurveError(f"{record}: the run holds {name} = {values[name]:g}, "
+                             f"the sweep asked for {value:g}")
 
 
 def check_tran(deck, f1, f2):
@@ -402,6 +442,12 @@ def main(argv=None):
     tree = tree_state()
 
     corner = CORNERS[CORNER]
+    for deck in (IIP3_DECK, CORE_DECK):
+        if deck_state(deck) != (STEP, model.MID_CODE):
+            raise CurveError(f"{deck.name} does not set the -{STEP} dB state at trim code "
+                             f"{model.MID_CODE}")
+    if deck_tones(CORE_DECK) != (F1, F2, CORE_POWER_DBM):
+        raise CurveError(f"{CORE_DECK.name} does not set the tones and power of section 2")
     if PIN_DBM not in POWERS_DBM:
         raise CurveError(f"the power sweep leaves out the bench's {PIN_DBM:g} dBm")
     workdir = Path(args.workdir).resolve()
@@ -444,7 +490,7 @@ def main(argv=None):
         return lambda: run_ngspice(frequency_folder(workdir, ghz), "iip3", deck)
 
     def width_run(folder):
-        deck = deck_with_cells(ROOT / "benches/core_iip3.sp", header, folder / "att_core.spice")
+        deck = deck_with_cells(CORE_DECK, header, folder / "att_core.spice")
         return lambda: run_ngspice(folder, "core_iip3", deck)
 
     jobs = [("model sweeps", lambda: model.run_model_sweeps(model.corner_header(corner),
@@ -463,12 +509,15 @@ def main(argv=None):
     power_rows = []
     for pin in POWERS_DBM:
         record = power_folder(workdir, pin) / "iip3.txt"
+        check_run(record, pin, F1, F2)
         power_rows.append((measure_tones(record, pin), model_tones(solver, pin)))
 
     # ---- width sweep ----
     width_rows = []
     for scale, width, fingers in sizes:
-        transistors = measure_tones(width_folders[scale] / "iip3.txt", CORE_POWER_DBM)
+        record = width_folders[scale] / "iip3.txt"
+        check_run(record, CORE_POWER_DBM, F1, F2)
+        transistors = measure_tones(record, CORE_POWER_DBM)
         circuit = model.branch_circuit(scaled_cells(schematic_cells, width), parameters, STEP)
         width_rows.append(((scale, width, fingers), transistors,
                            model_tones(circuit.prepared(), CORE_POWER_DBM)))
@@ -487,6 +536,7 @@ def main(argv=None):
     for ghz in CHECK_FREQUENCIES_GHZ:
         f1 = ghz * 1e9
         record = frequency_folder(workdir, ghz) / "iip3.txt"
+        check_run(record, PIN_DBM, f1, f1 + SPACING)
         check_rows.append((ghz, measure_tones(record, PIN_DBM, f1, f1 + SPACING),
                            model_tones(solver, PIN_DBM, f1, f1 + SPACING)))
 

@@ -58,9 +58,18 @@ def run_ngspice(folder, name, deck):
 
 
 def two_tone_iip3(folder, bench, header, netlist):
+    """IIP3 of a two-tone deck, which the model's -12 dB figures are held to."""
     run_ngspice(folder, bench, deck_with_cells(ROOT / f"benches/{bench}.sp", header, netlist))
-    iip3, _, _ = measure_record(folder / "iip3.txt")
-    return iip3
+    figures = measure_record(folder / "iip3.txt")
+    if (figures["state"], figures["code"]) != (12, model.MID_CODE):
+        raise BenchError(f"benches/{bench}.sp ran the -{figures['state']} dB state at trim code "
+                         f"{figures['code']}, not -12 dB at {model.MID_CODE}")
+    ran = (figures["f1"], figures["f2"], figures["pin_dbm"])
+    if not all(math.isclose(value, own, rel_tol=1e-9)
+               for value, own in zip(ran, (model.F1, model.F2, model.PIN_DBM))):
+        raise BenchError(f"benches/{bench}.sp ran tones of {ran[2]:g} dBm at {ran[0]:g} and "
+                         f"{ran[1]:g} Hz, not the model's")
+    return figures["iip3_dbm"]
 
 
 def s21_deck(title, header, netlist, states):

@@ -9,8 +9,12 @@
 .include $ROOT/cells/eldstep.spice
 .include $ROOT/benches/static_inputs.inc
 
+* ---- state and blocker ----
+.param path=0
+.param fblock=1g
+
 * ---- AC-coupled 50-ohm ports with pads ----
-BS   src 0 v = time < 100n ? 2*sin(2*pi*1e9*time) : 0
+BS   src 0 v = time < 100n ? 2*sin(2*pi*{fblock}*time) : 0
 RS   src srcr 50
 CCI  srcr in 20p
 CPI  in  0 100f
@@ -21,8 +25,6 @@ RL   outr 0 50
 .options method=gear reltol=1e-4
 .control
 save v(in) v(out)
-alterparam path=0
-reset
 tran 10p 2.1u 0 0.5n
 meas tran in_end  avg v(in)  from=2.05u to=2.1u
 meas tran out_end avg v(out) from=2.05u to=2.1u

@@ -21,6 +21,8 @@ def load(name):
 
 
 function_post = load("function_post")
+iip3_post = load("iip3_post")
+p1db_post = load("p1db_post")
 settle_post = load("settle_post")
 sparam_post = load("sparam_post")
 trim_run = load("trim_run")
@@ -267,6 +269,204 @@ def test_record_missing_or_garbled_file_fails(tmp_path, monkeypatch, script, rec
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
         script().main()
+
+
+# ---------------------------------------------------------------------------
+# iip3_post and p1db_post
+# ---------------------------------------------------------------------------
+
+# Trim codes of a run, c12 moved off the middle code
+RUN_CODES = {"c6": 8, "c12": 5, "c18": 8, "c24": 11}
+
+
+def peak_volts(dbm):
+    return math.sqrt(2 * 50.0 * 1e-3 * 10 ** (dbm / 10))
+
+
+def write_state_record(destination, **values):
+    """State record as the deck prints it with numdgt=12"""
+    destination.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+def two_tone_run(folder, path, f1, f2, pin_dbm, gain_db, iip3_low, iip3_high, record="iip3"):
+    """Two-tone record with 0.4 dB less gain at f2, each IM3 sideband set by
+    its own IIP3 against its neighbouring tone, and the state record beside it"""
+    t = np.arange(44.9e-9, 78.334e-9, 4e-12)
+    tone_low = pin_dbm + gain_db
+    tone_high = tone_low - 0.4
+    im3_low = tone_low - 2 * (iip3_low - pin_dbm)
+    im3_high = tone_high - 2 * (iip3_high - pin_dbm)
+    v = (peak_volts(tone_low) * np.cos(2 * np.pi * f1 * t + 0.3)
+         + peak_volts(tone_high) * np.cos(2 * np.pi * f2 * t - 1.1)
+         + peak_volts(im3_low) * np.cos(2 * np.pi * (2 * f1 - f2) * t + 2.0)
+         + peak_volts(im3_high) * np.cos(2 * np.pi * (2 * f2 - f1) * t)
+         + 1e-3 * peak_volts(tone_low) * np.cos(2 * np.pi * 2 * f1 * t) + 1e-6)
+    write_columns(folder / f"{record}.txt", t, v)
+    write_state_record(folder / f"{record}_state.txt", path=path, **RUN_CODES,
+                       f1=f1, f2=f2, pin_dbm=pin_dbm)
+    return folder / f"{record}.txt"
+
+
+def run_iip3_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr("sys.argv", ["iip3_post.py"])
+    iip3_post.main()
+    return printed(capsys.readouterr().out)
+
+
+def test_iip3_reads_tones_and_power_of_its_run(tmp_path, monkeypatch, capsys):
+    # Tones at 1.5 GHz and a power of -10 dBm: read at 1 GHz or -15 dBm, the
+    # same record gives a wrong gain, and swapped tones pair each IM3 with
+    # the other tone.
+    two_tone_run(tmp_path, 6, 1.5e9, 1.53e9, -10.0, -6.8, 31.0, 29.5)
+    figures = run_iip3_post(tmp_path, monkeypatch, capsys)
+
+    assert figures["state_db"] == 6
+    assert figures["trim_code"] == 8
+    assert figures["f1_ghz"] == pytest.approx(1.5)
+    assert figures["pin_dbm"] == -10
+    assert figures["gain_db"] == pytest.approx(-6.8, abs=0.01)
+    assert figures["iip3_m6_dbm"] == pytest.approx(29.5, abs=0.02)
+    assert figures["im3_m6_dbc"] == pytest.approx(-2 * (29.5 + 10.0), abs=0.02)
+    assert not any("m12" in name for name in figures)
+
+
+@pytest.mark.parametrize("path, code, gain_db", [(0, None, -0.9), (24, 11, -25.1)])
+def test_iip3_names_figures_by_state(tmp_path, monkeypatch, capsys, path, code, gain_db):
+    two_tone_run(tmp_path, path, 1.0e9, 1.03e9, -15.0, gain_db, 33.0, 34.0)
+    figures = run_iip3_post(tmp_path, monkeypatch, capsys)
+
+    assert figures["state_db"] == path
+    assert figures.get("trim_code") == code
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures[f"iip3_m{path}_dbm"] == pytest.approx(33.0, abs=0.02)
+    assert set(figures) - {"state_db", "trim_code"} == {
+        "f1_ghz", "f2_ghz", "pin_dbm", "gain_db", f"im3_m{path}_dbc", f"iip3_m{path}_dbm"}
+
+
+def test_iip3_state_must_match_the_gain(tmp_path):
+    # a record labelled -12 dB whose tones came through the -6 dB state
+    record = two_tone_run(tmp_path, 12, 1.0e9, 1.03e9, -15.0, -6.9, 30.0, 30.0)
+    with pytest.raises(ValueError, match="outside -17 to -9 dB for the -12 dB state"):
+        iip3_post.measure_record(record)
+
+
+def test_iip3_state_must_match_signoff(tmp_path, monkeypatch):
+    record = two_tone_run(tmp_path, 12, 1.0e9, 1.03e9, -15.0, -13.0, 30.0, 30.0)
+    monkeypatch.setenv("SIGNOFF_C12", "5")
+    assert iip3_post.measure_record(record)["code"] == 5
+    monkeypatch.setenv("SIGNOFF_PATH", "6")
+    with pytest.raises(ValueError, match="the run holds path = 12, but signoff set 6"):
+        iip3_post.measure_record(record)
+    monkeypatch.setenv("SIGNOFF_PATH", "12")
+    monkeypatch.setenv("SIGNOFF_F1", "1.5g")
+    with pytest.raises(ValueError, match="f1 = 1e\\+09, but signoff set 1.5g"):
+        iip3_post.measure_record(record)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: None, "state record .* is missing"),
+    (lambda text: text.replace("f2 = ", "f2 = ;"), "garbled state line"),
+    (lambda text: text.replace("pin_dbm = ", "pin_dbm: "), "garbled state line"),
+    (lambda text: text.replace("c12 = 5.0", "c12 = nan"), "garbled state line"),
+    (lambda text: "".join(line + "\n" for line in text.splitlines() if "f1" not in line),
+     "no value for f1"),
+    (lambda text: text + text.splitlines()[0] + "\n", "path is given twice"),
+    (lambda text: text.replace("path = 1.2", "path = 1.3"), "path = 13 is not one of"),
+    (lambda text: text.replace("c12 = 5.0", "c12 = 5.5"), "c12 = 5.5 is not one of"),
+])
+def test_iip3_missing_or_garbled_state_fails(tmp_path, change, message):
+    record = two_tone_run(tmp_path, 12, 1.0e9, 1.03e9, -15.0, -13.0, 30.0, 30.0)
+    state = tmp_path / "iip3_state.txt"
+    text = change(state.read_text())
+    if text is None:
+        state.unlink()
+    else:
+        state.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        iip3_post.measure_record(record)
+
+
+def test_iip3_floor_record_keeps_its_label(tmp_path, monkeypatch, capsys):
+    record = two_tone_run(tmp_path, 12, 1.0e9, 1.03e9, -15.0, -13.0, 60.0, 61.0,
+                          record="iip3_floor")
+    monkeypatch.setattr("sys.argv", ["iip3_post.py", str(record), "floor"])
+    iip3_post.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["iip3_floor_dbm"] == pytest.approx(60.0, abs=0.02)
+    assert figures["state_db"] == 12
+
+
+# Gain of the sweep: flat up to +3 dBm, then 0.12 dB of compression a dB,
+# so 1 dB is reached between the +10 and +12 dBm points, at +11.33 dBm
+def compression_db(pin_dbm):
+    return max(0.0, 0.12 * (pin_dbm - 3.0))
+
+
+def p1db_sweep(folder, path, frequency, gain_db, state=None, start_s=19.9e-9):
+    t = np.arange(start_s, 20e-9 + 2 / frequency + 1e-13, 10e-12)
+    for pin in p1db_post.PIN_DBM:
+        amplitude = peak_volts(pin + gain_db - compression_db(pin))
+        v = (amplitude * np.cos(2 * np.pi * frequency * t + 0.7)
+             + 0.05 * amplitude * np.cos(2 * np.pi * 3 * frequency * t)
+             + 0.02 * amplitude * np.cos(2 * np.pi * 2 * frequency * t - 0.2))
+        write_columns(folder / f"p1db_{pin}.txt", t, v)
+    write_state_record(folder / "p1db_state.txt", path=path, **RUN_CODES,
+                       freq=frequency if state is None else state)
+
+
+def run_p1db_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    p1db_post.main()
+    return printed(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("path, gain_db", [(0, -0.9), (18, -19.2)])
+def test_p1db_reads_state_and_tone_of_its_run(tmp_path, monkeypatch, capsys, path, gain_db):
+    p1db_sweep(tmp_path, path, 2.0e9, gain_db)
+    figures = run_p1db_post(tmp_path, monkeypatch, capsys)
+
+    assert figures["state_db"] == path
+    assert figures.get("trim_code") == (8 if path else None)
+    assert figures["freq_ghz"] == pytest.approx(2.0)
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures[f"gain_top_m{path}_db"] == pytest.approx(gain_db - compression_db(20),
+                                                          abs=0.01)
+    assert figures[f"ip1db_m{path}_dbm"] == pytest.approx(10 + 2 * 0.16 / 0.24, abs=0.01)
+
+
+def test_p1db_wrong_tone_or_state_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    # the sweep ran at 2 GHz, its record says half of it
+    p1db_sweep(tmp_path, 12, 2.0e9, -13.0, state=1.0e9, start_s=17.9e-9)
+    with pytest.raises(ValueError, match="outside"):
+        p1db_post.main()
+
+    p1db_sweep(tmp_path, 6, 2.0e9, -13.0)
+    with pytest.raises(ValueError, match="for the -6 dB state"):
+        p1db_post.main()
+
+
+def test_p1db_missing_or_garbled_state_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    p1db_sweep(tmp_path, 12, 1.0e9, -13.0)
+    state = tmp_path / "p1db_state.txt"
+    text = state.read_text()
+
+    state.write_text(text.replace("freq = ", "freq = 1 GHz "))
+    with pytest.raises(ValueError, match="garbled state line"):
+        p1db_post.main()
+    state.write_text(text.replace("freq", "f1"))
+    with pytest.raises(ValueError, match="no value for freq"):
+        p1db_post.main()
+    state.unlink()
+    with pytest.raises(ValueError, match="p1db_state.txt is missing"):
+        p1db_post.main()
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        p1db_post.main()
 
 
 # ---------------------------------------------------------------------------

@@ -157,7 +157,7 @@ def two_tone_record(path, pin_dbm, gain_db, iip3_dbm, f1=curve_sweeps.F1, f2=cur
 
 
 def test_tone_emf_matches_the_bench():
-    # benches/iip3.sp sets 0.1125 V of EMF for -15 dBm per tone
+    # the two-tone decks give 0.1125 V of EMF for -15 dBm per tone
     assert curve_sweeps.tone_emf(-15.0) == pytest.approx(0.1125, rel=1e-3)
     assert curve_sweeps.tone_emf(-5.0) == pytest.approx(0.1125 * math.sqrt(10), rel=1e-3)
 
@@ -204,14 +204,44 @@ def test_coarse_record_at_high_tones_fails(tmp_path):
 
 def test_tone_deck_moves_both_tones(tmp_path):
     deck = curve_sweeps.tone_deck(tmp_path / "header.spice", tmp_path / "cells.spice",
-                                  -15.0, 2.5e9, 2.53e9)
-    assert "VT1 src mid dc 0 sin(0 0.112468 2.50g)" in deck
-    assert "VT2 mid 0   dc 0 sin(0 0.112468 2.53g)" in deck
-    assert "1.00g" not in deck and "at 2.50 and 2.53 GHz" in deck
+                                  -5.0, 2.5e9, 2.53e9)
+    assert ".param f1=2500000000 f2=2530000000 pin_dbm=-5\n" in deck
+    assert "VT1 src mid dc 0 sin(0 {emf} {f1})" in deck
+    assert "1.00g" not in deck and "pin_dbm=-15" not in deck
+    assert ".param path=12 c12=8\n" in deck
     with pytest.raises(curve_sweeps.CurveError, match="fewer than 50 samples"):
         curve_sweeps.check_tran("tran 10p 78.334n 44.9n 10p\n", 2.5e9, 2.53e9)
     with pytest.raises(curve_sweeps.CurveError, match="shorter than the beat"):
         curve_sweeps.check_tran("tran 4p 60n 44.9n 4p\n", 2.5e9, 2.53e9)
+
+
+def test_bench_tones_come_from_the_deck():
+    assert (curve_sweeps.F1, curve_sweeps.F2, curve_sweeps.PIN_DBM) == (1.00e9, 1.03e9, -15.0)
+    assert curve_sweeps.deck_state(curve_sweeps.CORE_DECK) == (12, 8)
+
+
+def test_deck_with_fixed_tones_fails(tmp_path):
+    deck = tmp_path / "iip3.sp"
+    text = curve_sweeps.IIP3_DECK.read_text()
+    deck.write_text(text.replace("sin(0 {emf} {f2})", "sin(0 {emf} 1.03g)"))
+    with pytest.raises(curve_sweeps.CurveError, match="tone sources VT1 and VT2"):
+        curve_sweeps.deck_tones(deck)
+    deck.write_text(text.replace(".param f1=1.00g f2=1.03g pin_dbm=-15\n", ""))
+    with pytest.raises(curve_sweeps.CurveError, match="0 .param lines of f1, f2 and pin_dbm"):
+        curve_sweeps.deck_tones(deck)
+
+
+def test_run_record_must_hold_the_asked_tones(tmp_path):
+    record = two_tone_record(tmp_path / "iip3.txt", -15.0, -13.0, 30.0)
+    state = "path = 12\nc6 = 8\nc12 = 8\nc18 = 8\nc24 = 8\npin_dbm = -15\n"
+    (tmp_path / "iip3_state.txt").write_text(state + "f1 = 1e9\nf2 = 1.03e9\n")
+    curve_sweeps.check_run(record, -15.0, 1e9, 1.03e9)
+    with pytest.raises(curve_sweeps.CurveError, match="f1 = 1e\\+09, the sweep asked for 5e\\+08"):
+        curve_sweeps.check_run(record, -15.0, 0.5e9, 0.53e9)
+    (tmp_path / "iip3_state.txt").write_text(state.replace("path = 12", "path = 6")
+                                             + "f1 = 1e9\nf2 = 1.03e9\n")
+    with pytest.raises(curve_sweeps.CurveError, match="path = 6, the sweep asked for 12"):
+        curve_sweeps.check_run(record, -15.0, 1e9, 1.03e9)
 
 
 def code_log(skip=None, twice=None, zero=None):

@@ -17,9 +17,24 @@
 .include ../../cells/eldstep.spice
 .include ../../benches/static_inputs.inc
 
+* ---- state, trim code and tones, as in the iip3 bench ----
+.param path=12 c12=8
+.param f1=1.00g f2=1.03g pin_dbm=-15
+
+* ---- record of the state ----
+.csparam path={path}
+.csparam c6={c6}
+.csparam c12={c12}
+.csparam c18={c18}
+.csparam c24={c24}
+.csparam f1={f1}
+.csparam f2={f2}
+.csparam pin_dbm={pin_dbm}
+
 * ---- two tones behind 50 ohm, pads and load ----
-VT1 src mid dc 0 sin(0 0.1125 1.00g)
-VT2 mid 0   dc 0 sin(0 0.1125 1.03g)
+.param emf={sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))}
+VT1 src mid dc 0 sin(0 {emf} {f1})
+VT2 mid 0   dc 0 sin(0 {emf} {f2})
 RS  src in  50
 CPI in  0   100f
 CPO out 0   100f
@@ -32,10 +47,10 @@ RL  out 0   50
 pre_set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set wr_singlescale
+set numdgt=12
+print path c6 c12 c18 c24 f1 f2 pin_dbm > iip3_floor_state.txt
+unset numdgt
 save v(out)
-alterparam path=12
-alterparam c12=8
-reset
 
 tran 4p 78.334n 44.9n 4p
 wrdata iip3_floor.txt v(out)
