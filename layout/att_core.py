@@ -18,20 +18,22 @@ TOP = "att_core"
 # ---------------------------------------------------------------------------
 # Current density
 # ---------------------------------------------------------------------------
-# +10 dBm at a 50 ohm port is 1 V peak and 20 mA peak. Every width and via
-# count below takes the peak current of its own path, found from the branch's
-# strips with the switches ideal and every trim sub-leg on, against the DC
-# limits of the SG13G2 process specification (section 2.15, 11 years at
-# 105 C): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um (0.6 mA at most for a
-# line of 0.3 um), TopMetal1 15 mA/um, 0.4 mA a via from Via1 to Via4 and
-# 1.4 mA a TopVia1. The peak against a DC limit leaves margin for RF.
+# +10 dBm, the absolute maximum input, is 0.707 V and 14 mA RMS at a 50 ohm
+# port. Each path takes the RMS current of its strips with the switches ideal
+# and every trim sub-leg on, at most the port's 14 mA. The SG13G2 Process
+# Specification, section 2.15, gives one set of electromigration limits
+# (11 years at 105 C) and no separate RMS figure, so those limits are held
+# against the RMS current: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um (0.6 mA
+# for a line of 0.2 to 0.3 um), TopMetal1 15 mA/um, 0.4 mA a via from Via1
+# to Via4 and 1.4 mA a TopVia1.
 
-V_PEAK = 1.0
-I_PORT = 20e-3
+V_RMS = 0.707
+I_PORT = 14e-3
 J_M1 = 1e-3
 J_MX = 2e-3
 J_TM1 = 15e-3
 I_VIA = 0.4e-3
+I_TOPVIA = 1.4e-3
 
 # ---------------------------------------------------------------------------
 # Kit figures
@@ -41,11 +43,15 @@ RSH_RPPD = 260.0        # ohm/sq
 REND_RPPD = 35.0        # ohm.um a strip end
 GRID = 0.005
 HEAD = 0.43             # rppd contact head beyond the body
+PAD = (0.13, 0.43)      # Metal1 of a head, from the body edge
 STRIP_GAP = 0.40        # body to body, implants of neighbours merge
+HEAD_GAP = 0.40         # head to head in a column
 TAP_GAP = 0.80          # rppd body to ptap Activ
 TAP_W = 0.80
 FINGER = 0.51           # nmos finger pitch
-GAP = 0.60              # metal to metal near wide lines
+GAP = 0.40              # metal to metal beside a strap
+STRAP = 1.64            # TopMetal1 least width and space
+LINE = 0.32             # least Metal2 track
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -59,7 +65,6 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
 VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42}
-RISER = 0.64            # height of a strip's stack to the port bus
 VIA_ENC = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.42}
 
 
@@ -219,7 +224,7 @@ class Sheet:
         capacity = None
         for level in range(first, last):
             count = self.vias(VIAS[level], x1, y1, x2, y2)
-            limit = 1.4e-3 if VIAS[level] == "TopVia1" else I_VIA
+            limit = I_TOPVIA if VIAS[level] == "TopVia1" else I_VIA
             capacity = count * limit if capacity is None else min(capacity, count * limit)
         if capacity < current:
             raise ValueError("vias from %s to %s carry less than %.1f mA" % (lower, upper, current * 1e3))
@@ -310,30 +315,24 @@ def draw_switch(sheet, device, a_top, b_bottom, gate_side):
     return gate_x, a_centres, centres[0::2]
 
 
-# ---------------------------------------------------------------------------
-# Rows of strips
-# ---------------------------------------------------------------------------
-
-def centroid_order(groups):
-    """One row, mirror symmetric: each group's units are split over both halves."""
-    half, middle = [], []
-    for key, count in groups:
-        for unit in range(count // 2):
-            half.append(((unit + 0.5) / (count // 2), key))
-        if count % 2:
-            middle.append(key)
-    half.sort(key=lambda item: item[0])
-    left = [key for _, key in half]
-    ordered_middle = []
-    for i, key in enumerate(sorted(middle)):
-        if i % 2:
-            ordered_middle.append(key)
-        else:
-            ordered_middle.insert(0, key)
-    return left + ordered_middle + left[::-1]
+def units(parts, start):
+    """Parallel unit chains of a sub-leg from net start: the unit count and the end net."""
+    node, count = start, parts[0]["m"]
+    for device in parts:
+        if device["model"] != "rppd":
+            raise ValueError("%s is no rppd strip" % device["name"])
+        first, second, body = device["nets"]
+        if body != "VSS":
+            raise ValueError("%s body is not VSS" % device["name"])
+        if node not in (first, second):
+            raise ValueError("%s does not continue the chain at %s" % (device["name"], node))
+        if device["m"] != count or abs(device["w"] - parts[0]["w"]) > 1e-6:
+            raise ValueError("%s: every stage of a sub-leg has one width and count" % device["name"])
+        node = second if node == first else first
+    return count, node
 
 
-def place_row(strips, x0):
+def row_ends(strips, x0):
     """x of each strip, with a dummy and a ptap at both ends; return the row's end."""
     x = x0 + TAP_W + TAP_GAP
     dummies = [dict(strips[0], dummy=True), dict(strips[-1], dummy=True)]
@@ -344,333 +343,424 @@ def place_row(strips, x0):
         x += item["device"]["w"] + STRIP_GAP
     dummies[1]["x"] = x
     x += dummies[1]["device"]["w"] + TAP_GAP
-    taps = [x0, x]
-    return dummies, taps, x + TAP_W
+    return dummies, [x0, x], x + TAP_W
 
 
-def draw_row(sheet, strips, dummies, taps, y_body, length):
-    y0, y1 = y_body - HEAD, y_body + length + HEAD
-    for item in strips + dummies:
-        strip(sheet, item["device"], item["x"], y_body)
-    # one implant over the row, so that no sliver is left between strips
-    x1 = min(item["x"] for item in dummies)
-    x2 = max(item["x"] + item["device"]["w"] for item in dummies)
-    sheet.box("pSD", x1 - 0.18, y_body - 0.61, x2 + 0.18, y_body + length + 0.61)
-    sheet.box("EXTBlock", x1 - 0.2, y_body - 0.61, x2 + 0.2, y_body + length + 0.61)
-    for x in taps:
-        ptap(sheet, x, y0, x + TAP_W, y1)
-        sheet.box("Metal1", x + 0.17, y0, x + TAP_W - 0.17, y1)
-    # dummies are shorted to the ptap beside them
-    for item, x in zip(dummies, taps):
-        w = item["device"]["w"]
-        tap_edge = (x + TAP_W - 0.17) if x < item["x"] else (x + 0.17)
-        for ya, yb in ((y0, y_body), (y_body + length, y1)):
-            sheet.box("Metal1", min(item["x"] + 0.02, tap_edge), ya, max(item["x"] + w - 0.02, tap_edge), yb)
+def implant(sheet, x1, y1, x2, y2):
+    # one implant over neighbours, so that no sliver is left between strips
+    sheet.box("pSD", x1 - 0.18, y1 - 0.61, x2 + 0.18, y2 + 0.61)
+    sheet.box("EXTBlock", x1 - 0.2, y1 - 0.61, x2 + 0.2, y2 + 0.61)
 
 
-OVER = set()
+def tap_column(sheet, x, y1, y2):
+    ptap(sheet, x, y1, x + TAP_W, y2)
+    sheet.box("Metal1", x + 0.17, y1, x + TAP_W - 0.17, y2)
 
 
-def stub(sheet, item, y_head, y_track0, y_track1, current):
-    """Metal1 from a strip head to its Metal2 track, with vias in the overlap."""
-    x1, x2 = item["x"] + 0.02, item["x"] + item["device"]["w"] - 0.02
-    # The stub is as wide as the kit's head, so a strip over its head's rating is a sizing matter
-    if (x2 - x1) * J_M1 < current and item["device"]["name"] not in OVER:
-        OVER.add(item["device"]["name"])
-        print("att_core: %s carries %.2f mA peak, over the %.2f mA of its %.2f um head (Metal1 %g mA/um)"
-              % (item["device"]["name"], current * 1e3, (x2 - x1) * J_M1 * 1e3, x2 - x1, J_M1 * 1e3))
-    sheet.box("Metal1", x1, min(y_head, y_track0), x2, max(y_head, y_track1))
-    count = sheet.vias("Via1", x1, y_track0, x2, y_track1)
-    if count * I_VIA < current:
-        raise ValueError("%s: %d vias for %.2f mA" % (item["device"]["name"], count, current * 1e3))
+def short_dummy(sheet, x, w, tap_x, pads):
+    """Every head of a dummy to the ptap beside it."""
+    tap_edge = (tap_x + TAP_W - 0.17) if tap_x < x else (tap_x + 0.17)
+    for ya, yb in pads:
+        sheet.box("Metal1", min(x + 0.02, tap_edge), ya, max(x + w - 0.02, tap_edge), yb)
 
 
-def fit(length, size, space, enc):
-    return max(0, int((length - 2 * (enc + GRID) + space) / (size + space) + 1e-6))
+def pads_of(y_top, length, pitch, rows):
+    pads = []
+    for k in range(rows):
+        top = y_top - k * pitch
+        pads.append((top + PAD[0], top + PAD[1]))
+        pads.append((top - length - PAD[1], top - length - PAD[0]))
+    return pads
 
 
-def riser_height(width, current):
-    """Height of a strip's via stack that carries its current to the port bus."""
-    width -= 0.04
-    rows = math.ceil(current / (I_VIA * max(1, fit(width, 0.19, 0.29, 0.05))))
-    top_rows = math.ceil(current / (1.4e-3 * max(1, fit(max(width, 0.64), 0.42, 0.42, 0.1))))
-    return snap(max(RISER, rows * 0.48 - 0.29 + 0.12, top_rows * 0.84 - 0.42 + 0.2) + 0.03)
-
-
-def riser(sheet, item, y_head, bus, current):
-    """Metal1 from a strip head up to the TopMetal1 port bus, stacked through every level."""
-    x1, x2 = item["x"] + 0.02, item["x"] + item["device"]["w"] - 0.02
-    y1 = bus["y0"] + 0.5
-    y2 = y1 + riser_height(item["device"]["w"], current)
-    sheet.box("Metal1", x1, y_head, x2, y2)
-    for level in range(1, 4):
-        sheet.box(METALS[level], x1, y1, x2, y2)
-    centre = (x1 + x2) / 2
-    m5 = (min(x1, centre - 0.32), max(x2, centre + 0.32))
-    sheet.box("Metal5", m5[0], y1, m5[1], y2)
-    counts = [sheet.vias(via, x1, y1, x2, y2) for via in VIAS[:4]]
-    counts.append(sheet.vias("TopVia1", m5[0], y1, m5[1], y2, enc=0.1))
-    if min(counts[:4]) * I_VIA < current or counts[4] * 1.4e-3 < current:
-        raise ValueError("%s: too few vias to the port bus" % item["device"]["name"])
-
-
-class Channel:
-    """Horizontal Metal2 tracks, one per net, stacked away from the row."""
-
-    def __init__(self, direction):
-        self.direction = direction
-        self.tracks = {}
-        self.order = []
-
-    def want(self, net, x1, x2, width):
-        if net in self.tracks:
-            track = self.tracks[net]
-            track["x1"], track["x2"] = min(track["x1"], x1), max(track["x2"], x2)
-            track["w"] = max(track["w"], width)
-        else:
-            self.tracks[net] = {"x1": x1, "x2": x2, "w": width}
-            self.order.append(net)
-
-    def height(self):
-        return sum(self.tracks[n]["w"] + GAP for n in self.order)
-
-    def assign(self, edge):
-        """Stack the tracks from edge outwards; edge is the row side."""
-        y = edge
-        for net in self.order:
-            track = self.tracks[net]
-            if self.direction < 0:
-                track["y1"], track["y0"] = y - GAP, y - GAP - track["w"]
-                y = track["y0"]
-            else:
-                track["y0"], track["y1"] = y + GAP, y + GAP + track["w"]
-                y = track["y1"]
-        return y
-
-    def draw(self, sheet):
-        for net in self.order:
-            t = self.tracks[net]
-            sheet.box("Metal2", t["x1"], t["y0"], t["x2"], t["y1"])
+def via_check(count, limit, current, what):
+    if count * limit < current:
+        raise ValueError("%s: %d vias carry less than %.2f mA" % (what, count, current * 1e3))
 
 
 # ---------------------------------------------------------------------------
-# Shunt leg: interleaved row over its switches
+# Shunt leg: one array of unit chains over its switches
 # ---------------------------------------------------------------------------
+# A column is one unit chain, stage 1 at the top, its heads joined to the
+# next stage's by short Metal1 links. The trim columns take the full height,
+# the main sub-leg's columns sit in the middle and its switch under them.
 # Drawn from the cell edge inwards; the output leg is the same drawing
 # mirrored about the branch's centre line.
 
 class Shunt:
     def __init__(self, side, legs, port):
-        self.side, self.port = side, port
+        self.port = port
         self.subs = [("S", legs["RS" + side], legs["MS" + side][0])]
         index = 0
         while "RT%s%d" % (side, index) in legs:
             self.subs.append((str(index), legs["RT%s%d" % (side, index)], legs["MT%s%d" % (side, index)][0]))
             index += 1
-        self.strips, self.ends, self.currents = {}, {}, {}
+        self.count, self.currents, self.width = {}, {}, {}
         for key, parts, switch in self.subs:
-            strips, end, end_top = chain(parts, port)
+            count, end = units(parts, port)
             drain, gate, source, body = switch["nets"]
             if "VSS" not in (drain, source) or body != "VSS":
                 raise ValueError("%s does not return to VSS" % switch["name"])
             if (source if drain == "VSS" else drain) != end:
                 raise ValueError("%s does not end on %s" % (switch["name"], end))
-            self.strips[key] = strips
-            self.ends[key] = (end, end_top)
-            self.currents[key] = min(I_PORT, V_PEAK / leg_ohms(parts))
+            self.count[key], self.width[key] = count, parts[0]["w"]
+            self.currents[key] = min(I_PORT, V_RMS / leg_ohms(parts))
         self.total = min(I_PORT, sum(self.currents.values()))
         self.length = self.subs[0][1][0]["l"]
         for _, parts, _ in self.subs:
             for device in parts:
                 if abs(device["l"] - self.length) > 1e-6:
-                    raise ValueError("%s: the strips of one row share one length" % device["name"])
+                    raise ValueError("%s: the strips of one leg share one length" % device["name"])
+        self.main_rows = len(self.subs[0][1])
+        self.rows = max(len(parts) for _, parts, _ in self.subs[1:])
+        if any(len(parts) != self.rows for _, parts, _ in self.subs[1:]) or self.main_rows > self.rows:
+            raise ValueError("%s: trim sub-legs of unequal depth, or a main sub-leg deeper than its trims" % port)
+        self.pitch = self.length + 2 * HEAD + HEAD_GAP
 
     def plan(self):
-        order = centroid_order([(key, len(self.strips[key])) for key, _, _ in self.subs])
-        queues = {key: list(self.strips[key]) for key, _, _ in self.subs}
-        self.row = [dict(queues[key].pop(0), key=key) for key in order]
-        self.dummies, self.taps, row_end = place_row(self.row, 0.5)
+        # common-centroid order, main sub-leg in the middle
+        half, middle = [], []
+        for key, _, _ in self.subs[1:]:
+            count = self.count[key]
+            for unit in range(count // 2):
+                half.append(((unit + 0.5) / (count // 2), key))
+            if count % 2:
+                middle.append(key)
+        half.sort(key=lambda item: item[0])
+        left = [key for _, key in half]
+        order = left + middle + ["S"] * self.count["S"] + left[::-1]
 
-        # switches side by side below the row, between the row's ptaps
-        x = self.taps[0] + TAP_W + 1.5
-        self.switch_x = {}
-        for key, _, switch in self.subs:
+        x = TAP_W + TAP_GAP
+        self.dummies = [{"x": x, "w": self.width[order[0]]}]
+        x += self.width[order[0]] + STRIP_GAP
+        self.columns = []
+        for key in order:
+            self.columns.append({"key": key, "x": x, "w": self.width[key]})
+            x += self.width[key] + STRIP_GAP
+        self.dummies.append({"x": x, "w": self.width[order[-1]]})
+        x += self.width[order[-1]] + TAP_GAP
+        self.taps = [0.0, x]
+        self.x_end = x + TAP_W
+        main = [c for c in self.columns if c["key"] == "S"]
+        self.main_span = (main[0]["x"], main[-1]["x"] + main[-1]["w"])
+
+        # main switch under its columns, gate column to the right
+        ng, finger, active = switch_frame(self.subs[0][2])
+        if active + 1.0 > self.main_span[1] - self.main_span[0] - 0.8:
+            raise ValueError("%s: the main switch is wider than its columns" % self.port)
+        self.main_x = snap((self.main_span[0] + self.main_span[1] - active - 1.0) / 2)
+        self.main_gate = self.main_x + active + 0.75
+
+        # heights from the top of the first row's bodies (y = 0) downwards
+        P, L = self.pitch, self.length
+        self.y_trim_pad = -(self.rows - 1) * P - L - PAD[1]
+        self.y_main_pad = -(self.main_rows - 1) * P - L - PAD[1]
+        self.y_main = self.y_main_pad + 0.3 - (finger + 1.1)
+        y = min(self.y_trim_pad, self.y_main - 2.49) - GAP
+        self.tracks = {}
+        for key, _, _ in self.subs[1:]:
+            w = snap(max(LINE, self.currents[key] / J_MX) + 0.004)
+            self.tracks[key] = {"y0": y - w, "y1": y}
+            y -= w + 0.3
+        self.y_switch_top = y - 0.2
+        self.finger_max = max(switch_frame(s)[1] for _, _, s in self.subs[1:])
+        self.y_switch = self.y_switch_top - (self.finger_max + 1.1)
+        self.vss_height = 2.4
+        self.y_vss = self.y_switch - 1.6 - self.vss_height
+
+        # trim switches in a row, clear of the main gate's riser
+        x, self.switch_x = TAP_W + 1.0, {}
+        for key, _, switch in self.subs[1:]:
+            span = switch_frame(switch)[2] + 1.0
+            if x - 0.4 < self.main_gate + 0.6 and x + span > self.main_gate - 0.6:
+                x = self.main_gate + 1.0
             self.switch_x[key] = x
-            x += switch_frame(switch)[2] + 2.2
-        if x > self.taps[1] - 0.5:
-            self.taps[1] = snap(x + 0.5)
-        self.finger_max = max(switch_frame(s)[1] for _, _, s in self.subs)
+            x += span + 1.2
+        if x > self.x_end - TAP_W - 0.5:
+            raise ValueError("%s: the trim switches do not fit under the array" % self.port)
 
-        # tracks, one per net, and a jumper where a chain ends on top
-        self.top, self.bottom = Channel(+1), Channel(-1)
-        self.jumpers = []
-        for item in self.row:
-            w = width_for(self.currents[item["key"]])
-            x1, x2 = item["x"], item["x"] + item["device"]["w"]
-            if item["top"] != self.port:
-                self.top.want(item["top"], x1, x2, w)
-            if item["bottom"] == self.port:
-                raise ValueError("%s: a chain returns to its port" % item["device"]["name"])
-            self.bottom.want(item["bottom"], x1, x2, w)
-        # every sub-leg track runs over the whole bank of switches
-        bank = (min(self.switch_x.values()),
-                max(self.switch_x[k] + switch_frame(s)[2] for k, _, s in self.subs))
-        for key, _, switch in self.subs:
-            end, end_top = self.ends[key]
-            self.bottom.want(end, bank[0], bank[1], width_for(self.currents[key]))
-            if end_top:
-                self.jumpers.append(end)
-        self.jump_x = self.taps[1] + TAP_W + 0.8
-        self.width = self.jump_x + 1.2 * len(self.jumpers) + 0.6
+    def draw(self, sheet, y_top, lines):
+        P, L, N, M = self.pitch, self.length, self.rows, self.main_rows
+        dy = y_top
 
-    def draw(self, sheet, y_body, y_switch, a_top, y_vss, vss_height, lines, bus):
-        L = self.length
-        draw_row(sheet, self.row, self.dummies, self.taps, y_body, L)
+        # strips, links and implants
+        for column in self.columns + self.dummies:
+            rows = M if column.get("key") == "S" else N
+            for k in range(rows):
+                strip(sheet, {"w": column["w"], "l": L}, column["x"], dy - k * P - L)
+                if k + 1 < rows:
+                    sheet.box("Metal1", column["x"] + 0.02, dy - k * P - L - PAD[0],
+                              column["x"] + column["w"] - 0.02, dy - (k + 1) * P + PAD[0])
+        x1, x2 = self.dummies[0]["x"], self.dummies[1]["x"] + self.dummies[1]["w"]
+        m1, m2 = self.main_span[0] - STRIP_GAP / 2, self.main_span[1] + STRIP_GAP / 2
+        implant(sheet, x1, dy - (N - 1) * P - L, m1, dy)
+        implant(sheet, m2, dy - (N - 1) * P - L, x2, dy)
+        sheet.box("pSD", m1, dy - (M - 1) * P - L - 0.61, m2, dy + 0.61)
+        sheet.box("EXTBlock", m1, dy - (M - 1) * P - L - 0.61, m2, dy + 0.61)
+        y_low = dy + self.y_trim_pad
+        for tap, dummy in zip(self.taps, self.dummies):
+            tap_column(sheet, tap, y_low, dy + PAD[1])
+            short_dummy(sheet, dummy["x"], dummy["w"], tap, pads_of(dy, L, P, N))
 
-        # jumpers between the channels sit beyond the inner ptap
-        x = self.jump_x
-        for net in self.jumpers:
-            top, bottom = self.top.tracks[net], self.bottom.tracks[net]
-            for track in (top, bottom):
-                track["x2"] = max(track["x2"], x + 0.6)
-                sheet.stack("Metal2", "Metal4", x, track["y0"], x + 0.6, track["y1"])
-            sheet.box("Metal4", x, bottom["y0"], x + 0.6, top["y1"])
-            x += 1.2
-        self.top.draw(sheet)
-        self.bottom.draw(sheet)
+        # port strap over the first heads: Metal1 to TopMetal1 at 14 mA RMS
+        # (TopMetal1 15 mA/um, 0.4 mA a via, 1.4 mA a TopVia1)
+        first, last = self.columns[0], self.columns[-1]
+        sheet.stack("Metal1", "TopMetal1", first["x"] + 0.02, dy + PAD[0],
+                    last["x"] + last["w"] - 0.02, dy + PAD[0] + STRAP, self.total)
+        sheet.box("TopMetal1", 0, dy + PAD[0], last["x"] + last["w"], dy + PAD[0] + STRAP)
 
-        # strip heads to their tracks
-        for item in self.row:
-            current = self.currents[item["key"]] / item["device"]["m"]
-            if item["top"] == self.port:
-                riser(sheet, item, y_body + L + HEAD - 0.1, bus, current)
-            else:
-                top = self.top.tracks[item["top"]]
-                stub(sheet, item, y_body + L + HEAD - 0.1, top["y0"], top["y1"], current)
-            bottom = self.bottom.tracks[item["bottom"]]
-            stub(sheet, item, y_body - HEAD + 0.1, bottom["y0"], bottom["y1"], current)
+        # trim chain ends down to their tracks on Metal2 (2 mA/um)
+        reach = {}
+        for column in self.columns:
+            key = column["key"]
+            if key == "S":
+                continue
+            track = self.tracks[key]
+            cx1, cx2 = column["x"] + 0.02, column["x"] + column["w"] - 0.02
+            sheet.box("Metal1", cx1, dy + track["y0"], cx2, y_low + 0.3)
+            count = sheet.vias("Via1", cx1, dy + track["y0"], cx2, dy + track["y1"])
+            via_check(count, I_VIA, self.currents[key] / self.count[key], key)
+            lo, hi = reach.get(key, (cx1, cx2))
+            reach[key] = (min(lo, cx1), max(hi, cx2))
 
-        # switches: drains up to their track on Metal3, sources down to VSS
-        gate_columns = []
-        for key, _, switch in self.subs:
-            track = self.bottom.tracks[self.ends[key][0]]
+        # main switch: drains straight up to the last heads of its columns
+        ng, finger, active = switch_frame(self.subs[0][2])
+        y_sw = dy + self.y_main
+        top = dy + self.y_main_pad + 0.3
+        sheet.push(pya.DCplxTrans(pya.DVector(self.main_x, y_sw)))
+        _, a_centres, b_centres = draw_switch(sheet, self.subs[0][2], top - y_sw, -1.65, +1)
+        sheet.pop()
+        sheet.box("Metal2", self.main_span[0], top - 0.8, self.main_span[1], top)
+        unit = self.currents["S"] / self.count["S"]
+        for column in self.columns:
+            if column["key"] == "S":
+                cx1, cx2 = column["x"] + 0.02, column["x"] + column["w"] - 0.02
+                sheet.box("Metal1", cx1, top - 0.8, cx2, top)
+                via_check(sheet.vias("Via1", cx1, top - 0.8, cx2, top), I_VIA, unit, "main head")
+        # source collector to TopMetal1 and down to the leg's VSS strap
+        # (TopMetal1 15 mA/um; the stack's vias are checked against the sub-leg's current)
+        sx1, sx2 = self.main_x + b_centres[0] - 0.38, self.main_x + b_centres[-1] + 0.38
+        sheet.stack("Metal2", "TopMetal1", sx1, y_sw - 2.49, sx2, y_sw - 0.85, self.currents["S"])
+        sheet.box("TopMetal1", sx1, dy + self.y_vss + 0.1, sx2, y_sw - 0.85)
+        gate_columns = [self.main_gate]
+        line = lines[self.subs[0][2]["nets"][1]]
+        sheet.box("Metal3", self.main_gate - 0.2, line["y0"], self.main_gate + 0.2, y_sw - 0.14)
+        sheet.vias("Via2", self.main_gate - 0.2, line["y0"], self.main_gate + 0.2, line["y1"])
+
+        # trim switches: drains up to their tracks on Metal3, sources down to VSS
+        y_ts = dy + self.y_switch
+        a_top = dy + self.y_switch_top
+        y_vss = dy + self.y_vss
+        for key, _, switch in self.subs[1:]:
             x_sw = self.switch_x[key]
-            sheet.push(pya.DCplxTrans(pya.DVector(x_sw, y_switch)))
-            gate_x, a_centres, _ = draw_switch(sheet, switch, a_top - y_switch, y_vss + vss_height - 0.4 - y_switch, +1)
+            track = self.tracks[key]
+            sheet.push(pya.DCplxTrans(pya.DVector(x_sw, y_ts)))
+            gate_x, a_centres, _ = draw_switch(sheet, switch, a_top - y_ts, y_vss + self.vss_height - 0.4 - y_ts, +1)
             sheet.pop()
             for c in a_centres:
-                sheet.box("Metal3", x_sw + c - 0.38, a_top - 0.8, x_sw + c + 0.38, track["y1"])
+                sheet.box("Metal3", x_sw + c - 0.38, a_top - 0.8, x_sw + c + 0.38, dy + track["y1"])
                 sheet.vias("Via2", x_sw + c - 0.38, a_top - 0.8, x_sw + c + 0.38, a_top)
-                sheet.vias("Via2", x_sw + c - 0.38, track["y0"], x_sw + c + 0.38, track["y1"])
+                sheet.vias("Via2", x_sw + c - 0.38, dy + track["y0"], x_sw + c + 0.38, dy + track["y1"])
+                lo, hi = reach[key]
+                reach[key] = (min(lo, x_sw + c - 0.38), max(hi, x_sw + c + 0.38))
             line = lines[switch["nets"][1]]
             gx = x_sw + gate_x
             gate_columns.append(gx)
-            sheet.box("Metal3", gx - 0.2, line["y0"], gx + 0.2, y_switch - 0.14)
+            sheet.box("Metal3", gx - 0.2, line["y0"], gx + 0.2, y_ts - 0.14)
             sheet.vias("Via2", gx - 0.2, line["y0"], gx + 0.2, line["y1"])
+        for key, track in self.tracks.items():
+            sheet.box("Metal2", reach[key][0], dy + track["y0"], reach[key][1], dy + track["y1"])
 
-        # VSS: collector, ptap under the switches, row ptaps, stacks to the strap
-        x_end = self.taps[1] + TAP_W
-        sheet.box("Metal2", 0.5, y_vss, x_end, y_vss + vss_height)
-        tap_x1, tap_x2 = self.taps[0] + TAP_W + 0.6, x_end - TAP_W - 0.6
+        # VSS: collector, ptap under the switches, array ptaps, stacks to the strap
+        # (12.5 mA at most: TopMetal1 15 mA/um, 0.4 mA a via, 1.4 mA a TopVia1)
+        h = self.vss_height
+        x_end = self.x_end
+        sheet.box("Metal2", 0, y_vss, x_end, y_vss + h)
+        tap_x1, tap_x2 = TAP_W + 0.6, x_end - TAP_W - 0.6
         ptap(sheet, tap_x1, y_vss + 0.3, tap_x2, y_vss + 0.3 + TAP_W)
         sheet.box("Metal1", tap_x1 + 0.17, y_vss + 0.47, tap_x2 - 0.17, y_vss + 0.3 + TAP_W - 0.17)
         sheet.vias("Via1", tap_x1 + 0.17, y_vss + 0.47, tap_x2 - 0.17, y_vss + 0.3 + TAP_W - 0.17)
         for x in self.taps:
-            tap_drop(sheet, x, y_vss, vss_height, y_body)
+            sheet.box("Metal1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_low)
+            sheet.vias("Via1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_vss + h - 0.1)
         x, capacity = tap_x1, 0.0
         while x + 3.0 <= x_end - 0.5:
-            if all(abs(x + 1.5 - g) > 2.2 for g in gate_columns):
-                capacity += sheet.stack("Metal2", "TopMetal1", x, y_vss + 0.1, x + 3.0, y_vss + vss_height - 0.1)
+            clear = all(abs(x + 1.5 - g) > 2.2 for g in gate_columns)
+            if clear and not (x + 3.0 > sx1 - 0.5 and x < sx2 + 0.5):
+                capacity += sheet.stack("Metal2", "TopMetal1", x, y_vss + 0.1, x + 3.0, y_vss + h - 0.1)
                 x += 3.6
             else:
                 x += 0.2
-        if capacity < self.total:
-            raise ValueError("VSS stacks carry %.1f mA of %.1f mA" % (capacity * 1e3, self.total * 1e3))
-        sheet.box("TopMetal1", 0, y_vss, x_end, y_vss + vss_height)
-        sheet.label("TopMetal1", "VSS", 0, y_vss, 1.64, y_vss + vss_height)
-        return x_end
-
-
-def tap_drop(sheet, x, y_vss, vss_height, y_body):
-    """Metal1 from a row's ptap down to the VSS collector."""
-    sheet.box("Metal1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_body - HEAD)
-    sheet.vias("Via1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_vss + vss_height - 0.1)
+        trims = self.total - self.currents["S"]
+        if capacity < trims:
+            raise ValueError("VSS stacks carry %.1f mA of %.1f mA" % (capacity * 1e3, trims * 1e3))
+        sheet.box("TopMetal1", 0, y_vss, x_end, y_vss + h)
+        sheet.label("TopMetal1", "VSS", 0, y_vss, STRAP, y_vss + h)
 
 
 # ---------------------------------------------------------------------------
-# Series leg: R1A, M1 turned on its side, R1B
+# Series leg: R1A and R1B folded into rows on either side of M1
 # ---------------------------------------------------------------------------
+# Rows alternate, so that the heads facing across a channel share a net: the
+# channels below even rows are ma (mb), the others the port. A half is drawn
+# from its outer edge inwards; R1B is R1A's drawing mirrored about M1.
+
+CHANNEL = STRAP + 2 * PAD[0]
+
+
+class Half:
+    def __init__(self, parts, port, inner, current):
+        if len(parts) != 1:
+            raise ValueError("%s: an R1 half of more than one stage is not drawn" % parts[0]["name"])
+        device = parts[0]
+        if set(device["nets"][:2]) != {port, inner} or device["nets"][2] != "VSS":
+            raise ValueError("%s does not join %s and %s" % (device["name"], port, inner))
+        self.device, self.current = device, current
+        count = device["m"]
+        rows = max(1, math.ceil(count / 3))
+        sizes = [count // rows + (1 if r < count % rows else 0) for r in range(rows)]
+        self.rows = []
+        for size in sizes:
+            strips = [{"device": device} for _ in range(size)]
+            dummies, taps, end = row_ends(strips, 0.0)
+            self.rows.append((strips, dummies, taps, end))
+        self.span = max(row[3] for row in self.rows)
+        # Metal2 to Metal5 in parallel, 2 mA/um each
+        self.collector = snap(max(STRAP, current / (4 * J_MX) + 0.004))
+
+    def bands(self, y_top):
+        """Channels of the half as (net kind, y0, y1, rows beside)."""
+        L, out = self.device["l"], [("port", y_top + PAD[0], y_top + PAD[0] + STRAP, [0])]
+        for r in range(len(self.rows)):
+            bottom = y_top - r * (L + CHANNEL) - L
+            kind = "inner" if r % 2 == 0 else "port"
+            beside = [r, r + 1] if r + 1 < len(self.rows) else [r]
+            out.append((kind, bottom - PAD[0] - STRAP, bottom - PAD[0], beside))
+        return out
+
+    def draw(self, sheet, y_top, y_inner):
+        """Local frame: x from 0 at the outer edge to span + collector at M1's side."""
+        L = self.device["l"]
+        for r, (strips, dummies, taps, end) in enumerate(self.rows):
+            y_body = y_top - r * (L + CHANNEL) - L
+            for item in strips + dummies:
+                strip(sheet, item["device"], item["x"], y_body)
+            implant(sheet, dummies[0]["x"], y_body, dummies[1]["x"] + dummies[1]["device"]["w"], y_body + L)
+            for tap, dummy in zip(taps, dummies):
+                tap_column(sheet, tap, y_body - HEAD, y_body + L + HEAD)
+                short_dummy(sheet, dummy["x"], dummy["device"]["w"], tap, pads_of(y_body + L, L, 0, 1))
+
+        bands = self.bands(y_top)
+        share = self.current / self.device["m"]
+        outer = STRAP if len(self.rows) > 1 else 0.0
+        port_low, inner = y_top, []
+        for kind, y0, y1, beside in bands:
+            # port channels stop short of M1's collector, the others of the outer riser
+            x1 = outer if kind == "port" else STRAP + GAP
+            x2 = self.span - GAP if kind == "port" else self.span
+            top = kind == "port" and y1 > y_top
+            current = self.current * sum(len(self.rows[r][0]) for r in beside) / self.device["m"]
+            if top:
+                sheet.stack("Metal2", "TopMetal1", x1, y0, x2, y1, current)
+            else:
+                capacity = sheet.stack("Metal2", "Metal5", x1, y0, x2, y1)
+                if 4 * J_MX * (y1 - y0) < current or capacity < current:
+                    raise ValueError("%s: a channel carries %.1f mA" % (self.device["name"], current * 1e3))
+            mid = (y0 + y1) / 2
+            for r in beside:
+                y_body = y_top - r * (L + CHANNEL) - L
+                for item in self.rows[r][0]:
+                    x1, x2s = item["x"] + 0.02, item["x"] + item["device"]["w"] - 0.02
+                    if top:
+                        ya, yb = y_body + L + PAD[0], y1
+                    elif y_body > mid:
+                        ya, yb = mid + 0.15, y_body - PAD[0]
+                    else:
+                        ya, yb = y_body + L + PAD[0], mid - 0.15
+                    sheet.box("Metal1", x1, ya, x2s, yb)
+                    via_check(sheet.vias("Via1", x1, ya, x2s, yb), I_VIA, share, self.device["name"])
+            if kind == "port":
+                port_low = min(port_low, y0)
+            else:
+                inner.append((y0, y1))
+        if port_low < y_top:
+            # rows below the first return to the port strap at the outer edge
+            sheet.stack("Metal2", "Metal5", 0, port_low, STRAP, y_top + PAD[0] + STRAP)
+            sheet.box("TopMetal1", 0, y_top + PAD[0], STRAP, y_top + PAD[0] + STRAP)
+            sheet.vias("TopVia1", 0, y_top + PAD[0], STRAP, y_top + PAD[0] + STRAP)
+        low = min([y0 for y0, _ in inner] + [y_inner[0]])
+        high = max([y1 for _, y1 in inner] + [y_inner[1]])
+        sheet.stack("Metal2", "Metal5", self.span, low, self.span + self.collector, high)
+
 
 class Series:
     def __init__(self, legs, port_in, port_out):
         self.switch = legs["M1"][0]
         self.gate_res = legs["RG1"][0]
-        self.left, left_end, left_top = chain(legs["R1A"], port_in)
-        self.right, right_end, right_top = chain(legs["R1B"], port_out)
-        if left_top or right_top:
-            raise ValueError("an R1 half with an even count of strips in series is not drawn")
         drain, gate, source, body = self.switch["nets"]
-        if body != "VSS" or {drain, source} != {left_end, right_end}:
+        if body != "VSS":
+            raise ValueError("%s body is not VSS" % self.switch["name"])
+        inner_a = [n for n in legs["R1A"][0]["nets"][:2] if n != port_in]
+        inner_b = [n for n in legs["R1B"][0]["nets"][:2] if n != port_out]
+        if not inner_a or not inner_b or {drain, source} != {inner_a[0], inner_b[0]}:
             raise ValueError("%s does not join R1A and R1B" % self.switch["name"])
         rg = self.gate_res["nets"]
         if rg[2] != "VSS" or gate not in rg[:2]:
             raise ValueError("%s does not feed %s" % (self.gate_res["name"], self.switch["name"]))
         self.gate_port = rg[0] if rg[1] == gate else rg[1]
-        self.current = min(I_PORT, V_PEAK / (leg_ohms(legs["R1A"]) + leg_ohms(legs["R1B"])))
+        self.current = min(I_PORT, V_RMS / (leg_ohms(legs["R1A"]) + leg_ohms(legs["R1B"])))
+        self.halves = (Half(legs["R1A"], port_in, inner_a[0], self.current),
+                       Half(legs["R1B"], port_out, inner_b[0], self.current))
         self.length = legs["R1A"][0]["l"]
-        self.collector = width_for(self.current)
 
     def plan(self, x0):
-        self.x0 = x0
-        self.left_dummies, self.left_taps, x = place_row(self.left, x0)
+        left, right = self.halves
         ng, finger, active = switch_frame(self.switch)
-        self.a_x0 = x + 1.0
-        self.m1_x = self.a_x0 + self.collector + 0.6 + finger
-        self.b_x1 = self.m1_x + 0.9 + self.collector
-        self.right_dummies, self.right_taps, x = place_row(self.right, self.b_x1 + 1.0)
-        self.x1 = x
+        self.x0 = x0
+        self.a_x0 = x0 + left.span + left.collector - 0.8
+        self.m1_x = self.a_x0 + finger + 1.1
+        self.b_x1 = self.m1_x + 1.65
+        self.x1 = self.b_x1 - 0.8 + right.collector + right.span
         self.active = active
 
-    def draw(self, sheet, y_body, y_m1, y_track, y_vss, vss_height, line, y_rg, buses):
-        L = self.length
-        for strips, dummies, taps in ((self.left, self.left_dummies, self.left_taps),
-                                      (self.right, self.right_dummies, self.right_taps)):
-            draw_row(sheet, strips, dummies, taps, y_body, L)
-            for x in taps:
-                tap_drop(sheet, x, y_vss, vss_height, y_body)
-        w = self.collector
-
-        # ma and mb share one slot of the lower channel
-        ma = {"y0": y_track - w, "y1": y_track}
-        sheet.box("Metal2", self.left[0]["x"] - 0.2, y_track - w, self.a_x0 + w, y_track)
-        sheet.box("Metal2", self.b_x1 - w, y_track - w, self.right[-1]["x"] + self.right[-1]["device"]["w"] + 0.2, y_track)
-        for strips, bus in ((self.left, buses[0]), (self.right, buses[1])):
-            for item in strips:
-                current = self.current / item["device"]["m"]
-                stub(sheet, item, y_body - HEAD + 0.1, ma["y0"], ma["y1"], current)
-                riser(sheet, item, y_body + L + HEAD - 0.1, bus, current)
+    def draw(self, sheet, y_top, y_m1, line, y_rg):
+        left, right = self.halves
+        y_inner = (y_m1, y_m1 + self.active)
+        sheet.push(pya.DCplxTrans(pya.DVector(self.x0, 0)))
+        left.draw(sheet, y_top, y_inner)
+        sheet.pop()
+        sheet.push(pya.DCplxTrans(1.0, 180, True, pya.DVector(self.x1, 0)))
+        right.draw(sheet, y_top, y_inner)
+        sheet.pop()
 
         # M1 turned by 90 degrees, its stripes of ma to the left and of mb to the right
         sheet.push(pya.DCplxTrans(1.0, 90, False, pya.DVector(self.m1_x, y_m1)))
         draw_switch(sheet, self.switch, self.m1_x - self.a_x0, self.m1_x - self.b_x1, -1)
         sheet.pop()
-        sheet.box("Metal2", self.a_x0, y_track - w, self.a_x0 + w, y_m1 + self.active)
-        sheet.box("Metal2", self.b_x1 - w, y_track - w, self.b_x1, y_m1 + self.active)
 
-        # gate resistor along the band's foot, its right head under M1's gate column
+        # gate resistor along the band's foot; its right head rises to M1's gate column
         rg = self.gate_res
         column = self.m1_x + 0.34
-        sheet.place("rhigh", {"w": um(rg["w"]), "l": um(rg["l"]), "b": "0"}, column - 0.205, y_rg, 90)
+        head = max(column, rg["l"] + 1.5)
+        sheet.place("rhigh", {"w": um(rg["w"]), "l": um(rg["l"]), "b": "0"}, head - 0.205, y_rg, 90)
         head_y0, head_y1 = y_rg + 0.02, y_rg + rg["w"] - 0.02
-        right = (column - 0.205, column + 0.205)
-        left = (column - 0.205 - rg["l"] - 0.41, column - 0.205 - rg["l"])
-        sheet.stack("Metal1", "Metal3", right[0], head_y0, right[1], head_y1)
-        sheet.stack("Metal1", "Metal3", left[0], head_y0, left[1], head_y1)
-        sheet.box("Metal3", column - 0.2, head_y0, column + 0.2, y_m1 - 0.55)
-        sheet.box("Metal3", left[0], head_y0, left[1], line["y1"])
-        sheet.vias("Via2", left[0], line["y0"], left[1], line["y1"])
-        line["x2"] = max(line["x2"], left[1] + 0.3)
-        line["x1"] = min(line["x1"], left[0] - 0.3)
+        right_head = (head - 0.205, head + 0.205)
+        left_head = (head - 0.205 - rg["l"] - 0.41, head - 0.205 - rg["l"])
+        sheet.stack("Metal1", "Metal3", right_head[0], head_y0, right_head[1], head_y1)
+        sheet.stack("Metal1", "Metal3", left_head[0], head_y0, left_head[1], head_y1)
+        if head == column:
+            sheet.box("Metal3", column - 0.2, head_y0, column + 0.2, y_m1 - 0.55)
+        else:
+            y_jog = y_m1 - 1.9
+            sheet.box("Metal3", right_head[0], head_y0, right_head[1], y_jog + 0.4)
+            sheet.box("Metal2", column - 0.2, y_jog, right_head[1], y_jog + 0.4)
+            sheet.box("Metal3", column - 0.2, y_jog, column + 0.2, y_m1 - 0.55)
+            sheet.vias("Via2", right_head[0], y_jog, right_head[1], y_jog + 0.4)
+            sheet.vias("Via2", column - 0.2, y_jog, column + 0.2, y_jog + 0.4)
+        sheet.box("Metal3", left_head[0], head_y0, left_head[1], line["y1"])
+        sheet.vias("Via2", left_head[0], line["y0"], left_head[1], line["y1"])
+        line["x2"] = max(line["x2"], left_head[1] + 0.3)
+        line["x1"] = min(line["x1"], left_head[0] - 0.3)
 
 
 # ---------------------------------------------------------------------------
@@ -683,10 +773,10 @@ def draw_branch(sheet, branch, legs, y0):
     series = Series(legs, port_in, port_out)
     for shunt in shunts:
         shunt.plan()
-    series.plan(shunts[0].width + 1.0)
-    right = series.x1 + 1.0 + shunts[1].width
+    series.plan(shunts[0].x_end + 0.6)
+    right = series.x1 + 0.6 + shunts[1].x_end
 
-    # heights from the foot upwards
+    # control lines along the foot, over the gate resistor
     y_rg = 0.5
     gate_nets = [series.gate_port]
     for shunt in shunts:
@@ -697,54 +787,32 @@ def draw_branch(sheet, branch, legs, y0):
     for net in gate_nets:
         lines[net] = {"y0": y, "y1": y + 0.5, "x1": 0.0, "x2": right if net != series.gate_port else 1.0}
         y += 1.1
-    y_vss = y + 0.5
-    vss_height = max(2.4, max(width_for(s.total) for s in shunts))
-    y_switch = y_vss + vss_height + 1.6
-    a_top = y_switch + max(s.finger_max for s in shunts) + 1.4
-    lower = max(s.bottom.height() for s in shunts)
-    L = max(series.length, max(s.length for s in shunts))
-    y_body = snap(max(a_top + 0.6 + lower + HEAD,
-                 y_vss + vss_height + 1.0 + series.collector + GAP + HEAD,
-                 y_vss + vss_height + 1.0 + series.collector + GAP + 1.0 + series.active / 2 - series.length / 2))
-    y_m1 = snap(y_body + series.length / 2 - series.active / 2)
-    y_track = min(y_body - HEAD, y_m1 - 1.0) - GAP
-    upper = y_body + L + HEAD
-    for shunt in shunts:
-        shunt.bottom.assign(y_body - HEAD)
-        upper = max(upper, shunt.top.assign(y_body + shunt.length + HEAD))
-    y_bus = max(upper, y_m1 + series.active + 0.3) + GAP
-    risers = [riser_height(i["device"]["w"], s.currents[i["key"]] / i["device"]["m"])
-              for s in shunts for i in s.row]
-    risers += [riser_height(i["device"]["w"], series.current / i["device"]["m"])
-               for i in series.left + series.right]
-    bus_height = max(width_for(I_PORT, J_TM1, 2.0), max(risers) + 1.0)
-    buses = ({"y0": y_bus, "y1": y_bus + bus_height}, {"y0": y_bus, "y1": y_bus + bus_height})
+    lines_top = y - 0.6
+    y_top = snap(lines_top + 0.6 - min(s.y_vss for s in shunts))
+    ng, finger, active = switch_frame(series.switch)
+    y_m1 = snap(max(y_top - series.length - active, lines_top + 2.6))
+    if y_m1 + active > y_top:
+        raise ValueError("M1 of branch %d is taller than its band" % branch)
 
     sheet.push(pya.DCplxTrans(pya.DVector(0, y0)))
-    ends = []
-    for shunt, bus, trans in ((shunts[0], buses[0], pya.DCplxTrans()),
-                              (shunts[1], buses[1], pya.DCplxTrans(1.0, 180, True, pya.DVector(right, 0)))):
+    for shunt, trans in ((shunts[0], pya.DCplxTrans()),
+                         (shunts[1], pya.DCplxTrans(1.0, 180, True, pya.DVector(right, 0)))):
         sheet.push(trans)
-        ends.append(shunt.draw(sheet, y_body, y_switch, a_top, y_vss, vss_height, lines, bus))
+        shunt.draw(sheet, y_top, lines)
         sheet.pop()
-    series.draw(sheet, y_body, y_m1, y_track, y_vss, vss_height, lines[series.gate_port], y_rg, buses)
-
-    # the row ptaps of the series leg join the VSS collector of their side
-    sheet.box("Metal2", ends[0] - 0.5, y_vss, series.left_taps[1] + TAP_W, y_vss + vss_height)
-    sheet.box("Metal2", series.right_taps[0], y_vss, right - ends[1] + 0.5, y_vss + vss_height)
+    series.draw(sheet, y_top, y_m1, lines[series.gate_port], y_rg)
 
     # ports
-    x_in = series.left[-1]["x"] + series.left[-1]["device"]["w"] + 0.6
-    x_out = series.right[0]["x"] - 0.6
-    sheet.box("TopMetal1", 0, y_bus, x_in, y_bus + bus_height)
-    sheet.box("TopMetal1", x_out, y_bus, right, y_bus + bus_height)
-    sheet.label("TopMetal1", port_in, 0, y_bus, 1.64, y_bus + bus_height)
-    sheet.label("TopMetal1", port_out, right - 1.64, y_bus, right, y_bus + bus_height)
+    strap = (y_top + PAD[0], y_top + PAD[0] + STRAP)
+    sheet.box("TopMetal1", 0, strap[0], series.x0 + series.halves[0].span, strap[1])
+    sheet.box("TopMetal1", series.x1 - series.halves[1].span, strap[0], right, strap[1])
+    sheet.label("TopMetal1", port_in, 0, strap[0], STRAP, strap[1])
+    sheet.label("TopMetal1", port_out, right - STRAP, strap[0], right, strap[1])
     for net, line in lines.items():
         sheet.box("Metal2", line["x1"], line["y0"], line["x2"], line["y1"])
         sheet.label("Metal2", net, line["x1"], line["y0"], line["x1"] + 0.5, line["y1"])
     sheet.pop()
-    return y0 + y_bus + bus_height
+    return y0 + strap[1]
 
 
 def main():
@@ -753,7 +821,7 @@ def main():
     sheet = Sheet()
     y = 0.0
     for branch in sorted(found):
-        y = draw_branch(sheet, branch, found[branch], y) + 4.0
+        y = draw_branch(sheet, branch, found[branch], y) + 1.0
     labels = set()
     for index in sheet.layout.layer_indexes():
         for shape in sheet.cell.shapes(index).each():
