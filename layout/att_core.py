@@ -52,6 +52,7 @@ FINGER = 0.51           # nmos finger pitch
 GAP = 0.40              # metal to metal beside a strap
 STRAP = 1.64            # TopMetal1 least width and space
 LINE = 0.32             # least Metal2 track
+CONTROL = 0.60          # pitch of the gate lines, LINE wide
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -783,11 +784,11 @@ def draw_branch(sheet, branch, legs, y0):
         for _, _, switch in shunt.subs:
             if switch["nets"][1] not in gate_nets:
                 gate_nets.append(switch["nets"][1])
-    lines, y = {}, y_rg + series.gate_res["w"] + 1.2
+    lines, y = {}, y_rg + series.gate_res["w"] + GAP
     for net in gate_nets:
-        lines[net] = {"y0": y, "y1": y + 0.5, "x1": 0.0, "x2": right if net != series.gate_port else 1.0}
-        y += 1.1
-    lines_top = y - 0.6
+        lines[net] = {"y0": y, "y1": y + LINE, "x1": 0.0, "x2": right if net != series.gate_port else 1.0}
+        y += CONTROL
+    lines_top = y - CONTROL + LINE
     y_top = snap(lines_top + 0.6 - min(s.y_vss for s in shunts))
     ng, finger, active = switch_frame(series.switch)
     y_m1 = snap(max(y_top - series.length - active, lines_top + 2.6))
