@@ -13,29 +13,31 @@ XSELO RFOUT P0 Q6 Q12 Q18 Q24 G0 G6 G12 G18 G24 VSS selector
 
 * ---- wires between the selectors and the drawn core ----
 * TopMetal1 2 um wide, 0.0861 fF/um over the substrate (5.649 aF/um2 x 2 um
-* plus 2 x 37.383 aF/um of edge). The core is 338.6 um wide, its I ports lie
-* on its left edge at y = 62.3, 143.8, 233.1 and 324.1 um, and its O ports end
-* at x = 338.6, 276.7, 270.1 and 274.3 um at the same heights. Each selector
-* sits 10 um beside the core, centred at y = 193.2 um, and each wire runs
-* across the gap and then along the core.
-* 10 + 130.9 um = 140.9 um
-Cest_p6  P6  VSS 12.1f
-* 10 + 49.5 um = 59.5 um
-Cest_p12 P12 VSS 5.1f
-* 10 + 39.9 um = 49.9 um
-Cest_p18 P18 VSS 4.3f
-* 10 + 130.9 um = 140.9 um
-Cest_p24 P24 VSS 12.1f
-* 10 + 130.9 um = 140.9 um
-Cest_q6  Q6  VSS 12.1f
-* 71.9 + 49.5 um = 121.4 um
-Cest_q12 Q12 VSS 10.5f
-* 78.5 + 39.9 um = 118.4 um
-Cest_q18 Q18 VSS 10.2f
-* 74.3 + 130.9 um = 205.2 um
-Cest_q24 Q24 VSS 17.7f
-* through wire from selector to selector past the core, 10 + 338.6 + 10 um = 358.6 um
-Cest_p0  P0  VSS 30.9f
+* plus 2 x 37.383 aF/um of edge). Port positions are read from the labels
+* of the drawn core (make layout), measured from the lower left corner of
+* its 124.1 x 119.9 um outline. The I ports lie on its left edge at y = 29.4,
+* 59.2, 89.2 and 119.1 um, and the straps of the O ports end at x = 123.9,
+* 115.7, 124.1 and 123.9 um at the same heights. Each selector sits 10 um
+* beside the core, centred at y = 74.2 um between the lowest and highest
+* port, and each wire runs across the gap and then along the core.
+* 10 + 44.8 um = 54.8 um
+Cest_p6  P6  VSS 4.7f
+* 10 + 15.0 um = 25.0 um
+Cest_p12 P12 VSS 2.2f
+* 10 + 15.0 um = 25.0 um
+Cest_p18 P18 VSS 2.2f
+* 10 + 44.8 um = 54.8 um
+Cest_p24 P24 VSS 4.7f
+* 10.2 + 44.8 um = 55.0 um
+Cest_q6  Q6  VSS 4.7f
+* 18.4 + 15.0 um = 33.4 um
+Cest_q12 Q12 VSS 2.9f
+* 10.0 + 15.0 um = 25.0 um
+Cest_q18 Q18 VSS 2.2f
+* 10.2 + 44.8 um = 55.0 um
+Cest_q24 Q24 VSS 4.7f
+* through wire from selector to selector past the core, 10 + 124.1 + 10 um = 144.1 um
+Cest_p0  P0  VSS 12.4f
 
 * ---- Pi branches with trim banks ----
 XCORE P6 Q6 P12 Q12 P18 Q18 P24 Q24 G6 G12 G18 G24 S6 S12 S18 S24
