@@ -11,7 +11,7 @@ CORNER      ?= tt
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table curves clean
+.PHONY: all venv test bench table signoff ci pending floor sizing crossings layout layout-png rc-check vss-return extracted flow decoder model-table curves selector-search clean
 
 all: venv cosim decoder extracted
 
@@ -107,6 +107,17 @@ model-table: all
 curves: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/curve_sweeps.py --workdir build/curves \
 	    --output doc/curve_table.txt
+
+# ---- selector widths and -12 dB fractions for IIP3 over the corners ----
+# Outside CI, about 20 minutes on one core. The model runs on the extracted
+# core, and its evaluations are kept only within one run.
+SEARCH_OUT := build/selector_search
+
+selector-search: all
+	rm -f $(SEARCH_OUT)/results.pickle
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/selector_search.py search \
+	    --core build/extracted/att_core_merged.spice --workdir $(SEARCH_OUT) \
+	    --output doc/selector_search.txt
 
 # ---- decoder through the stock OpenROAD flow ----
 flow: venv

@@ -48,20 +48,21 @@ XCORE i6 o6 i12 o12 i18 o18 i24 o24 g6 g12 g18 g24 s6 s12 s18 s24
 + t18_0 t18_1 t18_2 t18_3 t24_0 t24_1 t24_2 t24_3 0 att_core
 
 * ---- other branches behind their off selector switches ----
-* The selectors' own switches and gate resistors (cells/selector.spice), off
-* with their gates at VSS through rhigh, as the macro leaves them.
-XMI6   i12 gi6  i6  0 sg13_lv_nmos w=101.885u l=0.13u ng=41
-XRI6   off gi6  0 rhigh w=0.5u l=10.62u b=0
-XMO6   o12 go6  o6  0 sg13_lv_nmos w=101.885u l=0.13u ng=41
-XRO6   off go6  0 rhigh w=0.5u l=10.62u b=0
-XMI18  i12 gi18 i18 0 sg13_lv_nmos w=81.18u l=0.13u ng=33
-XRI18  off gi18 0 rhigh w=0.5u l=13.35u b=0
-XMO18  o12 go18 o18 0 sg13_lv_nmos w=81.18u l=0.13u ng=33
-XRO18  off go18 0 rhigh w=0.5u l=13.35u b=0
-XMI24  i12 gi24 i24 0 sg13_lv_nmos w=76.415u l=0.13u ng=31
-XRI24  off gi24 0 rhigh w=0.5u l=14.19u b=0
-XMO24  o12 go24 o24 0 sg13_lv_nmos w=76.415u l=0.13u ng=31
-XRO24  off go24 0 rhigh w=0.5u l=14.19u b=0
+* The selectors' own switches and gate resistors (cells/selector_in.spice at
+* I12, cells/selector_out.spice at O12), off with their gates at VSS through
+* rhigh, as the macro leaves them.
+XMI6   i12 gi6  i6  0 sg13_lv_nmos w=56.12u l=0.13u ng=23
+XRI6   off gi6  0 rhigh w=0.5u l=19.36u b=0
+XMO6   o12 go6  o6  0 sg13_lv_nmos w=84.15u l=0.13u ng=34
+XRO6   off go6  0 rhigh w=0.5u l=12.88u b=0
+XMI18  i12 gi18 i18 0 sg13_lv_nmos w=46.93u l=0.13u ng=19
+XRI18  off gi18 0 rhigh w=0.5u l=23.17u b=0
+XMO18  o12 go18 o18 0 sg13_lv_nmos w=70.325u l=0.13u ng=29
+XRO18  off go18 0 rhigh w=0.5u l=15.43u b=0
+XMI24  i12 gi24 i24 0 sg13_lv_nmos w=44.19u l=0.13u ng=18
+XRI24  off gi24 0 rhigh w=0.5u l=24.61u b=0
+XMO24  o12 go24 o24 0 sg13_lv_nmos w=69.44u l=0.13u ng=28
+XRO24  off go24 0 rhigh w=0.5u l=15.63u b=0
 
 * ---- accuracy, as the macro's two-tone bench ----
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14

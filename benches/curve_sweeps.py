@@ -46,7 +46,8 @@ JOBS = 2
 
 EXTRACTED = ROOT / "build/extracted/att_core_merged.spice"
 SCHEMATIC = ROOT / "cells/att_core.spice"
-MACRO_CELLS = (ROOT / "cells/selector.spice", EXTRACTED, ROOT / "cells/gate_drv.spice")
+MACRO_CELLS = (ROOT / "cells/selector_in.spice", ROOT / "cells/selector_out.spice", EXTRACTED,
+               ROOT / "cells/gate_drv.spice")
 
 # sign-off runs every bench of the macro with KLU (notes/extracted-core-solver.md)
 SOLVER_OPTIONS = ".options klu"

@@ -7,9 +7,11 @@
 + TG18_0 TG18_1 TG18_2 TG18_3 TG24_0 TG24_1 TG24_2 TG24_3
 
 * ---- selectors and through wire ----
-* P0 is the through wire, shared by both selectors
-XSELI RFIN  P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS selector
-XSELO RFOUT P0 Q6 Q12 Q18 Q24 G0 G6 G12 G18 G24 VSS selector
+* P0 is the through wire, shared by both selectors. The output selector has
+* its own cell, since its -12 dB switch carries a quarter of the input's
+* current and its switches load RFOUT rather than RFIN.
+XSELI RFIN  P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS selector_in
+XSELO RFOUT P0 Q6 Q12 Q18 Q24 G0 G6 G12 G18 G24 VSS selector_out
 
 * ---- wires between the selectors and the drawn core ----
 * TopMetal1 2 um wide, 0.0861 fF/um over the substrate (5.649 aF/um2 x 2 um

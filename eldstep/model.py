@@ -933,19 +933,22 @@ def cell_circuit(cells, cell, parameters, source, load, driven, pad=PAD_FARADS):
     return build_circuit(elements, driven, parameters, source, load, pad)
 
 
-def selector_switches(cells, paths):
+SELECTORS = {"i": "selector_in", "o": "selector_out"}
+
+
+def selector_switches(cells, paths, cell):
     """The selector's switch and gate resistor of each path, as (path, mosfet, rhigh)."""
-    lines = cells["selector"].lines
+    lines = cells[cell].lines
     found = []
     for path in paths:
         switch = [line for line in lines if KIT_DEVICES.get(line.model) == "nmos"
                   and f"p{path}" in (line.nodes[0], line.nodes[2])]
         if len(switch) != 1:
-            raise ModelError(f"selector has {len(switch)} switches on path {path}")
+            raise ModelError(f"{cell} has {len(switch)} switches on path {path}")
         gate = [line for line in lines if line.model == "rhigh"
                 and switch[0].nodes[1] in line.nodes[:2]]
         if len(gate) != 1:
-            raise ModelError(f"selector switch of path {path} has {len(gate)} gate resistors")
+            raise ModelError(f"{cell} switch of path {path} has {len(gate)} gate resistors")
         found.append((path, switch[0], gate[0]))
     return found
 
@@ -966,7 +969,7 @@ def branch_circuit(cells, parameters, step=12, code=MID_CODE, pad=PAD_FARADS):
 
     others = [path for path in STEPS if path != step]
     for side in ("i", "o"):
-        for path, switch, gate in selector_switches(cells, others):
+        for path, switch, gate in selector_switches(cells, others, SELECTORS[side]):
             rename = {"com": f"{side}{step}", f"p{path}": f"{side}{path}", "vss": "0"}
             prefix = f"x{side}{path}."
             for line in (switch, gate):
@@ -1189,8 +1192,8 @@ def macro_table(cells, parameters, codes=range(CODES)):
 
 def default_netlists(core):
     root = Path(__file__).resolve().parent.parent
-    return [root / "cells/selector.spice", Path(core), root / "cells/gate_drv.spice",
-            root / "cells/eldstep.spice"]
+    return [root / "cells/selector_in.spice", root / "cells/selector_out.spice", Path(core),
+            root / "cells/gate_drv.spice", root / "cells/eldstep.spice"]
 
 
 def corner_parameters(cells, corner, workdir, reuse=False):

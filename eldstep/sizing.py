@@ -87,6 +87,11 @@ MAX_FINGER = 2.5
 
 THROUGH_SELECTOR_OHMS = 8.0
 SERIES_FRACTIONS = {6.0: 0.22, 12.0: 0.15, 18.0: 0.12, 24.0: 0.12}
+
+# The -12 dB branch takes the selectors into its cancellation at the shunt
+# fraction that the selector search found best over the corners. The leg
+# totals and the trim unit stay those of the solver.
+SEARCH_SHUNT_FRACTIONS = {12.0: 0.16}
 LSB_TARGET_DB = 0.098
 
 
@@ -103,6 +108,8 @@ CORNERS = {
     "tt": Corner("tt", "mos_tt", "res_typ", 27.0, 1.2),
     "slow_cold": Corner("slow_cold", "mos_ss", "res_wcs", -40.0, 1.08),
     "fast_hot": Corner("fast_hot", "mos_ff", "res_bcs", 85.0, 1.32),
+    "slow_hot": Corner("slow_hot", "mos_ss", "res_wcs", 85.0, 1.08),
+    "fast_hot_low": Corner("fast_hot_low", "mos_ff", "res_bcs", 85.0, 1.08),
 }
 
 
@@ -807,11 +814,13 @@ def build_design(branch, switches, through_ohms, length_by="area"):
 
 
 def size_all(switches, through_ohms=THROUGH_SELECTOR_OHMS, fractions=SERIES_FRACTIONS,
-             length_by="area"):
+             length_by="area", shunt_fractions=SEARCH_SHUNT_FRACTIONS):
     designs = []
     for step_value in STEPS_DB:
         branch = solve_branch(step_value, fractions[step_value], switches, through_ohms)
         branch = solve_trim_unit(branch, switches, through_ohms)
+        if step_value in shunt_fractions:
+            branch = replace(branch, fy=shunt_fractions[step_value])
         designs.append(build_design(branch, switches, through_ohms, length_by))
     return designs
 
@@ -842,7 +851,9 @@ def format_table(corner, switches, designs, through_ohms, command, length_by="ar
         add(f"  -{b.step_db:<7g}{b.f1:>7.3f}{b.fy:>8.4f}{b.f1 / b.fy:>7.3f}{b.series_ohms:>9.2f}"
             f"{b.shunt_ohms:>9.2f}{b.selector_ohms:>10.3f}{b.unit_siemens * 1e6:>8.2f}")
     add(f"  through selectors {through_ohms:g} ohm each side. The selectors stay outside the")
-    add("  cancellation in every branch, including -12 dB, and null the drift alone.")
+    add("  cancellation of the -6, -18 and -24 dB branches and null the drift alone. The")
+    add("  -12 dB branch takes them into its cancellation with the fy of the selector")
+    add("  search, its leg totals and trim unit kept.")
     add("")
 
     add("3. Switches (sg13_lv_nmos, L = 0.13 um; trim switch i is 2^i unit widths)")
@@ -977,6 +988,14 @@ TABLE_NOTES = [
     "  moves from 1.28 to 1.68 um, the rppd area rises from 1477 to 2175 um2, and the",
     "  end fraction stays common to each branch. The rows with these sizes come from",
     "  the CI run that the README names.",
+    "",
+    "9. Selector search",
+    "",
+    "  Each selector now has its own cell, and neither follows the selector rows of",
+    "  section 3, which remain the drift-null widths that the search started from.",
+    "  The widths and the -12 dB branch's fy come from the model search over five",
+    "  corners (make selector-search, doc/selector_search.txt), which raised the",
+    "  lowest IIP3 at -12 dB with return loss, through loss and step drift held.",
 ]
 
 

@@ -11,7 +11,8 @@
 .temp 27
 .param vdd=1.2
 .include ../../tests/cases/linear_switch.inc
-.include ../../cells/selector.spice
+.include ../../cells/selector_in.spice
+.include ../../cells/selector_out.spice
 .include ../../cells/att_core.spice
 .include ../../cells/gate_drv.spice
 .include ../../cells/eldstep.spice
