@@ -51,18 +51,18 @@ XCORE i6 o6 i12 o12 i18 o18 i24 o24 g6 g12 g18 g24 s6 s12 s18 s24
 * The selectors' own switches and gate resistors (cells/selector_in.spice at
 * I12, cells/selector_out.spice at O12), off with their gates at VSS through
 * rhigh, as the macro leaves them.
-XMI6   i12 gi6  i6  0 sg13_lv_nmos w=56.12u l=0.13u ng=23
-XRI6   off gi6  0 rhigh w=0.5u l=19.36u b=0
-XMO6   o12 go6  o6  0 sg13_lv_nmos w=84.15u l=0.13u ng=34
-XRO6   off go6  0 rhigh w=0.5u l=12.88u b=0
-XMI18  i12 gi18 i18 0 sg13_lv_nmos w=46.93u l=0.13u ng=19
-XRI18  off gi18 0 rhigh w=0.5u l=23.17u b=0
-XMO18  o12 go18 o18 0 sg13_lv_nmos w=70.325u l=0.13u ng=29
-XRO18  off go18 0 rhigh w=0.5u l=15.43u b=0
-XMI24  i12 gi24 i24 0 sg13_lv_nmos w=44.19u l=0.13u ng=18
-XRI24  off gi24 0 rhigh w=0.5u l=24.61u b=0
-XMO24  o12 go24 o24 0 sg13_lv_nmos w=69.44u l=0.13u ng=28
-XRO24  off go24 0 rhigh w=0.5u l=15.63u b=0
+XMI6   i12 gi6  i6  0 sg13_lv_nmos w=82.5u l=0.13u ng=33
+XRI6   off gi6  0 rhigh w=0.5u l=13.14u b=0
+XMO6   o12 go6  o6  0 sg13_lv_nmos w=133.11u l=0.13u ng=54
+XRO6   off go6  0 rhigh w=0.5u l=8.10u b=0
+XMI18  i12 gi18 i18 0 sg13_lv_nmos w=65.745u l=0.13u ng=27
+XRI18  off gi18 0 rhigh w=0.5u l=16.51u b=0
+XMO18  o12 go18 o18 0 sg13_lv_nmos w=106.21u l=0.13u ng=43
+XRO18  off go18 0 rhigh w=0.5u l=10.18u b=0
+XMI24  i12 gi24 i24 0 sg13_lv_nmos w=61.875u l=0.13u ng=25
+XRI24  off gi24 0 rhigh w=0.5u l=17.55u b=0
+XMO24  o12 go24 o24 0 sg13_lv_nmos w=100u l=0.13u ng=40
+XRO24  off go24 0 rhigh w=0.5u l=10.82u b=0
 
 * ---- accuracy, as the macro's two-tone bench ----
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14

@@ -69,6 +69,10 @@ RL_FLOOR_DB = {"slow_hot": 11.0}
 IL_LIMIT_DB = 2.2
 DRIFT_LIMIT_DB = 0.15
 
+# The trim spans about -0.77 to +0.64 dB and must also take out process and
+# mismatch, so an untrimmed step may move at most this far from today's at tt.
+STEP_SHIFT_LIMIT_DB = 0.10
+
 # on-channel gate capacitance at tt (sizing table), for R_g C_g = 6 ns
 GATE_CAP_UM = 1.697e-15
 
@@ -332,6 +336,7 @@ class Result:
     il: dict
     drift: dict
     parts: dict
+    steps: dict             # untrimmed steps at tt, trim code 8
 
 
 def gain_db(circuit, frequency):
@@ -377,7 +382,7 @@ def evaluate(design, core, parameters, folder, corners=SEARCH_CORNERS):
         rl[name] = worst
         here, trim = step_table(name), step_table(TRIM_POINTS[name])
         drift[name] = max(abs(here[step] - trim[step]) for step in model.STEPS)
-    return Result(iip3, rl, il, drift, parts)
+    return Result(iip3, rl, il, drift, parts, step_table("tt"))
 
 
 def offsets_of(today_result):
@@ -405,7 +410,13 @@ def violations(result, today_result, offsets):
             missed.append(f"il {name}")
         if result.drift[name] > DRIFT_LIMIT_DB:
             missed.append(f"drift {name}")
+    if step_shift(result, today_result) > STEP_SHIFT_LIMIT_DB:
+        missed.append("step tt")
     return missed
+
+
+def step_shift(result, today_result):
+    return max(abs(result.steps[step] - today_result.steps[step]) for step in model.STEPS)
 
 
 def score(result, offsets):
@@ -433,32 +444,44 @@ def load_all(core, workdir, reuse):
     return parameters
 
 
-SCALES_IN12 = (1.0, 1.4, 1.8)
-SCALES_OUT12 = (0.5, 1.0)
-SCALES_OFF_IN = (0.7, 1.0)
-SCALES_THROUGH = (0.9, 1.0, 1.1)
-SCALES_OFF_OUT = (0.7, 1.0)
-GRID_AXES = (("input -12", SCALES_IN12), ("output -12", SCALES_OUT12),
-             ("input 0", SCALES_THROUGH), ("input 6/18/24", SCALES_OFF_IN),
-             ("output 6/18/24", SCALES_OFF_OUT))
-REFINE_FACTORS = (1.1, 1.05)
+SCALES_IN12 = (1.2, 1.4, 1.6, 1.8)
+SCALES_THROUGH = (0.95, 1.0)
+SCALES_OFF_IN = (0.85, 1.0)
+GRID_AXES = (("input -12", SCALES_IN12), ("input 0", SCALES_THROUGH),
+             ("input 6/18/24", SCALES_OFF_IN))
+REFINE_FACTORS = (1.05,)
 REFINE_PASSES = 2
-FRACTIONS = ((0.15, 0.16), (0.15, 0.20), (0.15, 0.24), (0.15, 0.28), (0.20, 0.20), (0.20, 0.25),
-             (0.10, 0.10), (0.10, 0.16))
+FRACTIONS = ((0.15, 0.15), (0.15, 0.16), (0.15, 0.17), (0.15, 0.18))
+
+
+def balanced(widths, path, scale):
+    """Input switch of a path at scale times today's, and the output switch
+    that keeps the sum of their on-resistances, so that the untrimmed step
+    and its first-order drift stay as sized."""
+    inside = TODAY[("in", path)] * scale
+    outside = 1.0 / (1.0 / TODAY[("in", path)] + 1.0 / TODAY[("out", path)] - 1.0 / inside)
+    if outside <= 0:
+        raise ValueError(f"path {path}: no output switch balances an input {scale:g} times today's")
+    widths[f"in_{path}"] = inside
+    widths[f"out_{path}"] = outside
+    return widths
+
+
+def input_scale(design, path):
+    return design.width("in", path) / TODAY[("in", path)]
 
 
 def coarse_grid():
-    """Today's widths scaled by group. The through path scales on both sides."""
+    """Today's input widths scaled by group, each output balancing its input."""
     base = today()
-    for in12, out12, through, off_in, off_out in itertools.product(
-            *(values for _, values in GRID_AXES)):
-        changes = {"in_12": TODAY[("in", 12)] * in12, "out_12": TODAY[("out", 12)] * out12,
-                   "in_0": TODAY[("in", 0)] * through, "out_0": TODAY[("out", 0)] * through}
+    for in12, through, off_in in itertools.product(*(values for _, values in GRID_AXES)):
+        widths = {}
+        balanced(widths, 12, in12)
+        balanced(widths, 0, through)
         for path in (6, 18, 24):
-            changes[f"in_{path}"] = TODAY[("in", path)] * off_in
-            changes[f"out_{path}"] = TODAY[("out", path)] * off_out
-        label = " ".join(f"{value:.2f}" for value in (in12, out12, through, off_in, off_out))
-        yield label, base.with_widths(**changes)
+            balanced(widths, path, off_in)
+        label = " ".join(f"{value:.2f}" for value in (in12, through, off_in))
+        yield label, base.with_widths(**widths)
 
 
 class Search:
@@ -492,18 +515,18 @@ class Search:
 
 
 def refine(search, start, log):
-    """Coordinate steps on every width and the branch fractions, largest step first."""
+    """Coordinate steps on every path's input scale, its output balancing it."""
     best = start
     for factor in REFINE_FACTORS:
         for _ in range(REFINE_PASSES):
             start_pass = best
-            for side, path in itertools.product(SIDES, PATHS):
+            for path in PATHS:
                 for scale in (factor, 1 / factor):
-                    key = f"{side}_{path}"
-                    trial = best.with_widths(**{key: best.width(side, path) * scale})
+                    widths = balanced({}, path, input_scale(best, path) * scale)
+                    trial = best.with_widths(**widths)
                     if search.better(trial, best):
                         best = trial
-                        log(f"{key} x{scale:.3f}", trial)
+                        log(f"input {path} x{scale:.3f}", trial)
             if best == start_pass:
                 break
     return best
@@ -520,7 +543,7 @@ def fraction_trials(search, start, log):
 
 
 HEADER = (f"  {'design':<34}" + "".join(f"{name[:7]:>8}" for name in SEARCH_CORNERS)
-          + f"{'RL min':>8}{'IL max':>8}{'drift':>7}  constraints")
+          + f"{'RL min':>8}{'IL max':>8}{'drift':>7}{'shift':>7}  constraints")
 
 
 def format_row(label, search, design):
@@ -530,6 +553,7 @@ def format_row(label, search, design):
     il = predicted(result, search.offsets, "il")
     text = f"  {label:<34}" + "".join(f"{iip3[name]:>8.2f}" for name in SEARCH_CORNERS)
     text += f"{min(rl.values()):>8.2f}{max(il.values()):>8.3f}{max(result.drift.values()):>7.3f}"
+    text += f"{step_shift(result, search.today):>7.3f}"
     return text + "  " + ("met" if not missed else ", ".join(missed))
 
 
@@ -583,7 +607,8 @@ def run_search(core, workdir, reuse, output, command):
                 f"{model_value:>9.3f}{search.offsets[quantity][name]:>+9.3f}")
     add("")
 
-    add("2. Coarse grid (widths as multiples of today's)")
+    add("2. Coarse grid (input widths as multiples of today's, each output switch")
+    add("   keeping its path's sum of on-resistance)")
     add("")
     for name, values in GRID_AXES:
         add(f"  {name:<16}" + " ".join(f"{value:.2f}" for value in values))
@@ -609,7 +634,7 @@ def run_search(core, workdir, reuse, output, command):
     add(format_row("start", search, best))
     best = fraction_trials(search, best, log)
     add("")
-    add("4. Refinement, one width at a time, by the larger factor first")
+    add("4. Refinement, one path's input scale at a time")
     add("")
     add(HEADER)
     add(format_row("start", search, best))
@@ -621,7 +646,8 @@ def run_search(core, workdir, reuse, output, command):
     add("")
     add("  IIP3, RL and IL are the model's, and 'predicted' adds each corner's offset of")
     add("  section 1. Drift is the largest change of a step at 1 GHz, trim code 8, from")
-    add("  the same process at 27 C and 1.2 V. RL is the worst state at 2.5 GHz.")
+    add("  the same process at 27 C and 1.2 V. Shift is the largest change of an untrimmed")
+    add("  step at tt from today's. RL is the worst state at 2.5 GHz.")
     text = "\n".join(lines) + "\n"
     Path(output).write_text(text)
     return best

@@ -86,65 +86,65 @@ XRTo3_6_5     to3_6_4   to3_6     VSS rppd w=0.5u l=1.31u b=0 m=8
 XMTo3_6       to3_6     T6_3      VSS       VSS sg13_lv_nmos w=8.92u l=0.13u ng=4
 
 * ---------------------------------------------------------------------------
-* -12 dB branch  f1 0.15, fy 0.16, strips 1.685 um long
+* -12 dB branch  f1 0.15, fy 0.15, strips 1.68 um long
 * ---------------------------------------------------------------------------
 
 * series leg, M1 at f1, gate through rhigh to follow the channel at RF
-XR1A_12       I12       ma_12     VSS rppd w=3.88u l=1.685u b=0 m=4
+XR1A_12       I12       ma_12     VSS rppd w=3.875u l=1.68u b=0 m=4
 XM1_12        ma_12     g1_12     mb_12     VSS sg13_lv_nmos w=56.465u l=0.13u ng=23
 XRG1_12       G12       g1_12     VSS rhigh w=0.5u l=19.24u b=0
-XR1B_12       mb_12     O12       VSS rppd w=3.88u l=1.685u b=0 m=4
+XR1B_12       mb_12     O12       VSS rppd w=3.875u l=1.68u b=0 m=4
 
 * shunt leg at I12, every sub-leg at fy so a code keeps the cancellation.
 * fy is above the Pi's own 0.132, so the shunt IM3 also cancels the selectors'.
-XRSi_12_1     I12       si_12_1   VSS rppd w=3.76u l=1.685u b=0 m=4
-XRSi_12_2     si_12_1   si_12     VSS rppd w=3.76u l=1.685u b=0 m=4
-XMSi_12       si_12     S12       VSS       VSS sg13_lv_nmos w=50.715u l=0.13u ng=21
-XRTi0_12_1    I12       ti0_12_1  VSS rppd w=0.525u l=1.685u b=0
-XRTi0_12_2    ti0_12_1  ti0_12_2  VSS rppd w=0.525u l=1.685u b=0
-XRTi0_12_3    ti0_12_2  ti0_12_3  VSS rppd w=0.525u l=1.685u b=0
-XRTi0_12_4    ti0_12_3  ti0_12    VSS rppd w=0.525u l=1.685u b=0
-XMTi0_12      ti0_12    T12_0     VSS       VSS sg13_lv_nmos w=0.895u l=0.13u ng=1
-XRTi1_12_1    I12       ti1_12_1  VSS rppd w=0.525u l=1.685u b=0 m=2
-XRTi1_12_2    ti1_12_1  ti1_12_2  VSS rppd w=0.525u l=1.685u b=0 m=2
-XRTi1_12_3    ti1_12_2  ti1_12_3  VSS rppd w=0.525u l=1.685u b=0 m=2
-XRTi1_12_4    ti1_12_3  ti1_12    VSS rppd w=0.525u l=1.685u b=0 m=2
-XMTi1_12      ti1_12    T12_1     VSS       VSS sg13_lv_nmos w=1.795u l=0.13u ng=1
-XRTi2_12_1    I12       ti2_12_1  VSS rppd w=0.525u l=1.685u b=0 m=4
-XRTi2_12_2    ti2_12_1  ti2_12_2  VSS rppd w=0.525u l=1.685u b=0 m=4
-XRTi2_12_3    ti2_12_2  ti2_12_3  VSS rppd w=0.525u l=1.685u b=0 m=4
-XRTi2_12_4    ti2_12_3  ti2_12    VSS rppd w=0.525u l=1.685u b=0 m=4
-XMTi2_12      ti2_12    T12_2     VSS       VSS sg13_lv_nmos w=3.59u l=0.13u ng=2
-XRTi3_12_1    I12       ti3_12_1  VSS rppd w=0.525u l=1.685u b=0 m=8
-XRTi3_12_2    ti3_12_1  ti3_12_2  VSS rppd w=0.525u l=1.685u b=0 m=8
-XRTi3_12_3    ti3_12_2  ti3_12_3  VSS rppd w=0.525u l=1.685u b=0 m=8
-XRTi3_12_4    ti3_12_3  ti3_12    VSS rppd w=0.525u l=1.685u b=0 m=8
-XMTi3_12      ti3_12    T12_3     VSS       VSS sg13_lv_nmos w=7.17u l=0.13u ng=3
+XRSi_12_1     I12       si_12_1   VSS rppd w=4.945u l=1.68u b=0 m=3
+XRSi_12_2     si_12_1   si_12     VSS rppd w=4.945u l=1.68u b=0 m=3
+XMSi_12       si_12     S12       VSS       VSS sg13_lv_nmos w=54.01u l=0.13u ng=22
+XRTi0_12_1    I12       ti0_12_1  VSS rppd w=0.515u l=1.68u b=0
+XRTi0_12_2    ti0_12_1  ti0_12_2  VSS rppd w=0.515u l=1.68u b=0
+XRTi0_12_3    ti0_12_2  ti0_12_3  VSS rppd w=0.515u l=1.68u b=0
+XRTi0_12_4    ti0_12_3  ti0_12    VSS rppd w=0.515u l=1.68u b=0
+XMTi0_12      ti0_12    T12_0     VSS       VSS sg13_lv_nmos w=0.955u l=0.13u ng=1
+XRTi1_12_1    I12       ti1_12_1  VSS rppd w=0.515u l=1.68u b=0 m=2
+XRTi1_12_2    ti1_12_1  ti1_12_2  VSS rppd w=0.515u l=1.68u b=0 m=2
+XRTi1_12_3    ti1_12_2  ti1_12_3  VSS rppd w=0.515u l=1.68u b=0 m=2
+XRTi1_12_4    ti1_12_3  ti1_12    VSS rppd w=0.515u l=1.68u b=0 m=2
+XMTi1_12      ti1_12    T12_1     VSS       VSS sg13_lv_nmos w=1.91u l=0.13u ng=1
+XRTi2_12_1    I12       ti2_12_1  VSS rppd w=0.515u l=1.68u b=0 m=4
+XRTi2_12_2    ti2_12_1  ti2_12_2  VSS rppd w=0.515u l=1.68u b=0 m=4
+XRTi2_12_3    ti2_12_2  ti2_12_3  VSS rppd w=0.515u l=1.68u b=0 m=4
+XRTi2_12_4    ti2_12_3  ti2_12    VSS rppd w=0.515u l=1.68u b=0 m=4
+XMTi2_12      ti2_12    T12_2     VSS       VSS sg13_lv_nmos w=3.82u l=0.13u ng=2
+XRTi3_12_1    I12       ti3_12_1  VSS rppd w=0.515u l=1.68u b=0 m=8
+XRTi3_12_2    ti3_12_1  ti3_12_2  VSS rppd w=0.515u l=1.68u b=0 m=8
+XRTi3_12_3    ti3_12_2  ti3_12_3  VSS rppd w=0.515u l=1.68u b=0 m=8
+XRTi3_12_4    ti3_12_3  ti3_12    VSS rppd w=0.515u l=1.68u b=0 m=8
+XMTi3_12      ti3_12    T12_3     VSS       VSS sg13_lv_nmos w=7.64u l=0.13u ng=4
 
 * shunt leg at O12, every sub-leg at fy so a code keeps the cancellation
-XRSo_12_1     O12       so_12_1   VSS rppd w=3.76u l=1.685u b=0 m=4
-XRSo_12_2     so_12_1   so_12     VSS rppd w=3.76u l=1.685u b=0 m=4
-XMSo_12       so_12     S12       VSS       VSS sg13_lv_nmos w=50.715u l=0.13u ng=21
-XRTo0_12_1    O12       to0_12_1  VSS rppd w=0.525u l=1.685u b=0
-XRTo0_12_2    to0_12_1  to0_12_2  VSS rppd w=0.525u l=1.685u b=0
-XRTo0_12_3    to0_12_2  to0_12_3  VSS rppd w=0.525u l=1.685u b=0
-XRTo0_12_4    to0_12_3  to0_12    VSS rppd w=0.525u l=1.685u b=0
-XMTo0_12      to0_12    T12_0     VSS       VSS sg13_lv_nmos w=0.895u l=0.13u ng=1
-XRTo1_12_1    O12       to1_12_1  VSS rppd w=0.525u l=1.685u b=0 m=2
-XRTo1_12_2    to1_12_1  to1_12_2  VSS rppd w=0.525u l=1.685u b=0 m=2
-XRTo1_12_3    to1_12_2  to1_12_3  VSS rppd w=0.525u l=1.685u b=0 m=2
-XRTo1_12_4    to1_12_3  to1_12    VSS rppd w=0.525u l=1.685u b=0 m=2
-XMTo1_12      to1_12    T12_1     VSS       VSS sg13_lv_nmos w=1.795u l=0.13u ng=1
-XRTo2_12_1    O12       to2_12_1  VSS rppd w=0.525u l=1.685u b=0 m=4
-XRTo2_12_2    to2_12_1  to2_12_2  VSS rppd w=0.525u l=1.685u b=0 m=4
-XRTo2_12_3    to2_12_2  to2_12_3  VSS rppd w=0.525u l=1.685u b=0 m=4
-XRTo2_12_4    to2_12_3  to2_12    VSS rppd w=0.525u l=1.685u b=0 m=4
-XMTo2_12      to2_12    T12_2     VSS       VSS sg13_lv_nmos w=3.59u l=0.13u ng=2
-XRTo3_12_1    O12       to3_12_1  VSS rppd w=0.525u l=1.685u b=0 m=8
-XRTo3_12_2    to3_12_1  to3_12_2  VSS rppd w=0.525u l=1.685u b=0 m=8
-XRTo3_12_3    to3_12_2  to3_12_3  VSS rppd w=0.525u l=1.685u b=0 m=8
-XRTo3_12_4    to3_12_3  to3_12    VSS rppd w=0.525u l=1.685u b=0 m=8
-XMTo3_12      to3_12    T12_3     VSS       VSS sg13_lv_nmos w=7.17u l=0.13u ng=3
+XRSo_12_1     O12       so_12_1   VSS rppd w=4.945u l=1.68u b=0 m=3
+XRSo_12_2     so_12_1   so_12     VSS rppd w=4.945u l=1.68u b=0 m=3
+XMSo_12       so_12     S12       VSS       VSS sg13_lv_nmos w=54.01u l=0.13u ng=22
+XRTo0_12_1    O12       to0_12_1  VSS rppd w=0.515u l=1.68u b=0
+XRTo0_12_2    to0_12_1  to0_12_2  VSS rppd w=0.515u l=1.68u b=0
+XRTo0_12_3    to0_12_2  to0_12_3  VSS rppd w=0.515u l=1.68u b=0
+XRTo0_12_4    to0_12_3  to0_12    VSS rppd w=0.515u l=1.68u b=0
+XMTo0_12      to0_12    T12_0     VSS       VSS sg13_lv_nmos w=0.955u l=0.13u ng=1
+XRTo1_12_1    O12       to1_12_1  VSS rppd w=0.515u l=1.68u b=0 m=2
+XRTo1_12_2    to1_12_1  to1_12_2  VSS rppd w=0.515u l=1.68u b=0 m=2
+XRTo1_12_3    to1_12_2  to1_12_3  VSS rppd w=0.515u l=1.68u b=0 m=2
+XRTo1_12_4    to1_12_3  to1_12    VSS rppd w=0.515u l=1.68u b=0 m=2
+XMTo1_12      to1_12    T12_1     VSS       VSS sg13_lv_nmos w=1.91u l=0.13u ng=1
+XRTo2_12_1    O12       to2_12_1  VSS rppd w=0.515u l=1.68u b=0 m=4
+XRTo2_12_2    to2_12_1  to2_12_2  VSS rppd w=0.515u l=1.68u b=0 m=4
+XRTo2_12_3    to2_12_2  to2_12_3  VSS rppd w=0.515u l=1.68u b=0 m=4
+XRTo2_12_4    to2_12_3  to2_12    VSS rppd w=0.515u l=1.68u b=0 m=4
+XMTo2_12      to2_12    T12_2     VSS       VSS sg13_lv_nmos w=3.82u l=0.13u ng=2
+XRTo3_12_1    O12       to3_12_1  VSS rppd w=0.515u l=1.68u b=0 m=8
+XRTo3_12_2    to3_12_1  to3_12_2  VSS rppd w=0.515u l=1.68u b=0 m=8
+XRTo3_12_3    to3_12_2  to3_12_3  VSS rppd w=0.515u l=1.68u b=0 m=8
+XRTo3_12_4    to3_12_3  to3_12    VSS rppd w=0.515u l=1.68u b=0 m=8
+XMTo3_12      to3_12    T12_3     VSS       VSS sg13_lv_nmos w=7.64u l=0.13u ng=4
 
 * ---------------------------------------------------------------------------
 * -18 dB branch  f1 0.12, fy 0.1233, strips 1.685 um long

@@ -1,38 +1,37 @@
 * ---------------------------------------------------------------------------
 * selector_in.spice  Input selector, five series switches on RFIN
 * ---------------------------------------------------------------------------
-* Widths follow the selector search at the worst of five corners (the
-* datasheet's selector search section), and every gate rhigh scales as 1/W
-* so that Rg Cg stays 6 ns at tt. An off switch hangs its nonlinear
-* capacitance on RFIN in every state, so the paths that are not -12 dB are
-* as narrow as step drift and through loss allow.
+* Widths come from the selector search (doc/selector_search.txt). Each
+* path's input and output switches keep the on-resistance sum that nulls
+* its step drift, so the untrimmed steps stay where the branches put them.
+* Every gate rhigh scales as 1/W, so Rg Cg stays 6 ns at tt.
 
 .subckt selector_in COM P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS
 
 * ---- through path ----
-* narrowed until through loss reaches 2.15 dB at slow_hot
-XM0           COM       gate0        P0        VSS sg13_lv_nmos w=73.95u l=0.13u ng=30
-XRG0          G0        gate0        VSS rhigh w=0.5u l=14.67u b=0
+* narrowed for less capacitance on RFIN, through loss 2.14 dB at slow_hot
+XM0           COM       gate0        P0        VSS sg13_lv_nmos w=73.65u l=0.13u ng=30
+XRG0          G0        gate0        VSS rhigh w=0.5u l=14.73u b=0
 
 * ---- -6 dB path ----
-* narrow for less off capacitance on RFIN, drift held by the output switch
-XM6           COM       gate6        P6        VSS sg13_lv_nmos w=56.12u l=0.13u ng=23
-XRG6          G6        gate6        VSS rhigh w=0.5u l=19.36u b=0
+* narrowed for less off capacitance on RFIN
+XM6           COM       gate6        P6        VSS sg13_lv_nmos w=82.5u l=0.13u ng=33
+XRG6          G6        gate6        VSS rhigh w=0.5u l=13.14u b=0
 
 * ---- -12 dB path ----
 * carries the whole input current, so it sets IIP3 at the slow corners
-XM12          COM       gate12       P12       VSS sg13_lv_nmos w=144.42u l=0.13u ng=58
-XRG12         G12       gate12       VSS rhigh w=0.5u l=7.46u b=0
+XM12          COM       gate12       P12       VSS sg13_lv_nmos w=148.2u l=0.13u ng=60
+XRG12         G12       gate12       VSS rhigh w=0.5u l=7.27u b=0
 
 * ---- -18 dB path ----
-* narrow for less off capacitance on RFIN, drift held by the output switch
-XM18          COM       gate18       P18       VSS sg13_lv_nmos w=46.93u l=0.13u ng=19
-XRG18         G18       gate18       VSS rhigh w=0.5u l=23.17u b=0
+* narrowed for less off capacitance on RFIN
+XM18          COM       gate18       P18       VSS sg13_lv_nmos w=65.745u l=0.13u ng=27
+XRG18         G18       gate18       VSS rhigh w=0.5u l=16.51u b=0
 
 * ---- -24 dB path ----
-* as -18 dB
-XM24          COM       gate24       P24       VSS sg13_lv_nmos w=44.19u l=0.13u ng=18
-XRG24         G24       gate24       VSS rhigh w=0.5u l=24.61u b=0
+* narrowed for less off capacitance on RFIN
+XM24          COM       gate24       P24       VSS sg13_lv_nmos w=61.875u l=0.13u ng=25
+XRG24         G24       gate24       VSS rhigh w=0.5u l=17.55u b=0
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -91,7 +91,7 @@ SERIES_FRACTIONS = {6.0: 0.22, 12.0: 0.15, 18.0: 0.12, 24.0: 0.12}
 # The -12 dB branch takes the selectors into its cancellation at the shunt
 # fraction that the selector search found best over the corners. The leg
 # totals and the trim unit stay those of the solver.
-SEARCH_SHUNT_FRACTIONS = {12.0: 0.16}
+SEARCH_SHUNT_FRACTIONS = {12.0: 0.15}
 LSB_TARGET_DB = 0.098
 
 

@@ -338,7 +338,7 @@ def test_macro_reads_the_cells():
                       if e.group in ("selector switches", "branch switches") and ":" not in e.name)
     assert switches == ["xcore.xm1_12", "xcore.xmsi_12", "xcore.xmso_12", "xcore.xmti3_12",
                         "xcore.xmto3_12", "xseli.xm12", "xselo.xm12"]
-    assert model.figures(circuit).gain_db == pytest.approx(-13.0, abs=0.3)
+    assert model.figures(circuit).gain_db == pytest.approx(-13.4, abs=0.3)
 
 
 def test_half_width_m1_moves_the_step(tmp_path):
