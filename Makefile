@@ -109,7 +109,7 @@ curves: all
 	    --output doc/curve_table.txt
 
 # ---- selector widths and -12 dB fractions for IIP3 over the corners ----
-# Outside CI, about 20 minutes on one core. The model runs on the extracted
+# Outside CI, about 6 minutes on one core. The model runs on the extracted
 # core, and its evaluations are kept only within one run.
 SEARCH_OUT := build/selector_search
 
