@@ -88,8 +88,8 @@ XCORE i6 o6 i12 o12 i18 o18 i24 o24 g6 g12 g18 g24 s6 s12 s18 s24
 * ---- ports to the branches ----
 * The chosen branch is joined to the ports by 1 milliohm. Every other
 * branch sits behind the selectors' own switches and gate resistors
-* (cells/selector.spice), off with their gates at VSS through rhigh, as the
-* macro leaves them. The chosen branch's own switch pair is cut loose by
+* (cells/selector_in.spice at the input, cells/selector_out.spice at the
+* output), off with their gates at VSS through rhigh, as the macro leaves them. The chosen branch's own switch pair is cut loose by
 * 1 Gohm, so that it adds neither a channel nor a junction to the ports.
 RJI6  in   i6   {1m + 1g*(path!=6)}
 RJO6  out  o6   {1m + 1g*(path!=6)}
@@ -97,40 +97,40 @@ RAI6  in   ai6  {1m + 1g*(path==6)}
 RBI6  bi6  i6   {1m + 1g*(path==6)}
 RAO6  out  ao6  {1m + 1g*(path==6)}
 RBO6  bo6  o6   {1m + 1g*(path==6)}
-XMI6  ai6  gi6  bi6  0 sg13_lv_nmos w=101.885u l=0.13u ng=41
-XRI6  off  gi6  0    rhigh w=0.5u l=10.62u b=0
-XMO6  ao6  go6  bo6  0 sg13_lv_nmos w=101.885u l=0.13u ng=41
-XRO6  off  go6  0    rhigh w=0.5u l=10.62u b=0
+XMI6  ai6  gi6  bi6  0 sg13_lv_nmos w=82.5u l=0.13u ng=33
+XRI6  off  gi6  0    rhigh w=0.5u l=13.14u b=0
+XMO6  ao6  go6  bo6  0 sg13_lv_nmos w=133.11u l=0.13u ng=54
+XRO6  off  go6  0    rhigh w=0.5u l=8.10u b=0
 RJI12 in   i12  {1m + 1g*(path!=12)}
 RJO12 out  o12  {1m + 1g*(path!=12)}
 RAI12 in   ai12 {1m + 1g*(path==12)}
 RBI12 bi12 i12  {1m + 1g*(path==12)}
 RAO12 out  ao12 {1m + 1g*(path==12)}
 RBO12 bo12 o12  {1m + 1g*(path==12)}
-XMI12 ai12 gi12 bi12 0 sg13_lv_nmos w=88.2u l=0.13u ng=36
-XRI12 off  gi12 0    rhigh w=0.5u l=12.28u b=0
-XMO12 ao12 go12 bo12 0 sg13_lv_nmos w=88.2u l=0.13u ng=36
-XRO12 off  go12 0    rhigh w=0.5u l=12.28u b=0
+XMI12 ai12 gi12 bi12 0 sg13_lv_nmos w=148.2u l=0.13u ng=60
+XRI12 off  gi12 0    rhigh w=0.5u l=7.27u b=0
+XMO12 ao12 go12 bo12 0 sg13_lv_nmos w=62.79u l=0.13u ng=26
+XRO12 off  go12 0    rhigh w=0.5u l=17.29u b=0
 RJI18 in   i18  {1m + 1g*(path!=18)}
 RJO18 out  o18  {1m + 1g*(path!=18)}
 RAI18 in   ai18 {1m + 1g*(path==18)}
 RBI18 bi18 i18  {1m + 1g*(path==18)}
 RAO18 out  ao18 {1m + 1g*(path==18)}
 RBO18 bo18 o18  {1m + 1g*(path==18)}
-XMI18 ai18 gi18 bi18 0 sg13_lv_nmos w=81.18u l=0.13u ng=33
-XRI18 off  gi18 0    rhigh w=0.5u l=13.35u b=0
-XMO18 ao18 go18 bo18 0 sg13_lv_nmos w=81.18u l=0.13u ng=33
-XRO18 off  go18 0    rhigh w=0.5u l=13.35u b=0
+XMI18 ai18 gi18 bi18 0 sg13_lv_nmos w=65.745u l=0.13u ng=27
+XRI18 off  gi18 0    rhigh w=0.5u l=16.51u b=0
+XMO18 ao18 go18 bo18 0 sg13_lv_nmos w=106.21u l=0.13u ng=43
+XRO18 off  go18 0    rhigh w=0.5u l=10.18u b=0
 RJI24 in   i24  {1m + 1g*(path!=24)}
 RJO24 out  o24  {1m + 1g*(path!=24)}
 RAI24 in   ai24 {1m + 1g*(path==24)}
 RBI24 bi24 i24  {1m + 1g*(path==24)}
 RAO24 out  ao24 {1m + 1g*(path==24)}
 RBO24 bo24 o24  {1m + 1g*(path==24)}
-XMI24 ai24 gi24 bi24 0 sg13_lv_nmos w=76.415u l=0.13u ng=31
-XRI24 off  gi24 0    rhigh w=0.5u l=14.19u b=0
-XMO24 ao24 go24 bo24 0 sg13_lv_nmos w=76.415u l=0.13u ng=31
-XRO24 off  go24 0    rhigh w=0.5u l=14.19u b=0
+XMI24 ai24 gi24 bi24 0 sg13_lv_nmos w=61.875u l=0.13u ng=25
+XRI24 off  gi24 0    rhigh w=0.5u l=17.55u b=0
+XMO24 ao24 go24 bo24 0 sg13_lv_nmos w=100u l=0.13u ng=40
+XRO24 off  go24 0    rhigh w=0.5u l=10.82u b=0
 
 * ---- accuracy, as the macro's two-tone bench ----
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14
