@@ -40,8 +40,8 @@ The block diagram is shown below.
                           +---------------------+
                                     |
               +------------+                          +------------+
-    RFIN ----o|  selector  |--P0 ---- through ------- |  selector  |o---- RFOUT
-              |   (input)  |--P6  [ Pi -6 dB  + trim ]|  (output)  |
+    RFIN ----o| selector_in|--P0 ---- through ------- |selector_out|o---- RFOUT
+              |            |--P6  [ Pi -6 dB  + trim ]|            |
               |            |--P12 [ Pi -12 dB + trim ]|            |
               |            |--P18 [ Pi -18 dB + trim ]|            |
               |            |--P24 [ Pi -24 dB + trim ]|            |
@@ -90,8 +90,24 @@ Temperature              -40 to 85 C        junction
 Process                  tt, ss, ff         with the matching resistor corners
 Source and load          50 ohm             100 fF of pad capacitance each side
 Frequency                0.4 to 2.5 GHz     return loss band
-Input power              up to +10 dBm      metal and resistor current ratings
+Input power              up to +10 dBm      see the rating below
 Clock                    50 MHz             decoder only
+======================== ================== ====================================
+
+The worst point of these ranges for loss, match and IIP3 is slow MOS with
+slow passives at 85 C and 1.08 V, where every switch has its highest
+on-resistance. It is the sign-off corner slow_hot, beside tt, slow_cold (ss,
+-40 C, 1.08 V) and fast_hot (ff, 85 C, 1.32 V).
+
+The absolute maximum rating is given in the table below. The metal and the
+vias of att_core are sized for the RMS current at this rating against the
+limits of the process specification, and every rppd strip stays within its
+own current rating.
+
+======================== ================== ====================================
+Parameter                Absolute maximum   Note
+======================== ================== ====================================
+RF input power           +10 dBm            14 mA RMS at a port, any state
 ======================== ================== ====================================
 
 4. Code map and decoder timing

@@ -174,7 +174,7 @@ The second round of review and the repairs taken before the core was drawn
      - Capacitance-only extraction makes VSS one ideal node, so resistance shared by a branch's input and output shunt returns (0.1 ohm moves the -24 dB step by 0.14 dB) is invisible.
      - serious
      - Each shunt leg returns on its own TopMetal1 strap to its own VSS pin (layout/att_core.py).
-     - make vss-return connects the drawn metal without the substrate and finds eight separate VSS nets, so the shared resistance is 0 ohm against 0.02 ohm (doc/rc_check.rst). The RC run of make rc-check is void and stands in signoff/pending as a tool matter.
+     - make vss-return connects the drawn metal without the substrate and finds eight separate VSS nets, so the shared resistance is 0 ohm against 0.02 ohm (doc/rc_check.rst). The RC check waits for the drawn macro, whose VSS star joins the returns in metal, and stands in signoff/pending as a part not built yet (finding g of section 6).
    * - 13
      - With att_core drawn, the M1 fault patches a cell that no bench simulates.
      - serious
@@ -188,7 +188,7 @@ The second round of review and the repairs taken before the core was drawn
    * - 15
      - The selectors' wire loads stay estimated while the drawn core sets their length.
      - serious
-     - The loads are computed from the drawn core's port positions (cells/eldstep.spice, cells/selector.spice), see item d.
+     - The loads are computed from the drawn core's port positions (cells/eldstep.spice and the selector cells), see item d.
      - Sparam bench at every corner with the extracted core: return loss 11.685 dB and through loss 1.825 dB at slow_cold (CI run of commit b0ad448).
    * - 16
      - The passives-against-transistors crossings at 27 C and 1.2 V read only the trim residual.
@@ -280,9 +280,11 @@ under notes/.
        charges only. Their DC current is now swept and modelled, and the
        series switch's gate charge is added as well.
      - Row model_core_agreement, 1.95 to 2.47 dB at the three corners (CI run of commit 811fd49).
-   * - Seven of eight shunt legs floated in the RC extraction.
-     - None in the drawing. The RC run stays open as a tool matter in
-       signoff/pending, and make vss-return finds no shared return metal.
+   * - Seven of eight shunt legs hung from the VSS port through substrate
+       resistance in the RC extraction.
+     - None in the drawing. Magic joins the eight VSS pins only through the
+       substrate. The RC check waits for the drawn macro, and make
+       vss-return finds no shared return metal.
      - doc/rc_check.rst.
 
 5. IM3 floor of the two-tone bench

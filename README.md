@@ -29,8 +29,8 @@ resistor, on one 1.2 V supply.
                       +---------------------+
                                 |
           +------------+                          +------------+
-RFIN ----o|  selector  |--P0 ---- through ------- |  selector  |o---- RFOUT
-          |   (input)  |--P6  [ Pi -6 dB  + trim ]|  (output)  |
+RFIN ----o| selector_in|--P0 ---- through ------- |selector_out|o---- RFOUT
+          |            |--P6  [ Pi -6 dB  + trim ]|            |
           |            |--P12 [ Pi -12 dB + trim ]|            |
           |            |--P18 [ Pi -18 dB + trim ]|            |
           |            |--P24 [ Pi -24 dB + trim ]|            |
@@ -44,17 +44,37 @@ port holds them there after a large signal.
 
 att_core is drawn by layout/att_core.py from the kit's PCells (`make layout`)
 and passes the kit's DRC deck and LVS in signoff/eldstep_core.toml. Its
-drawing is 338.6 by 324.8 um, with att_core.area_um2 = 109969 and
-att_core.wiring_fF = 4734 (CI run of commit 6b99aea, extracted). Every rppd strip carries
-its peak current at +10 dBm within the kit's rppd and Metal1 ratings, so the
-main shunt legs are chains of strips in series, and the Metal2 tracks of
-their inner nodes set much of the area. The cancellation paper (Cheng et al.,
-section V) reports 50 by 30 um for its four-branch Pi system and 0.0054 mm2
-with its decoder, with smaller switches than eldstep's selectors and shunt
-legs. Every bench of signoff/eldstep.toml simulates the core's Magic
-extraction with parallel fingers and strips merged (`make extracted`,
-layout/merge_parallel.py), which keeps every capacitor. The picture is
-doc/att_core_layout.png, rendered by `make layout-png`.
+drawing is 124.1 by 119.9 um, with att_core.area_um2 = @AREA@ and
+att_core.wiring_fF = @WIRING@ (CI run of commit @CI@, extracted). The strips of each
+leg are folded into a two-dimensional array, the inner nodes of each chain
+are joined by short Metal1 links between neighbouring strip heads, and the
+trim sub-legs share their leg's array in a common-centroid order with a dummy
+at each row end. The metal and vias carry the RMS current at the +10 dBm
+absolute maximum input rating (14 mA at a port) within the limits of the
+process specification, and every rppd strip stays within its own rating.
+Each shunt leg returns to its own VSS pin. The earlier drawing, with a full
+Metal2 track for every inner node, covered 109,969 um2; notes/att-core-area.md
+gives the attempts and the figures of both drawings at four corners. The
+cancellation paper (Cheng et al., section V) reports 50 by 30 um for its
+four-branch Pi system and 0.0054 mm2 with its decoder, with smaller switches
+than eldstep's selectors and shunt legs. Every bench of signoff/eldstep.toml
+simulates the core's Magic extraction with parallel fingers and strips merged
+(`make extracted`, layout/merge_parallel.py), which keeps every capacitor.
+The picture is doc/att_core_layout.png, rendered by `make layout-png`.
+
+## Selectors
+
+At -12 dB the macro's IM3 comes mostly from the selectors, the input
+selector's on switch at the slow corners and the off switches of the other
+paths at the fast corners. The input and output selectors were resized by a
+search with the model over every path's two switches and the -12 dB branch's
+shunt fraction, with the Pi branch taking the selectors into its cancellation
+(doc/selector_search.rst, `make selector-search`). Each path keeps the sum of
+its two on-resistances, so the untrimmed steps stay, and every gate rhigh
+scales as 1/W, so the gate time constant stays. The -12 dB input switch is
+1.68 times its former width, and the off paths' input switches are narrower,
+with their output switches wider. The two selectors are therefore separate
+cells, cells/selector_in.spice and cells/selector_out.spice.
 
 ## Results
 

@@ -10,19 +10,22 @@ tt, both on extracted att_core).
 ## Cause
 
 Each shunt leg returns on its own TopMetal1 strap to its own VSS pin, so the
-drawing holds eight VSS pieces that share no metal. The capacitance-only
-extraction joins them through the substrate, which it treats as one node. The
-RC extraction gives the substrate paths between the ptaps resistances of
-1 to 7 Gohm, and only one piece is the VSS port, so seven legs floated.
+drawing holds eight VSS pieces that share no metal. Magic extracted what was
+drawn. It joins the pieces only through its substrate network of ptaps, and
+only the piece holding the VSS port label is the port, so the other legs hang
+from it through substrate resistance. A nodal solve of the RC netlist gave
+4.9 to 919 ohm from the legs to the port on the earlier drawing and 0.9 to
+621 ohm on the drawing of commit 9367603 (doc/rc_check.rst). The first
+version of this note gave 1 to 7 Gohm, which was wrong.
 
 ## Fix
 
 None in the drawing, which is right as it stands. `joined = ["VSS"]` on
-att_core in the check's configurations did not tie the pieces: the RC run
-with it gave the same steps, and a DC operating point of the RC netlist alone
-put the source of XMSi_12 at 41 mV with 0.1 V on I12. The RC comparison stays
-open in signoff/pending as a matter of the tool. In its place `make
-vss-return` (layout/vss_return.py) connects the drawn metal from Metal1 to
-TopMetal1 without the substrate and finds one VSS net a shunt leg, eight in
-all, so no metal but the pins is common to the input and output returns of a
-branch and the shared resistance is 0 ohm against the 0.02 ohm allowed.
+att_core in the check's configurations does not tie the pieces. The RC
+comparison waits for the drawn macro, whose VSS star joins the eight returns
+in metal, and stands in signoff/pending as a part not built yet. In its
+place `make vss-return` (layout/vss_return.py) connects the drawn metal from
+Metal1 to TopMetal1 without the substrate and finds one VSS net a shunt leg,
+eight in all, so no metal but the pins is common to the input and output
+returns of a branch and the shared resistance is 0 ohm against the 0.02 ohm
+allowed.
