@@ -121,7 +121,7 @@ states: all
 
 # ---- model table, every setting and trim code at three corners ----
 model-table: all
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eldstep.model --table --corner tt slow_cold fast_hot \
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eldstep.model --table --corner tt slow_cold fast_hot slow_hot \
 	    --core build/extracted/att_core_merged.spice --workdir build/model --output doc/model_table.txt
 
 # ---- datasheet curves and model checks against the transistors ----

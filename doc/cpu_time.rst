@@ -8,13 +8,13 @@ eldstep CI run time
 Every bench runs one ngspice process on one thread, so the time of a run is
 its CPU time. The flow bench runs OpenROAD on one thread, and the decoder
 bench runs Icarus. The times below are the wall-clock life of each run folder
-in the CI run of commit 811fd49 (a fresh clone with an empty HOME, ``bash
+in the CI run of commit 4490d82 (a fresh clone with an empty HOME, ``bash
 .ci/run``, 8 cores, att_core extracted and merged by ``make extracted``),
 taken from the first and last file each run wrote by
-``doc/run_times.py build/signoff``. The trim bench runs nine
-supply and temperature points at every corner, summed in its corner's
-column, and ten mismatch samples at tt. The iip3 bench adds 20 mismatch
-samples at tt.
+``doc/run_times.py build/signoff``. The trim bench runs nine supply and
+temperature points at tt, slow_cold and fast_hot, summed in its corner's
+column, and ten mismatch samples at tt. It skips slow_hot. The iip3 bench
+adds 20 mismatch samples at tt.
 
 The table below gives the seconds of each bench at each corner.
 
@@ -25,6 +25,7 @@ The table below gives the seconds of each bench at each corner.
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot
      - samples
      - other
      - Sum
@@ -34,96 +35,110 @@ The table below gives the seconds of each bench at each corner.
      - 
      - 
      - 
+     - 
      - 0
    * - flow
-     - 77
+     - 85
      - 
      - 
      - 
      - 
-     - 77
+     - 
+     - 85
    * - function
-     - 280
-     - 281
-     - 282
+     - 335
+     - 334
+     - 358
+     - 355
      - 
      - 
-     - 842
+     - 1383
    * - iddq
-     - 173
+     - 188
      - 
      - 
      - 
      - 
-     - 173
+     - 
+     - 188
    * - iip3
-     - 103
-     - 106
-     - 126
-     - 1924
+     - 115
+     - 127
+     - 117
+     - 134
+     - 2465
      - 
-     - 2260
+     - 2958
    * - model
-     - 153
-     - 146
-     - 149
+     - 261
+     - 275
+     - 252
+     - 244
      - 
      - 
-     - 448
+     - 1032
    * - p1db
-     - 179
-     - 181
-     - 178
+     - 294
+     - 300
+     - 287
+     - 308
      - 
      - 
-     - 538
+     - 1189
    * - recovery
-     - 47
-     - 52
-     - 48
+     - 73
+     - 66
+     - 68
+     - 76
      - 
      - 
-     - 147
+     - 283
    * - settle
      - 
-     - 790
+     - 1149
      - 
      - 
      - 
-     - 790
+     - 
+     - 1149
    * - sparam
-     - 8
-     - 15
-     - 16
+     - 9
+     - 20
+     - 20
+     - 9
      - 
      - 
-     - 40
+     - 58
    * - trim
-     - 142
-     - 136
-     - 130
-     - 141
+     - 253
+     - 268
+     - 236
      - 
-     - 548
+     - 264
+     - 
+     - 1020
    * - core_iip3 (eldstep_core)
-     - 42
-     - 48
-     - 41
+     - 75
+     - 83
+     - 77
+     - 79
      - 
      - 
-     - 130
+     - 313
 
 2. Budget
 =========
 
-The benches sum to 5994 s, about 100 core-minutes. The same benches took
-11536 s in the CI run of commit 6b99aea, when CI took 34 minutes on 8 cores.
-Every bench ran about half as fast in that run, including benches that have
-not changed since, and the cause was not looked into. Sign-off's spec check
-of the macro took 760 s of wall time and its three fault reruns 328 s. DRC,
-LVS and extraction of att_core took 30 s. The whole of ``.ci/run`` took
-19.9 minutes on 8 cores, inside the 30 minutes aimed at. The settling bench
-at slow_cold (790 s) is the longest single run and sets the spec check's
-wall time. On a machine with 2 cores the benches alone take about 50
-minutes, and the whole run with its fault reruns is estimated at about an
-hour, inside CI's 120 minutes.
+The benches sum to 9657 s, about 161 core-minutes, against 5994 s with three
+corners in the CI run of commit 811fd49. The fourth corner accounts for 1205 s
+of the difference. The rest comes from every bench running slower on
+the redrawn core. Its extraction keeps 590 resistor strips after merging
+against 174 for the earlier drawing, because the strips of a folded chain
+are joined in series by Metal1 links and cannot be merged, and the function
+bench, for example, went from 280 to 335 s a corner. Sign-off's spec check
+of the macro took 1119 s of wall time and its three fault reruns 449 s. The
+settling bench at slow_cold (1149 s) is the longest single run and sets the
+spec check's wall time. DRC, LVS and extraction of att_core took under 20 s.
+The whole of ``.ci/run`` took 28.5 minutes on 8 cores, inside the 30 minutes
+aimed at with little margin. The settling bench is the first place to gain
+time. On a machine with 2 cores the benches alone take about 80 minutes.

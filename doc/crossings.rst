@@ -242,3 +242,12 @@ over the whole grid of both passives crossings, so codes chosen at 27 C and
 
 The IIP3 mismatch run moves the -12 dB IIP3 by less than 0.2 dB over 20
 samples at either corner, far from the 17 dBm limit.
+
+The crossings above were run on the design before the selector search and
+before att_core was redrawn, when three corners were locked. The worst point
+of the ranges for loss, match and IIP3, slow MOS with slow passives at 85 C
+and 1.08 V, is now the locked corner ``slow_hot``, which CI runs for every
+row but the trim rows. In the CI run of commit 4490d82 the worst figures of
+the RF rows lie there: IIP3 at -12 dB +31.16 dBm, return loss 11.23 dB,
+through loss 2.119 dB and input P1dB +10.38 dBm, with att_core extracted.
+The crossings were not rerun on that commit.

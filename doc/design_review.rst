@@ -286,6 +286,12 @@ under notes/.
        substrate. The RC check waits for the drawn macro, and make
        vss-return finds no shared return metal.
      - doc/rc_check.rst.
+   * - IIP3 of the -6, -18 and -24 dB states 1.2 to 1.6 dB lower at slow_hot
+       after the selector search and the redrawing.
+     - Likely the search, which ranked designs by the -12 dB IIP3 alone and narrowed the
+       other paths' input switches. No fix yet. Every state stays above
+       +20 dBm.
+     - make states at commit c873686 (doc/states_table.txt).
 
 5. IM3 floor of the two-tone bench
 ==================================
@@ -316,3 +322,83 @@ a6f3a85, and the floor from ``make floor`` on the same commit.
 
 The floor lies 65 dB below the circuit's IM3, against the 10 dB that the
 measurement needs, so one beat period is enough.
+
+6. Review of the plan beyond the specification
+==============================================
+
+The third round of review read the plan for the work beyond the
+specification (the worst point as a corner, att_core redrawn, the selectors'
+IM3, the macro drawn whole, the T variant and the goals) with the measured
+figures of the landed design. Findings 17 to 25 are its own, and findings e
+to g came from a review of the landed design against the same plan. They are
+listed below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - Through state at 2.5 GHz at slow_hot. The landed widths give 11.19 dB of return loss, and no scaling of the selectors reaches the 11.5 dB budget (widening the through path's switches alone reaches about 11.4 dB).
+     - serious
+     - The budget at slow_hot is 11.0 dB, and the selector search may not lower any corner's return loss by more than 0.2 dB.
+     - Row return_loss at slow_hot, 11.23 dB against 10 dB, and stretch row return_loss_goal, missed there at 11.235 dB (CI run of commit 4490d82). The search moved no corner by more than 0.16 dB (doc/selector_search.rst).
+   * - 18
+     - The input selector's COM node alone gives +32.4 dBm at fast_hot and at ff, 85 C, 1.08 V from the off switches' nonlinear capacitance, so +33 dBm cannot be reached and a search at slow_hot alone moves the worst point unseen.
+     - serious
+     - The search maximises the minimum IIP3 over the four locked corners and ff at 85 C and 1.08 V, after the model's off-switch term is checked at fast_hot. The goal is +31 dBm extracted at every corner.
+     - Rows iip3_m12 at every corner, +31.16 dBm at slow_hot to +34.87 dBm at tt (CI run of commit 4490d82). The node check of doc/selector_search.rst, section 2, found the model's off-switch term 1.1 dB high at fast_hot.
+   * - 19
+     - A selector switch 1.86 times wider on the same rhigh takes settling to about 102 ns.
+     - minor
+     - Each gate rhigh scales as 1/W in the search, and the settle bench is part of the transistor confirmation.
+     - Row settling, 70.63 ns at slow_cold (CI run of commit 4490d82).
+   * - 20
+     - The output selector of the -12 dB path carries a quarter of the input's current, and one mirrored selector cell forbids a narrower one.
+     - minor
+     - Input and output selectors may differ, each from its own cell.
+     - cells/selector_in.spice and cells/selector_out.spice, simulated by every bench of the CI run of commit 4490d82.
+   * - 21
+     - Two selectors each at a 1.5 dB row give the macro 3.0 dB of through loss and 9.74 dB of return loss at slow_hot while both block rows pass.
+     - minor
+     - The selector's own row is at most 1.1 dB at every corner. It comes with the drawn selector.
+     - Not built yet. The selector is still schematic, and its row stands in signoff/pending under macro_drawn.
+   * - 22
+     - Return loss 14 dB, P1dB +15 dBm and settling 50 ns lie beyond the on-resistance, the drain junction clamp near -0.85 V and the decoder's 40 ns of latency.
+     - minor
+     - Dropped from the goals. The stretch rows are IIP3 +31 dBm, return loss 11.4 dB and through loss 2.0 dB at every corner.
+     - Stretch rows iip3_m12_goal, return_loss_goal and through_il_goal in signoff/eldstep.toml, printed by every run.
+   * - 23
+     - The kit's latch clock gate alone takes about 0.64 uA at 50 MHz against a decoder share of 0.5 uA, and a flop on the free-running clock would add 1.33 uA.
+     - minor
+     - The decoder's share is 0.7 uA. All 15 flops, the two of the reset synchroniser included, are clocked from the gated clock (notes/decoder-clock-gate-current.md).
+     - Row iddq, 0.6804 uA against 2 uA at tt with the decoder's cells at transistor level and the clock running (CI run of commit 4490d82).
+   * - 24
+     - A fourth corner adds about a third to CI's 17 minutes.
+     - minor
+     - The trim rows skip slow_hot, whose nine points would repeat slow_cold's, and CI is measured bench by bench (doc/cpu_time.rst).
+     - The CI run of commit 4490d82 took 28.5 minutes on 8 cores, timed bench by bench in doc/cpu_time.rst.
+   * - 25
+     - A variant with pending rows inside signoff/ would stop every release of the Pi macro.
+     - minor
+     - The T variant keeps its own configuration outside signoff/ until every row passes.
+     - Not built yet. The variant stands in signoff/pending under eldstep_t.
+   * - e
+     - The worst point of the specified ranges (slow MOS, 85 C, 1.08 V) was never simulated, and there the return loss is 11.19 dB, under the plan's own budget.
+     - serious
+     - slow_hot is a locked corner, and every row that runs at every corner runs there. The trim rows skip it with their reason.
+     - The CI run of commit 4490d82 runs every row that runs at every corner at slow_hot. The worst figures of function, iip3_m12, return_loss, through_il and ip1db_m12 lie there, and every row is met.
+   * - f
+     - The drawn core covered 109,969 um2 for about 4,200 um2 of devices, because every inner node of a strip chain had its own full-row Metal2 track and every shunt leg was one long row.
+     - minor
+     - Redrawn with each leg's strips folded into an array, Metal1 links between neighbouring heads, the trim sub-legs in common-centroid order with dummies, and the metal sized for the RMS current at +10 dBm (notes/att-core-area.md).
+     - signoff/eldstep_core.toml in every CI run: att_core.area_um2 = 14846 with DRC and LVS clean (CI run of commit 4490d82). notes/att-core-area.md compares both drawings at four corners, and no figure moved by more than 0.3 dB of return loss or 1 dB of IIP3.
+   * - g
+     - The rc_check row of signoff/pending blamed the tool, although Magic had extracted what was drawn. On att_core alone the eight shunt returns meet only in the substrate, and the RC netlist hangs seven of them from the VSS port through 5 to 919 ohm.
+     - minor
+     - The row now names a part not built yet, the drawn macro, whose VSS star joins the returns in metal and where the RC check will run. doc/rc_check.rst gives the present drawing's figures.
+     - doc/rc_check.rst, a nodal solve of the RC netlist of the drawing of commit 9367603, and make vss-return, which finds eight separate VSS metal nets.

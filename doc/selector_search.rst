@@ -410,8 +410,9 @@ fast_hot, slow_hot and fast_hot_low, and settling 73.5 ns at slow_cold and
 64.3 ns at slow_hot. It reached the goal by narrowing the off paths' input
 switches alone and by fy 0.16, both of which move the untrimmed steps.
 
-The goal was not reached in these two attempts, and a third was not run. At
-slow_hot the adopted design is 0.20 dB short, and the search's neighbours
+On the core of the search the goal was not reached in these two attempts,
+and a third was not run. With the redrawn core it is reached (section 8). At
+slow_hot the adopted design on the core of the search is 0.20 dB short, and the search's neighbours
 show what binds there. A wider -12 dB input switch brings its capacitance to
 RFIN and reaches the 11.0 dB return-loss floor at slow_hot (1.8 times the
 former width gives 10.99 dB predicted). An fy above 0.15 moves the untrimmed
@@ -435,3 +436,49 @@ into the through state), so the fault is still caught. The copy was run with
 
 from a folder holding the patched tree of that commit, and not through
 ``signoff run``.
+
+8. On the redrawn core
+======================
+
+The search and its confirmation ran on the earlier drawing of att_core. The
+adopted design was then merged with the redrawn core (14,846 um2) and its
+wire loads, which are shorter, and every row was run in the CI run of commit
+4490d82 with att_core extracted and the selectors and buffers schematic. The
+figures are given below, with the design before the search on the earlier
+drawing in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 at -12 dB (dBm)
+     - Return loss (dB)
+     - Through loss at 2.5 GHz (dB)
+     - Input P1dB at -12 dB (dBm)
+   * - tt
+     - +34.87 (+32.62)
+     - 12.03 (11.99)
+     - 1.637 (1.631)
+     - +12.07
+   * - slow_cold
+     - +33.16 (+28.71)
+     - 11.68 (11.63)
+     - 1.836 (1.830)
+     - +12.09
+   * - fast_hot
+     - +34.01 (+32.19)
+     - 12.15 (12.10)
+     - 1.681 (1.674)
+     - +11.71
+   * - slow_hot
+     - +31.16 (+27.61)
+     - 11.23 (11.19)
+     - 2.119 (2.111)
+     - +10.38
+
+The goal of +31 dBm is met at every locked corner, by 0.16 dB at slow_hot.
+The redrawn core gains about 0.3 dB of IIP3 and 0.15 dB of return loss at
+every corner, mostly from its shorter port wires (notes/att-core-area.md).
+Settling is 70.63 ns at slow_cold and the trimmed step error at most
+0.0532 dB over the trim grid. fast_hot_low is not a locked corner, and it
+was not rerun on the redrawn core.

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/eldstep.limits.toml"
 STATES = (0, 6, 12, 18, 24)
 FIGURES = {"iip3": "iip3_m{state}_dbm", "p1db": "ip1db_m{state}_dbm"}
-NETLISTS = "Schematic of selector, gate_drv;"
+NETLISTS = "Schematic of selector_in, selector_out, gate_drv;"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 WIDTH = 11
 

@@ -152,18 +152,23 @@ def leg_ohms(parts):
     return sum(strip_ohms(d) / d["m"] for d in parts)
 
 
+def next_net(device, node):
+    """The far net of an rppd strip entered at net node."""
+    if device["model"] != "rppd":
+        raise ValueError("%s is no rppd strip" % device["name"])
+    first, second, body = device["nets"]
+    if body != "VSS":
+        raise ValueError("%s body is not VSS" % device["name"])
+    if node not in (first, second):
+        raise ValueError("%s does not continue the chain at %s" % (device["name"], node))
+    return second if node == first else first
+
+
 def chain(parts, start):
     """Walk a leg of strips in series from net start; return strips with their top and bottom nets."""
     strips, node, top = [], start, True
     for device in parts:
-        if device["model"] != "rppd":
-            raise ValueError("%s is no rppd strip" % device["name"])
-        first, second, body = device["nets"]
-        if body != "VSS":
-            raise ValueError("%s body is not VSS" % device["name"])
-        if node not in (first, second):
-            raise ValueError("%s does not continue the chain at %s" % (device["name"], node))
-        other = second if node == first else first
+        other = next_net(device, node)
         for _ in range(device["m"]):
             strips.append({"device": device, "top": node if top else other,
                            "bottom": other if top else node})
@@ -320,16 +325,9 @@ def units(parts, start):
     """Parallel unit chains of a sub-leg from net start: the unit count and the end net."""
     node, count = start, parts[0]["m"]
     for device in parts:
-        if device["model"] != "rppd":
-            raise ValueError("%s is no rppd strip" % device["name"])
-        first, second, body = device["nets"]
-        if body != "VSS":
-            raise ValueError("%s body is not VSS" % device["name"])
-        if node not in (first, second):
-            raise ValueError("%s does not continue the chain at %s" % (device["name"], node))
         if device["m"] != count or abs(device["w"] - parts[0]["w"]) > 1e-6:
             raise ValueError("%s: every stage of a sub-leg has one width and count" % device["name"])
-        node = second if node == first else first
+        node = next_net(device, node)
     return count, node
 
 

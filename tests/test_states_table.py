@@ -13,7 +13,7 @@ states_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(states_table)
 
 LOG = ("iip3 tt: ...\n"
-       "Not a sign-off. Schematic of selector, gate_drv; runs in build/states/x/spec\n"
+       "Not a sign-off. Schematic of selector_in, selector_out, gate_drv; runs in build/states/x/spec\n"
        "signoff exit status 1\n")
 
 
