@@ -62,7 +62,7 @@ that names a later run gives its figure there.
      - serious
      - The fault is aimed at function_tt, where half width moves the step by
        about 5 f1 dB.
-     - Fault m1_m12_half_width in signoff/eldstep.toml (function_tt reads
+     - Fault m1_m12_half_width in signoff/eldstep.toml: function_tt reads 0.6776 dB against 0.5 dB on the extracted core (CI run of commit 4490d82). The same patch moves the model's -12 dB step from 11.982 to 12.671 dB, its IIP3 from +35.04 to +30.21 dBm and the branch alone from +39.57 to +29.61 dBm (make fault-model at commit 3a77da9, doc/fault_model.txt).
        0.69 dB against 0.5 dB with the fault).
    * - 6
      - The model sees only the switches' drain-source distortion and reads at
