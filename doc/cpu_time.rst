@@ -131,14 +131,18 @@ The table below gives the seconds of each bench at each corner.
 
 The benches sum to 9657 s, about 161 core-minutes, against 5994 s with three
 corners in the CI run of commit 811fd49. The fourth corner accounts for 1205 s
-of the difference. The rest comes from every bench running slower on
-the redrawn core. Its extraction keeps 590 resistor strips after merging
-against 174 for the earlier drawing, because the strips of a folded chain
-are joined in series by Metal1 links and cannot be merged, and the function
-bench, for example, went from 280 to 335 s a corner. Sign-off's spec check
-of the macro took 1119 s of wall time and its three fault reruns 449 s. The
-settling bench at slow_cold (1149 s) is the longest single run and sets the
-spec check's wall time. DRC, LVS and extraction of att_core took under 20 s.
-The whole of ``.ci/run`` took 28.5 minutes on 8 cores, inside the 30 minutes
-aimed at with little margin. The settling bench is the first place to gain
-time. On a machine with 2 cores the benches alone take about 80 minutes.
+of the difference. The rest comes from every bench running slower on the
+redrawn core. Its extraction keeps 590 resistor strips after merging against
+174 for the earlier drawing, because the strips of a folded chain are joined
+in series by Metal1 links and cannot be merged, and the function bench, for
+example, went from 280 to 335 s a corner. Sign-off's spec check of the macro
+took 1119 s of wall time and its three fault reruns 449 s. The settling bench
+at slow_cold (1149 s) is the longest single run. DRC, LVS and extraction of
+att_core took under 20 s. The whole of ``.ci/run`` took 28.5 minutes on 8
+cores, and 29.95 minutes in the next CI run, of commit 4c2644e, which changed
+only documents. Both are inside the 30 minutes aimed at, with no margin left
+for a new bench. The spec check is bound by the total CPU time of its benches
+on 8 cores, so any bench's time counts. The places to gain are the extracted
+core, whose folded chains leave 590 strips after merging, and the settling
+bench, the longest single run. On a machine with 2 cores the benches alone
+take about 80 minutes.
