@@ -579,6 +579,161 @@ def solve_trim_unit(branch, switches, through_ohms, lsb_db=LSB_TARGET_DB):
 
 
 # ---------------------------------------------------------------------------
+# T branch of the variant
+# ---------------------------------------------------------------------------
+
+T_STEPS_DB = (3.0, 6.0, 9.0, 12.0, 15.0, 18.0, 21.0)
+
+
+@dataclass(frozen=True)
+class TBranch:
+    step_db: float
+    f1: float                 # M1 over its series leg total
+    fy: float                 # M3 over the shunt leg total, every sub-leg
+    series_ohms: float        # each series leg total, resistor plus switch
+    shunt_ohms: float         # shunt leg total at the mid code
+    unit_siemens: float = 0.0 # trim sub-leg 0 total conductance
+    f2: float = None          # M2 over its series leg total, f1 if None
+
+    @property
+    def fraction_out(self):
+        return self.f1 if self.f2 is None else self.f2
+
+
+def ideal_t(step_db_value, port_ohms=PORT_OHMS):
+    """Series leg and shunt leg totals of a matched T (the paper's Appendix A)."""
+    a = 10.0 ** (-step_db_value / 20.0)
+    return port_ohms * (1 - a) / (1 + a), 2 * a * port_ohms / ((1 - a) * (1 + a))
+
+
+def t_shunt_width_closed(step_db_value, m1_um, m2_um):
+    """M3 width that cancels IM3 between ideal ports (the paper's equation 9)."""
+    a = 10.0 ** (-step_db_value / 20.0)
+    return (1 - a) ** (4 / 3) * (a / m1_um ** 3 + a ** 3 / m2_um ** 3) ** (-1 / 3)
+
+
+def t_branch_network(branch, switches, scale=1.0, code=MID_CODE, resistor_scale=1.0):
+    # M1 and M2 sit at the ports, so an off branch shows them only its drains
+    network = Network()
+    r_in = branch.f1 * branch.series_ohms
+    r_out = branch.fraction_out * branch.series_ohms
+    network.switch("m1", "rfin", "m1s", scale * r_in, switches.series.g3(r_in))
+    network.resistor("r1a", "m1s", "mid", resistor_scale * (branch.series_ohms - r_in))
+    network.resistor("r1b", "mid", "m2s", resistor_scale * (branch.series_ohms - r_out))
+    network.switch("m2", "m2s", "rfout", scale * r_out, switches.series.g3(r_out))
+    for leg, siemens in pi_legs(branch, code):
+        r_leg_switch = branch.fy / siemens
+        r_leg = resistor_scale * (1.0 - branch.fy) / siemens
+        network.resistor(f"r3_{leg}", "mid", f"n3_{leg}", r_leg)
+        network.switch(f"m3_{leg}", f"n3_{leg}", "0", scale * r_leg_switch,
+                       switches.shunt.g3(r_leg_switch))
+    return network
+
+
+def t_through_network(switches, through_ohms, scale=1.0):
+    network = Network()
+    network.switch("m0a", "rfin", "p0", scale * through_ohms, switches.series.g3(through_ohms))
+    network.switch("m0b", "p0", "rfout", scale * through_ohms, switches.series.g3(through_ohms))
+    return network
+
+
+def t_step_db(branch, switches, through_ohms, scale=1.0, code=MID_CODE, resistor_scale=1.0):
+    through = gain_db(t_through_network(switches, through_ohms, scale))
+    return through - gain_db(t_branch_network(branch, switches, scale, code, resistor_scale))
+
+
+def t_drift_db(branch, switches, through_ohms, delta=1e-3):
+    """Slope of the step against a common scale on every on-resistance, dB per unit."""
+    up = t_step_db(branch, switches, through_ohms, 1.0 + delta)
+    down = t_step_db(branch, switches, through_ohms, 1.0 - delta)
+    return (up - down) / (2.0 * delta)
+
+
+def t_cancellation(branch, switches):
+    """Branch IM3 at the load over that of M1 and M2 alone."""
+    solution = t_branch_network(branch, switches).solve("rfin", "rfout")
+    return solution.im3() / abs(solution.im3({"m1", "m2"}))
+
+
+def t_input_match(branch, switches):
+    solution = t_branch_network(branch, switches).solve("rfin", "rfout")
+    return solution.input_ohms() / PORT_OHMS - 1.0
+
+
+def solve_t_shunt_width(step_db_value, switches, m1_um, m2_um):
+    """M3 width that cancels IM3 for given M1 and M2 between ideal matched ports."""
+    series_ohms, shunt_ohms = ideal_t(step_db_value)
+
+    def network(shunt_um):
+        net = Network()
+        r1, r2 = switches.series.ohms(m1_um), switches.series.ohms(m2_um)
+        r3 = switches.shunt.ohms(shunt_um)
+        net.switch("m1", "rfin", "m1s", r1, switches.series.g3_um * m1_um)
+        net.resistor("r1a", "m1s", "mid", series_ohms - r1)
+        net.resistor("r1b", "mid", "m2s", series_ohms - r2)
+        net.switch("m2", "m2s", "rfout", r2, switches.series.g3_um * m2_um)
+        net.resistor("r3", "mid", "n3", shunt_ohms - r3)
+        net.switch("m3", "n3", "0", r3, switches.shunt.g3_um * shunt_um)
+        return net
+
+    def residual(x):
+        solution = network(x[0]).solve("rfin", "rfout")
+        return np.array([solution.im3() / abs(solution.im3({"m1", "m2"}))])
+
+    start = t_shunt_width_closed(step_db_value, m1_um, m2_um)
+    return newton(residual, [start], ["shunt width"])[0]
+
+
+def solve_t_branch(step_value, f1, switches, through_ohms, f2=None):
+    """Leg totals and M3 fraction of a matched, cancelled T branch at its step."""
+    series_ohms, shunt_ohms = ideal_t(step_value)
+    m1_um = switches.series.width(f1 * series_ohms)
+    m3_um = t_shunt_width_closed(step_value, m1_um, m1_um)
+    start = [series_ohms, shunt_ohms, switches.shunt.ohms(m3_um) / shunt_ohms]
+
+    def make(x):
+        return TBranch(step_value, f1, x[2], x[0], x[1], f2=f2)
+
+    def residual(x):
+        branch = make(x)
+        return np.array([
+            t_input_match(branch, switches),
+            t_step_db(branch, switches, through_ohms) - step_value,
+            t_cancellation(branch, switches),
+        ])
+
+    return make(newton(residual, start, ["series leg", "shunt leg", "fy"]))
+
+
+def solve_t_branch_least_drift(step_value, f1, switches, through_ohms, f2_low=0.02,
+                               f2_high=0.9):
+    """As solve_t_branch, with M2's fraction chosen for the least step drift.
+
+    The drift rises with M2's fraction. Where it cannot reach zero below
+    f2_high, M2 stays at f2_high and the branch keeps its residual drift.
+    """
+    def drift(f2):
+        branch = solve_t_branch(step_value, f1, switches, through_ohms, f2)
+        return branch, t_drift_db(branch, switches, through_ohms)
+
+    low, low_drift = drift(f2_low)
+    high, high_drift = drift(f2_high)
+    if low_drift >= 0:
+        return low
+    if high_drift <= 0:
+        return high
+    lower, upper = f2_low, f2_high
+    for _ in range(50):
+        middle = 0.5 * (lower + upper)
+        branch, value = drift(middle)
+        if value < 0:
+            lower = middle
+        else:
+            upper = middle
+    return branch
+
+
+# ---------------------------------------------------------------------------
 # Devices: strips, fingers and gate resistors
 # ---------------------------------------------------------------------------
 

@@ -309,3 +309,66 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(sizing.SweepError, match="PDK_ROOT"):
         sizing.run_sweeps(sizing.CORNERS["tt"], tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# T branch of the variant against the paper's T-attenuator analysis
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step, width", [(6, 19.0), (18, 66.0)])
+def test_t_shunt_width_of_paper_example(step, width):
+    # M1 = M2 = 40 um between ideal matched ports (section II-B, equation 9)
+    assert sizing.t_shunt_width_closed(step, 40.0, 40.0) == pytest.approx(width, abs=0.6)
+    assert sizing.solve_t_shunt_width(step, IDEAL, 40.0, 40.0) == pytest.approx(width, abs=0.6)
+
+
+def test_t_matching_of_appendix():
+    for step in sizing.T_STEPS_DB:
+        a = 10 ** (-step / 20)
+        series, shunt = sizing.ideal_t(step)
+        load = series + 50.0
+        parallel = shunt * load / (shunt + load)
+        assert series + parallel == pytest.approx(50.0, rel=1e-12)
+        assert parallel / (series + parallel) * 50.0 / load == pytest.approx(a, rel=1e-12)
+
+
+def test_t_branch_at_one_fraction_has_no_drift_of_its_own():
+    through = 650.0 / 145.0
+    delta = 1e-3
+    up = sizing.gain_db(sizing.t_through_network(MEASURED, through, 1 + delta))
+    down = sizing.gain_db(sizing.t_through_network(MEASURED, through, 1 - delta))
+    through_slope = (up - down) / (2 * delta)
+    for step in (3.0, 12.0, 21.0):
+        series, shunt = sizing.ideal_t(step)
+        branch = sizing.TBranch(step, 0.3, 0.3, series, shunt)
+        assert sizing.t_drift_db(branch, MEASURED, through) == pytest.approx(through_slope, abs=1e-5)
+
+
+@pytest.mark.parametrize("step, f1", [(3.0, 0.5), (12.0, 0.3), (21.0, 0.2)])
+def test_solved_t_branch_is_matched_and_cancelled(step, f1):
+    through = 650.0 / 145.0
+    branch = sizing.solve_t_branch(step, f1, MEASURED, through)
+    assert sizing.t_input_match(branch, MEASURED) == pytest.approx(0.0, abs=1e-8)
+    assert sizing.t_step_db(branch, MEASURED, through) == pytest.approx(step, abs=1e-8)
+    assert sizing.t_cancellation(branch, MEASURED) == pytest.approx(0.0, abs=1e-8)
+    assert 0.0 < branch.fy < 1.0
+
+
+@pytest.mark.parametrize("step, m1_um", [(3.0, 82.0), (6.0, 42.0), (12.0, 56.0)])
+def test_t_branch_nulls_its_drift_with_m2(step, m1_um):
+    through = 650.4 / 145.0
+    series, _ = sizing.ideal_t(step)
+    branch = sizing.solve_t_branch_least_drift(step, 650.4 / m1_um / series, MEASURED, through)
+    assert sizing.t_drift_db(branch, MEASURED, through) == pytest.approx(0.0, abs=1e-6)
+    assert sizing.t_cancellation(branch, MEASURED) == pytest.approx(0.0, abs=1e-8)
+    assert sizing.t_step_db(branch, MEASURED, through) == pytest.approx(step, abs=1e-8)
+
+
+def test_t_branch_of_21_db_keeps_a_bounded_drift():
+    # M2 at 0.9 of its leg cannot null the drift, and what is left stays
+    # within 0.5 dB per unit of on-resistance scale
+    through = 650.4 / 145.0
+    series, _ = sizing.ideal_t(21.0)
+    branch = sizing.solve_t_branch_least_drift(21.0, 650.4 / 136.0 / series, MEASURED, through)
+    assert branch.f2 == pytest.approx(0.9)
+    assert -0.5 < sizing.t_drift_db(branch, MEASURED, through) < 0.0
