@@ -406,13 +406,17 @@ def branch_network(branch, switches, scale=1.0, code=MID_CODE, selectors=True,
     network.resistor("r1b", "m1s", inner_out, r_resistor / 2)
 
     for side, node in (("in", inner_in), ("out", inner_out)):
-        for leg, siemens in pi_legs(branch, code):
-            r_switch = branch.fy / siemens
-            r_leg = resistor_scale * (1.0 - branch.fy) / siemens
-            network.resistor(f"r_{side}_{leg}", node, f"{side}_{leg}", r_leg)
-            network.switch(f"m_{side}_{leg}", f"{side}_{leg}", "0", scale * r_switch,
-                           switches.shunt.g3(r_switch))
+        add_shunt_legs(network, branch, switches, node, side, scale, code, resistor_scale)
     return network
+
+
+def add_shunt_legs(network, branch, switches, node, side, scale, code, resistor_scale):
+    for leg, siemens in pi_legs(branch, code):
+        r_switch = branch.fy / siemens
+        r_leg = resistor_scale * (1.0 - branch.fy) / siemens
+        network.resistor(f"r_{side}_{leg}", node, f"{side}_{leg}", r_leg)
+        network.switch(f"m_{side}_{leg}", f"{side}_{leg}", "0", scale * r_switch,
+                       switches.shunt.g3(r_switch))
 
 
 def through_network(switches, through_ohms, scale=1.0):
@@ -621,12 +625,7 @@ def t_branch_network(branch, switches, scale=1.0, code=MID_CODE, resistor_scale=
     network.resistor("r1a", "m1s", "mid", resistor_scale * (branch.series_ohms - r_in))
     network.resistor("r1b", "mid", "m2s", resistor_scale * (branch.series_ohms - r_out))
     network.switch("m2", "m2s", "rfout", scale * r_out, switches.series.g3(r_out))
-    for leg, siemens in pi_legs(branch, code):
-        r_leg_switch = branch.fy / siemens
-        r_leg = resistor_scale * (1.0 - branch.fy) / siemens
-        network.resistor(f"r3_{leg}", "mid", f"n3_{leg}", r_leg)
-        network.switch(f"m3_{leg}", f"n3_{leg}", "0", scale * r_leg_switch,
-                       switches.shunt.g3(r_leg_switch))
+    add_shunt_legs(network, branch, switches, "mid", "m3", scale, code, resistor_scale)
     return network
 
 
