@@ -140,9 +140,10 @@ took 1119 s of wall time and its three fault reruns 449 s. The settling bench
 at slow_cold (1149 s) is the longest single run. DRC, LVS and extraction of
 att_core took under 20 s. The whole of ``.ci/run`` took 28.5 minutes on 8
 cores, and 29.95 minutes in the next CI run, of commit 4c2644e, which changed
-only documents. Both are inside the 30 minutes aimed at, with no margin left
-for a new bench. The spec check is bound by the total CPU time of its benches
-on 8 cores, so any bench's time counts. The places to gain are the extracted
-core, whose folded chains leave 590 strips after merging, and the settling
-bench, the longest single run. On a machine with 2 cores the benches alone
-take about 80 minutes.
+only documents. The CI run of commit 0b8d2f9 took 32.2 minutes, because its
+fault reruns took 618 s against 449 s. That is over the 30 minutes aimed at,
+and the item stands in signoff/pending. The spec check is bound by the total
+CPU time of its benches on 8 cores, so any bench's time counts. The places to
+gain are the extracted core, whose folded chains leave 590 strips after
+merging, and the settling bench, the longest single run. On a machine with 2
+cores the benches alone take about 80 minutes.

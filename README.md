@@ -141,8 +141,9 @@ half-width M1 gives function_tt 0.6776 dB, the long selector gate resistor
 settling 202.93 ns, the decoder without its break cycle 2511 failed checks in
 decoder_bench, and the interchanged trim sub-legs fail LVS. Both
 configurations end SIGNOFF PASS, and CI took 28.5 minutes on 8 cores
-(doc/cpu_time.rst times it bench by bench, and gives 29.95 minutes for the
-next run). The M1 fault also moves the
+(doc/cpu_time.rst times it bench by bench). Later runs took 29.95 and
+32.2 minutes, over the 30 minutes aimed at, and that item stands in
+signoff/pending. The M1 fault also moves the
 model's figures (doc/fault_model.txt, `make fault-model`).
 
 slow_hot is the worst corner of every RF row. There the macro gives
