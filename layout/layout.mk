@@ -33,8 +33,9 @@ rc-check: all vss-return
 	$(PYTHON) layout/rc_steps.py $(RC_OUT)/c $(RC_OUT)/rc
 
 # ---- extracted core for the benches ----
-# Magic's netlist, with parallel fingers and strips merged so that the macro's
-# transients run in a few minutes. Every capacitor is kept.
+# Magic's netlist, with parallel fingers and strips merged and identical
+# parallel strip chains joined, so that the macro's transients run in a few
+# minutes. The capacitance from every node to every other net is kept.
 EXTRACTED     := build/extracted/att_core.spice
 MERGED        := build/extracted/att_core_merged.spice
 

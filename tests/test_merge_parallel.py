@@ -65,3 +65,38 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         merge_parallel.main(["merge_parallel.py", str(tmp_path / "none.spice"),
                              str(tmp_path / "out.spice")])
+
+
+CHAINS = """\
+* core, extracted
+.subckt core A B G VSS
+X0 A G B VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.5p pd=3u as=0.4p ps=2u pre_layout=0
+X1 A n1 VSS rppd l=1.3u w=0.5u b=0
+X2 n1 B VSS rppd l=1.3u w=0.6u b=0
+X3 B n2 VSS rppd l=1.3u w=0.6u b=0
+X4 n2 A VSS rppd l=1.3u w=0.5u b=0
+X5 A n3 VSS rppd l=1.3u w=0.6u b=0
+X6 n3 B VSS rppd l=1.3u w=0.5u b=0
+Rfloat0 n1 0 1e15
+Rfloat1 n2 0 1e15
+C0 n1 VSS 1e-15
+C1 n2 VSS 2e-15
+C2 n1 n2 5e-16
+C3 n3 VSS 1e-15
+.ends core
+"""
+
+
+def test_identical_chains_join_and_keep_their_capacitance():
+    lines, counts = merge_parallel.merge_chains(CHAINS.splitlines())
+    # A-n1-B and B-n2-A are the same chain read in opposite directions;
+    # A-n3-B has its strips in the other order and stays apart.
+    assert counts["chains"] == 3 and counts["chain_groups"] == 2 and counts["joined"] == 1
+    assert "X1 A n1 VSS rppd l=1.3u w=0.5u b=0 m=2" in lines
+    assert "X2 n1 B VSS rppd l=1.3u w=0.6u b=0 m=2" in lines
+    assert "C0 n1 VSS 3e-15" in lines
+    assert not any(line.startswith("C2 ") for line in lines)
+    assert "C3 n3 VSS 1e-15" in lines
+    assert sum(line.startswith("Rfloat") for line in lines) == 1
+    assert not any(" n2 " in line for line in lines)
+    assert lines[-1] == ".ends core"

@@ -58,8 +58,10 @@ gives the attempts and the figures of both drawings at four corners. The
 cancellation paper (Cheng et al., section V) reports 50 by 30 um for its
 four-branch Pi system and 0.0054 mm2 with its decoder, with smaller switches
 than eldstep's selectors and shunt legs. Every bench of signoff/eldstep.toml
-simulates the core's Magic extraction with parallel fingers and strips merged
-(`make extracted`, layout/merge_parallel.py), which keeps every capacitor.
+simulates the core's Magic extraction with parallel fingers and strips merged,
+and the inner nodes of identical parallel strip chains joined (`make
+extracted`, layout/merge_parallel.py); the capacitance of every node to every
+other net is kept, and a capacitor between two joined nodes drops out.
 The picture is doc/att_core_layout.png, rendered by `make layout-png`.
 
 ## Selectors
