@@ -8,7 +8,7 @@ eldstep CI run time
 Every bench runs one ngspice process on one thread, so the time of a run is
 its CPU time. The flow bench runs OpenROAD on one thread, and the decoder
 bench runs Icarus. The times below are the wall-clock life of each run folder
-in the CI run of commit 4490d82 (a fresh clone with an empty HOME, ``bash
+in the CI run of commit c252de4 (a fresh clone with an empty HOME, ``bash
 .ci/run``, 8 cores, att_core extracted and merged by ``make extracted``),
 taken from the first and last file each run wrote by
 ``doc/run_times.py build/signoff``. The trim bench runs nine supply and
@@ -38,112 +38,117 @@ The table below gives the seconds of each bench at each corner.
      - 
      - 0
    * - flow
-     - 85
+     - 65
      - 
      - 
      - 
      - 
      - 
-     - 85
+     - 65
    * - function
-     - 335
-     - 334
-     - 358
-     - 355
+     - 238
+     - 228
+     - 230
+     - 238
      - 
      - 
-     - 1383
+     - 934
    * - iddq
-     - 188
+     - 133
      - 
      - 
      - 
      - 
      - 
-     - 188
+     - 133
    * - iip3
-     - 115
-     - 127
-     - 117
-     - 134
-     - 2465
+     - 81
+     - 77
+     - 96
+     - 83
+     - 1712
      - 
-     - 2958
+     - 2048
    * - model
-     - 261
-     - 275
-     - 252
-     - 244
+     - 121
+     - 124
+     - 127
+     - 124
      - 
      - 
-     - 1032
+     - 496
    * - p1db
-     - 294
-     - 300
-     - 287
-     - 308
+     - 139
+     - 150
+     - 145
+     - 150
      - 
      - 
-     - 1189
+     - 584
    * - recovery
-     - 73
-     - 66
-     - 68
-     - 76
+     - 35
+     - 36
+     - 35
+     - 40
      - 
      - 
-     - 283
+     - 146
    * - settle
      - 
-     - 1149
+     - 688
      - 
      - 
      - 
      - 
-     - 1149
+     - 688
    * - sparam
-     - 9
-     - 20
-     - 20
-     - 9
+     - 6
+     - 13
+     - 11
+     - 6
      - 
      - 
-     - 58
+     - 36
    * - trim
-     - 253
-     - 268
-     - 236
+     - 124
+     - 140
+     - 118
      - 
-     - 264
+     - 121
      - 
-     - 1020
+     - 503
    * - core_iip3 (eldstep_core)
-     - 75
-     - 83
-     - 77
-     - 79
+     - 37
+     - 36
+     - 36
+     - 36
      - 
      - 
-     - 313
+     - 145
 
 2. Budget
 =========
 
-The benches sum to 9657 s, about 161 core-minutes, against 5994 s with three
-corners in the CI run of commit 811fd49. The fourth corner accounts for 1205 s
-of the difference. The rest comes from every bench running slower on the
-redrawn core. Its extraction keeps 590 resistor strips after merging against
-174 for the earlier drawing, because the strips of a folded chain are joined
-in series by Metal1 links and cannot be merged, and the function bench, for
-example, went from 280 to 335 s a corner. Sign-off's spec check of the macro
-took 1119 s of wall time and its three fault reruns 449 s. The settling bench
-at slow_cold (1149 s) is the longest single run. DRC, LVS and extraction of
-att_core took under 20 s. The whole of ``.ci/run`` took 28.5 minutes on 8
-cores, and 29.95 minutes in the next CI run, of commit 4c2644e, which changed
-only documents. The CI run of commit 0b8d2f9 took 32.2 minutes, because its
-fault reruns took 618 s against 449 s. That is over the 30 minutes aimed at,
-and the item stands in signoff/pending. The spec check is bound by the total
-CPU time of its benches on 8 cores, so any bench's time counts. The places to
-gain are the extracted core, whose folded chains leave 590 strips after
-merging, and the settling bench, the longest single run. On a machine with 2
-cores the benches alone take about 80 minutes.
+The benches sum to 5779 s, about 96 core-minutes. Sign-off's spec check of
+the macro took 664 s of wall time and its three fault reruns 261 s, and the
+whole of ``.ci/run`` took 1009 s (16.8 minutes) on 8 cores, with both
+configurations SIGNOFF PASS. Two other processes were reading and editing
+files on the machine during that run, and none of them ran a simulation.
+
+The earlier CI runs of commits 4490d82, 4c2644e, 0b8d2f9 and da6611c took
+28.5, 29.95, 32.2 and 34.6 minutes. Their benches summed to 9657 s in the
+run of 4490d82. The redrawn core's extraction kept 590 resistor strips and
+about 420 inner nodes after the parallel fingers and strips were merged,
+because the strips of a folded leg form chains joined in series by Metal1
+links, each chain with inner nodes of its own. Commit c252de4 joins the inner
+nodes of identical parallel chains (layout/merge_parallel.py), which leaves
+174 strips and 4276 capacitors against 5470. The figures of every row in that
+run are the same as in the run of 4490d82 to the last digit printed (for
+example IIP3 at -12 dB +31.16 dBm, return loss 11.235 dB and through loss
+2.119 dB at slow_hot, settling 70.63 ns), and single runs at tt of the iip3,
+function and sparam benches took 66, 164 and 21 s against 125, 282 and 32 s
+before, with the same figures.
+
+The settling bench at slow_cold (688 s) is still the longest single run, and
+the 20 IIP3 mismatch samples the largest share. On a machine with 2 cores the
+benches alone would take about 48 minutes.

@@ -381,7 +381,7 @@ listed below with their fixes.
      - A fourth corner adds about a third to CI's 17 minutes.
      - minor
      - The trim rows skip slow_hot, whose nine points would repeat slow_cold's, and CI is measured bench by bench (doc/cpu_time.rst).
-     - The CI run of commit 4490d82 took 28.5 minutes on 8 cores, timed bench by bench in doc/cpu_time.rst.
+     - The CI run of commit 4490d82 took 28.5 minutes on 8 cores, and later ones up to 34.6 minutes. With the strip chains of the extraction joined, the CI run of commit c252de4 took 16.8 minutes, timed bench by bench in doc/cpu_time.rst.
    * - 25
      - A variant with pending rows inside signoff/ would stop every release of the Pi macro.
      - minor
@@ -466,5 +466,5 @@ rows still to come.
    * - T9
      - The CI estimate left out the Pi configuration on the same 8 cores, about 26 minutes of simulation with both.
      - minor
-     - The variant joins CI only when both configurations fit, and its mismatch samples run as a make target. CI already takes 28.5 to 30 minutes with the Pi alone (doc/cpu_time.rst).
+     - The variant joins CI only when both configurations fit, and its mismatch samples run as a make target. CI took 16.8 minutes with the Pi alone in the run of commit c252de4 (doc/cpu_time.rst).
      - doc/cpu_time.rst.

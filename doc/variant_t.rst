@@ -322,9 +322,10 @@ beat period of 33.3 ns leaks the image terms into the IM3 bins and reads
 more than 20 dB low.
 
 The CI time is estimated at 150 core-minutes for the variant alone, and the
-Pi macro's configuration already takes about 161 core-minutes and 30
-minutes on 8 cores. The variant therefore cannot join CI beside it until
-both are faster. Each bench is timed, and the mismatch samples run as a
+Pi macro's configuration takes about 96 core-minutes and 16.8 minutes on 8
+cores (CI run of commit c252de4). Both together would take about 31
+minutes, so the variant joins CI only when its own benches are timed and
+the sum fits. Each bench is timed, and the mismatch samples run as a
 make target.
 
 7. Planted faults

@@ -142,10 +142,10 @@ The same run catches every planted fault with the core extracted: the
 half-width M1 gives function_tt 0.6776 dB, the long selector gate resistor
 settling 202.93 ns, the decoder without its break cycle 2511 failed checks in
 decoder_bench, and the interchanged trim sub-legs fail LVS. Both
-configurations end SIGNOFF PASS, and CI took 28.5 minutes on 8 cores
-(doc/cpu_time.rst times it bench by bench). Later runs took 29.95 and
-32.2 minutes, over the 30 minutes aimed at, and that item stands in
-signoff/pending. The M1 fault also moves the
+configurations end SIGNOFF PASS. The CI run of commit c252de4, which joins
+the identical parallel strip chains of the extraction, gave the same figures
+and took 16.8 minutes on 8 cores (doc/cpu_time.rst times it bench by bench),
+against 28.5 to 34.6 minutes before. The M1 fault also moves the
 model's figures (doc/fault_model.txt, `make fault-model`).
 
 slow_hot is the worst corner of every RF row. There the macro gives
