@@ -12,7 +12,7 @@ SAMPLES     ?= 0
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search clean
+.PHONY: all venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search clean
 
 all: venv cosim decoder extracted
 
@@ -67,6 +67,9 @@ floor: all
 # ---- width solver table ----
 sizing: venv
 	$(PYTHON) -m eldstep.sizing --corner tt --workdir build/sizing --output doc/sizing_table.txt
+
+sizing-t: venv
+	$(PYTHON) -m eldstep.sizing --variant t --corner tt --workdir build/sizing --output doc/sizing_t_table.txt
 
 # ---- crossings of the supply, temperature and process ranges ----
 # Outside CI. The supply crossings check the trim at their own point, while

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,24 @@ STATES = (0, 6, 12, 18, 24)
 CODES = range(16)
 TWO_TONE_NAMES = ("path", "c6", "c12", "c18", "c24", "f1", "f2", "pin_dbm")
 MIN_SAMPLES_PER_PERIOD = 50
+
+
+@dataclass(frozen=True)
+class Variant:
+    states: tuple
+    prefix: str     # of the figure names, m12 for the Pi's -12 dB state
+
+    @property
+    def codes(self):
+        return tuple(f"c{state}" for state in self.states if state)
+
+
+PI = Variant(STATES, "m")
+T = Variant(tuple(range(0, 22, 3)), "t")
+
+# eldstep_t's decks print variant_t = 1 in their state record. A record
+# without the line is the Pi macro's.
+VARIANT_FIELD = "variant_t"
 
 # The gain at f1 must sit near the state's own step below the through loss.
 # A gain far from it means the wrong state or a broken path, not a linear one.
@@ -36,12 +55,8 @@ def state_record(record):
     return record.with_name(f"{record.stem}_state.txt")
 
 
-def read_state(path, names):
-    """Parameters printed by the deck as 'name = value', each exactly once.
-
-    A parameter that signoff set for the run (SIGNOFF_<NAME>) must agree with
-    the record, which catches a deck that overrides it in .control.
-    """
+def read_record(path):
+    """Every parameter printed by the deck as 'name = value', each exactly once."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"state record {path} is missing")
@@ -60,6 +75,25 @@ def read_state(path, names):
         if name in values:
             raise ValueError(f"{path}: {name} is given twice")
         values[name] = value
+    return values
+
+
+def record_variant(path):
+    """The macro whose deck wrote the state record."""
+    flag = read_record(path).get(VARIANT_FIELD, 0.0)
+    if flag not in (0.0, 1.0):
+        raise ValueError(f"{path}: {VARIANT_FIELD} = {flag:g} is neither 0 nor 1")
+    return T if flag == 1.0 else PI
+
+
+def read_state(path, names):
+    """Parameters printed by the deck as 'name = value', each exactly once.
+
+    A parameter that signoff set for the run (SIGNOFF_<NAME>) must agree with
+    the record, which catches a deck that overrides it in .control.
+    """
+    path = Path(path)
+    values = read_record(path)
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
@@ -84,16 +118,20 @@ def whole(value, name, allowed):
     return int(round(value))
 
 
-def state_code(values):
+def state_code(values, variant=PI):
     """State in dB and the trim code of its branch (None for the through state)."""
-    state = whole(values["path"], "path", STATES)
+    state = whole(values["path"], "path", variant.states)
     if state == 0:
         return state, None
     return state, whole(values[f"c{state}"], f"c{state}", CODES)
 
 
-def state_label(state):
-    return f"m{state}"
+def state_label(state, variant=PI):
+    return f"{variant.prefix}{state}"
+
+
+def two_tone_names(variant):
+    return ("path",) + variant.codes + ("f1", "f2", "pin_dbm")
 
 
 def gain_range(state):
@@ -145,8 +183,10 @@ def record_phasors(path, f1, f2):
 
 def measure_record(path):
     """State, trim code, gain at f1, worse IM3 in dBc and IIP3 of a two-tone run."""
-    values = read_state(state_record(path), TWO_TONE_NAMES)
-    state, code = state_code(values)
+    record = state_record(path)
+    variant = record_variant(record)
+    values = read_state(record, two_tone_names(variant))
+    state, code = state_code(values, variant)
     f1, f2, pin_dbm = values["f1"], values["f2"], values["pin_dbm"]
 
     fund_low, fund_high, im3_low, im3_high = record_phasors(path, f1, f2)
@@ -157,7 +197,8 @@ def measure_record(path):
                   20 * np.log10(abs(im3_high) / abs(fund_high)))
     iip3 = iip3_dbm(pin_dbm, (fund_low, fund_high), (im3_low, im3_high))
     return {"state": state, "code": code, "f1": f1, "f2": f2, "pin_dbm": pin_dbm,
-            "gain_db": gain_db, "im3_dbc": im3_dbc, "iip3_dbm": iip3}
+            "gain_db": gain_db, "im3_dbc": im3_dbc, "iip3_dbm": iip3,
+            "label": state_label(state, variant)}
 
 
 def report(figures, label):
@@ -184,7 +225,7 @@ def main():
         record = Path(folder) / "iip3.txt"
 
     figures = measure_record(record)
-    label = sys.argv[2] if len(sys.argv) > 2 else state_label(figures["state"])
+    label = sys.argv[2] if len(sys.argv) > 2 else figures["label"]
     report(figures, label)
 
 

@@ -10,11 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from eldstep.measure import dbm_from_peak, load_wrdata, p1db_dbm, tone_phasors
-from iip3_post import check_gain, read_state, state_code, state_label
+from iip3_post import check_gain, read_state, record_variant, state_code, state_label
 
 PERIODS = 2
 PIN_DBM = list(range(-10, 21, 2))
-SWEEP_NAMES = ("path", "c6", "c12", "c18", "c24", "freq")
 
 
 def output_dbm(path, frequency):
@@ -34,8 +33,10 @@ def output_dbm(path, frequency):
 def measure_sweep(folder):
     """State, trim code, small-signal and top gain, and input P1dB of a sweep."""
     folder = Path(folder)
-    values = read_state(folder / "p1db_state.txt", SWEEP_NAMES)
-    state, code = state_code(values)
+    record = folder / "p1db_state.txt"
+    variant = record_variant(record)
+    values = read_state(record, ("path",) + variant.codes + ("freq",))
+    state, code = state_code(values, variant)
     frequency = values["freq"]
     if frequency <= 0:
         raise ValueError(f"{folder / 'p1db_state.txt'}: tone at {frequency:g} Hz")
@@ -44,7 +45,8 @@ def measure_sweep(folder):
     gain = np.array(pout) - np.array(PIN_DBM)
     check_gain(folder / f"p1db_{PIN_DBM[0]}.txt", gain[0], state)
     return {"state": state, "code": code, "freq": frequency, "gain_db": gain[0],
-            "gain_top_db": gain[-1], "ip1db_dbm": p1db_dbm(PIN_DBM, pout)}
+            "gain_top_db": gain[-1], "ip1db_dbm": p1db_dbm(PIN_DBM, pout),
+            "label": state_label(state, variant)}
 
 
 def main():
@@ -52,7 +54,7 @@ def main():
     if not folder:
         sys.exit("p1db_post.py: SIGNOFF_DIR is not set")
     figures = measure_sweep(folder)
-    label = state_label(figures["state"])
+    label = figures["label"]
 
     print(f"state_db = {figures['state']}")
     if figures["code"] is not None:

@@ -33,13 +33,10 @@ def point(freq, target):
     return index
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("sparam_post: SIGNOFF_DIR is not set")
-    folder = Path(folder)
+def report(folder, states):
+    """Print each state's return loss, the worst, and the through loss."""
     worst = None
-    for path, code in STATES:
+    for path, code in states:
         freq, reflection, transmission = read_state(folder, path, code)
         return_loss = min_return_loss_db(freq, reflection, *BAND)
         print(f"rl_{path}_c{code}_db = {return_loss:.3f}")
@@ -52,6 +49,13 @@ def main():
             print(f"il_thru_1g_db = {loss_1g:.3f}")
     print(f"rl_min_db = {worst:.3f}")
     print(f"il_thru_2g5_db = {loss_2g5:.3f}")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("sparam_post: SIGNOFF_DIR is not set")
+    report(Path(folder), STATES)
 
 
 if __name__ == "__main__":

@@ -82,6 +82,7 @@ TEMP_RANGE = (-40.0, 85.0)
 RESISTOR_DRIFT_DB = 0.002
 
 GATE_TIME_CONSTANT = 6e-9
+TONE_HZ = 1e9
 GATE_RES_WIDTH = 0.5
 MAX_FINGER = 2.5
 
@@ -144,7 +145,8 @@ class SwitchFit:
 class SwitchData:
     series: SwitchFit
     shunt: SwitchFit
-    gate_cap_um: float   # F/um
+    gate_cap_um: float        # F/um
+    off_cap_um: float = 0.0   # F/um at TONE_HZ, off series switch, gate floating
 
 
 SWEEP_DECK = """\
@@ -169,6 +171,11 @@ xm_shunt dm_shunt g 0 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
 vgc gc 0 dc {vdd} ac 1
 xm_gate 0 gc 0 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
 
+* off series switch seen from its drain, gate floating behind its rhigh
+vdo do 0 dc 0 ac 1
+xm_off do go 0 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+rgo go 0 1g
+
 .control
 dc vx -{half} {half} {step}
 wrdata series.dat i(vm_series)
@@ -176,6 +183,9 @@ wrdata shunt.dat i(vm_shunt)
 ac lin 1 1e6 1e6
 let cg = abs(imag(i(vgc))) / (2 * pi * frequency)
 wrdata gate.dat cg
+ac lin 1 {tone} {tone}
+let coff = abs(imag(i(vdo))) / (2 * pi * frequency)
+wrdata off.dat coff
 .endc
 .end
 """
@@ -218,8 +228,8 @@ def run_sweeps(corner, workdir):
     deck = SWEEP_DECK.format(corner=corner.name, models=kit_models(), mos=corner.mos,
                              temp=corner.temp, vdd=corner.vdd, width=SWEEP_WIDTH_UM,
                              fingers=SWEEP_FINGERS, half=SWEEP_HALF_RANGE,
-                             step=SWEEP_STEP)
-    return run_deck(deck, workdir, ("series.dat", "shunt.dat", "gate.dat"))
+                             step=SWEEP_STEP, tone=TONE_HZ)
+    return run_deck(deck, workdir, ("series.dat", "shunt.dat", "gate.dat", "off.dat"))
 
 
 def read_columns(path, columns):
@@ -273,7 +283,11 @@ def load_switches(workdir):
     gate_cap = gate[0, 1] / SWEEP_WIDTH_UM
     if not 0.5e-15 < gate_cap < 5e-15:
         raise SweepError(f"gate capacitance {gate_cap:g} F/um in {workdir} is implausible")
-    return SwitchData(series, shunt, gate_cap)
+    off = read_columns(workdir / "off.dat", 2)
+    off_cap = off[0, 1] / SWEEP_WIDTH_UM
+    if not 0.1e-15 < off_cap < 2e-15:
+        raise SweepError(f"off switch capacitance {off_cap:g} F/um in {workdir} is implausible")
+    return SwitchData(series, shunt, gate_cap, off_cap)
 
 
 # ---------------------------------------------------------------------------
@@ -284,6 +298,7 @@ class Network:
     def __init__(self):
         self.nodes = {"0": -1}
         self.elements = []
+        self.capacitors = []
 
     def node(self, name):
         if name not in self.nodes:
@@ -301,10 +316,22 @@ class Network:
             raise SolverError(f"{name} has a resistance of {ohms:g} ohm")
         self.elements.append((name, self.node(a), self.node(b), 1.0 / ohms, g3))
 
-    def solve(self, source, load, port_ohms=PORT_OHMS):
+    def capacitor(self, name, a, b, farads):
+        if not farads >= 0:
+            raise SolverError(f"{name} has a capacitance of {farads:g} F")
+        self.capacitors.append((name, self.node(a), self.node(b), farads))
+
+    def solve(self, source, load, port_ohms=PORT_OHMS, frequency=0.0):
+        """Node voltages at DC, or at frequency with the capacitors in place."""
         size = len(self.nodes) - 1
-        conductance = np.zeros((size, size))
-        for _, a, b, g, _ in self.elements:
+        admittances = [(a, b, g) for _, a, b, g, _ in self.elements]
+        if frequency > 0 and self.capacitors:
+            omega = 2.0 * math.pi * frequency
+            admittances += [(a, b, 1j * omega * c) for _, a, b, c in self.capacitors]
+            conductance = np.zeros((size, size), dtype=complex)
+        else:
+            conductance = np.zeros((size, size))
+        for a, b, g in admittances:
             for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
                 if i >= 0 and j >= 0:
                     conductance[i, j] += sign * g
@@ -347,8 +374,10 @@ class Solution:
         for name, a, b, _, g3 in self.network.elements:
             if g3 == 0.0 or (names is not None and name not in names):
                 continue
+            # the 2 f1 - f2 current of g3 v^3 goes as |v|^2 v for two equal tones
             across = self.voltage(a) - self.voltage(b)
-            terms[name] = g3 * across ** 3 * (self.transfer(b) - self.transfer(a))
+            cube = across ** 3 if np.isrealobj(across) else abs(across) ** 2 * across
+            terms[name] = g3 * cube * (self.transfer(b) - self.transfer(a))
         return terms
 
     def im3(self, names=None):
@@ -587,6 +616,18 @@ def solve_trim_unit(branch, switches, through_ohms, lsb_db=LSB_TARGET_DB):
 # ---------------------------------------------------------------------------
 
 T_STEPS_DB = (3.0, 6.0, 9.0, 12.0, 15.0, 18.0, 21.0)
+T_THROUGH_UM = 145.0
+T_THROUGH_SHUNT_UM = 20.0
+T_PAD_FARADS = 100e-15
+T_BLEED_LENGTH = 3.6
+T_PASSES = 3
+
+# M1 over its series leg. Up to 9 dB M1 takes most of its leg, which keeps
+# RFIN's switch width low. A larger share would leave R1a near 1 ohm, dozens of
+# rppd strips in parallel. From 12 dB M1 is widened, so that M2 can follow the
+# through path's drift, as far as the through state's return loss allows.
+T_SERIES_FRACTIONS = {3.0: 0.7, 6.0: 0.8, 9.0: 0.8, 12.0: 0.37, 15.0: 0.35,
+                      18.0: 0.22, 21.0: 0.11}
 
 
 @dataclass(frozen=True)
@@ -604,6 +645,17 @@ class TBranch:
         return self.f1 if self.f2 is None else self.f2
 
 
+@dataclass(frozen=True)
+class TPorts:
+    """The rest of the macro on the ports while one T branch is on."""
+    frequency: float
+    pad_farads: float = T_PAD_FARADS
+    bleed_ohms: float = 0.0   # none if 0
+    through_um: float = T_THROUGH_UM
+    through_shunt_um: float = T_THROUGH_SHUNT_UM
+    others: tuple = ()        # the off T branches, shunt legs on at code 8
+
+
 def ideal_t(step_db_value, port_ohms=PORT_OHMS):
     """Series leg and shunt leg totals of a matched T (the paper's Appendix A)."""
     a = 10.0 ** (-step_db_value / 20.0)
@@ -616,7 +668,15 @@ def t_shunt_width_closed(step_db_value, m1_um, m2_um):
     return (1 - a) ** (4 / 3) * (a / m1_um ** 3 + a ** 3 / m2_um ** 3) ** (-1 / 3)
 
 
-def t_branch_network(branch, switches, scale=1.0, code=MID_CODE, resistor_scale=1.0):
+def t_switch_widths(branch, switches):
+    """M1, M2 and the whole M3 (main and trim at code 8), um."""
+    return (switches.series.width(branch.f1 * branch.series_ohms),
+            switches.series.width(branch.fraction_out * branch.series_ohms),
+            switches.shunt.width(branch.fy * branch.shunt_ohms))
+
+
+def t_branch_network(branch, switches, scale=1.0, code=MID_CODE, resistor_scale=1.0,
+                     ports=None):
     # M1 and M2 sit at the ports, so an off branch shows them only its drains
     network = Network()
     r_in = branch.f1 * branch.series_ohms
@@ -626,7 +686,33 @@ def t_branch_network(branch, switches, scale=1.0, code=MID_CODE, resistor_scale=
     network.resistor("r1b", "mid", "m2s", resistor_scale * (branch.series_ohms - r_out))
     network.switch("m2", "m2s", "rfout", scale * r_out, switches.series.g3(r_out))
     add_shunt_legs(network, branch, switches, "mid", "m3", scale, code, resistor_scale)
+    if ports is not None:
+        add_t_ports(network, switches, ports)
     return network
+
+
+def add_t_ports(network, switches, ports):
+    """Pads, bleeds, the off through path and the off T branches."""
+    off_um = switches.off_cap_um
+    for port in ("rfin", "rfout"):
+        network.capacitor(f"pad_{port}", port, "0", ports.pad_farads)
+        if ports.bleed_ohms > 0:
+            network.resistor(f"bleed_{port}", port, "0", ports.bleed_ohms)
+
+    network.capacitor("m0a", "rfin", "p0", off_um * ports.through_um)
+    network.capacitor("m0b", "p0", "rfout", off_um * ports.through_um)
+    network.resistor("m0s", "p0", "0", switches.shunt.ohms(ports.through_shunt_um))
+
+    for other in ports.others:
+        name = f"t{other.step_db:g}"
+        m1_um, m2_um, _ = t_switch_widths(other, switches)
+        r_in = other.f1 * other.series_ohms
+        r_out = other.fraction_out * other.series_ohms
+        network.capacitor(f"{name}_m1", "rfin", f"{name}_m1s", off_um * m1_um)
+        network.resistor(f"{name}_r1a", f"{name}_m1s", f"{name}_mid", other.series_ohms - r_in)
+        network.resistor(f"{name}_r1b", f"{name}_mid", f"{name}_m2s", other.series_ohms - r_out)
+        network.capacitor(f"{name}_m2", f"{name}_m2s", "rfout", off_um * m2_um)
+        network.resistor(f"{name}_r3", f"{name}_mid", "0", other.shunt_ohms)
 
 
 def t_through_network(switches, through_ohms, scale=1.0):
@@ -648,10 +734,29 @@ def t_drift_db(branch, switches, through_ohms, delta=1e-3):
     return (up - down) / (2.0 * delta)
 
 
-def t_cancellation(branch, switches):
-    """Branch IM3 at the load over that of M1 and M2 alone."""
-    solution = t_branch_network(branch, switches).solve("rfin", "rfout")
-    return solution.im3() / abs(solution.im3({"m1", "m2"}))
+def t_resistor_drift_db(branch, switches, through_ohms, delta=1e-3):
+    """Slope of the step against a common scale on every resistor, dB per unit."""
+    up = t_step_db(branch, switches, through_ohms, resistor_scale=1.0 + delta)
+    down = t_step_db(branch, switches, through_ohms, resistor_scale=1.0 - delta)
+    return (up - down) / (2.0 * delta)
+
+
+def t_solution(branch, switches, ports=None):
+    network = t_branch_network(branch, switches, ports=ports)
+    frequency = 0.0 if ports is None else ports.frequency
+    return network.solve("rfin", "rfout", frequency=frequency)
+
+
+def t_cancellation(branch, switches, ports=None):
+    """Branch IM3 at the load over that of M1 and M2 alone, the part in phase."""
+    solution = t_solution(branch, switches, ports)
+    return (solution.im3() / solution.im3({"m1", "m2"})).real
+
+
+def t_iip3(branch, switches, ports=None, names=None):
+    """IIP3 of the branch's switches, or of those named, dBm."""
+    solution = t_solution(branch, switches, ports)
+    return iip3_dbm(solution.gain(), solution.im3(names))
 
 
 def t_input_match(branch, switches):
@@ -683,8 +788,12 @@ def solve_t_shunt_width(step_db_value, switches, m1_um, m2_um):
     return newton(residual, [start], ["shunt width"])[0]
 
 
-def solve_t_branch(step_value, f1, switches, through_ohms, f2=None):
-    """Leg totals and M3 fraction of a matched, cancelled T branch at its step."""
+def solve_t_branch(step_value, f1, switches, through_ohms, f2=None, ports=None):
+    """Leg totals and M3 fraction of a matched, cancelled T branch at its step.
+
+    The match and the step are taken at DC. With ports, the cancellation is
+    taken at their frequency with the pads, bleeds and off paths in place.
+    """
     series_ohms, shunt_ohms = ideal_t(step_value)
     m1_um = switches.series.width(f1 * series_ohms)
     m3_um = t_shunt_width_closed(step_value, m1_um, m1_um)
@@ -698,21 +807,21 @@ def solve_t_branch(step_value, f1, switches, through_ohms, f2=None):
         return np.array([
             t_input_match(branch, switches),
             t_step_db(branch, switches, through_ohms) - step_value,
-            t_cancellation(branch, switches),
+            t_cancellation(branch, switches, ports),
         ])
 
     return make(newton(residual, start, ["series leg", "shunt leg", "fy"]))
 
 
 def solve_t_branch_least_drift(step_value, f1, switches, through_ohms, f2_low=0.02,
-                               f2_high=0.9):
+                               f2_high=0.9, ports=None):
     """As solve_t_branch, with M2's fraction chosen for the least step drift.
 
     The drift rises with M2's fraction. Where it cannot reach zero below
     f2_high, M2 stays at f2_high and the branch keeps its residual drift.
     """
     def drift(f2):
-        branch = solve_t_branch(step_value, f1, switches, through_ohms, f2)
+        branch = solve_t_branch(step_value, f1, switches, through_ohms, f2, ports)
         return branch, t_drift_db(branch, switches, through_ohms)
 
     low, low_drift = drift(f2_low)
@@ -730,6 +839,52 @@ def solve_t_branch_least_drift(step_value, f1, switches, through_ohms, f2_low=0.
         else:
             upper = middle
     return branch
+
+
+def t_trim_steps(branch, switches, through_ohms):
+    return np.array([t_step_db(branch, switches, through_ohms, code=code)
+                     for code in range(2 ** TRIM_BITS)])
+
+
+def solve_t_trim_unit(branch, switches, through_ohms, lsb_db=LSB_TARGET_DB):
+    """Unit sub-leg conductance whose largest trim step is lsb_db."""
+    def largest_lsb(unit):
+        steps = t_trim_steps(replace(branch, unit_siemens=unit), switches, through_ohms)
+        return np.max(np.abs(np.diff(steps)))
+
+    low, high = 0.0, 0.9 / (MID_CODE * branch.shunt_ohms)
+    if largest_lsb(high) < lsb_db:
+        raise SolverError(f"{branch.step_db:g} dB T branch: trim cannot reach an LSB "
+                          f"of {lsb_db} dB")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if largest_lsb(middle) < lsb_db:
+            low = middle
+        else:
+            high = middle
+    return replace(branch, unit_siemens=low)
+
+
+def t_ports(switches, branches, step_value, frequency=TONE_HZ):
+    """Ports of the branch of step_value, every other branch off."""
+    others = tuple(branch for branch in branches if branch.step_db != step_value)
+    bleed = rhigh_ohms(GATE_RES_WIDTH, T_BLEED_LENGTH)
+    return TPorts(frequency, bleed_ohms=bleed, others=others)
+
+
+def solve_t_branches(switches, through_ohms, fractions=T_SERIES_FRACTIONS, passes=T_PASSES):
+    """Every T branch cancelled with the others off on its ports, and trimmed.
+
+    The first pass cancels each branch at DC alone. Each later pass cancels
+    it at the tone with the previous pass's branches off on the ports.
+    """
+    branches = [solve_t_branch_least_drift(step, fractions[step], switches, through_ohms)
+                for step in T_STEPS_DB]
+    for _ in range(passes - 1):
+        branches = [solve_t_branch_least_drift(step, fractions[step], switches, through_ohms,
+                                               ports=t_ports(switches, branches, step))
+                    for step in T_STEPS_DB]
+    return [solve_t_trim_unit(branch, switches, through_ohms) for branch in branches]
 
 
 # ---------------------------------------------------------------------------
@@ -833,6 +988,10 @@ def strips_for(ohms, length, current=None, odd=False):
 def fingers_for(width_um):
     count = max(1, math.ceil(width_um / MAX_FINGER - 1e-9))
     return count, snap(width_um / count) * count
+
+
+def rhigh_ohms(width, length):
+    return RHIGH_SHEET * length / (width + RHIGH_WIDTH_OFFSET) + RHIGH_ENDS / width
 
 
 def gate_resistor(width_um, gate_cap_um):
@@ -980,6 +1139,91 @@ def size_all(switches, through_ohms=THROUGH_SELECTOR_OHMS, fractions=SERIES_FRAC
 
 
 # ---------------------------------------------------------------------------
+# T designs
+# ---------------------------------------------------------------------------
+
+def t_branch_strips(branch, length, unit=None):
+    """Every leg of a T branch: R1a, R1b, the shunt main leg and the trim sub-legs."""
+    if unit is None:
+        unit = strips_for(unit_ohms(branch), length)
+    legs = [("R1a", strips_for((1.0 - branch.f1) * branch.series_ohms, length)),
+            ("R1b", strips_for((1.0 - branch.fraction_out) * branch.series_ohms, length)),
+            ("R3 main", strips_for(main_ohms(branch), length))]
+    legs += [(f"trim {bit}", unit.copies(2 ** bit)) for bit in range(TRIM_BITS)]
+    return legs
+
+
+def t_branch_area(legs):
+    return sum(strips.area for _, strips in legs)
+
+
+@dataclass
+class TDesign:
+    branch: TBranch
+    strip_length: float
+    legs: list               # (name, Strips)
+    resistor_drift: float    # step per unit scale of every resistor, dB
+    m1_um: float
+    m2_um: float
+    main_um: float
+    unit_um: float
+    shunt_dc_um: float       # whole M3 cancelled at DC with no other path on the ports
+    steps: np.ndarray
+    drift: float
+    iip3: float              # switches of the branch at the tone, off paths on the ports
+    iip3_m1: float
+    iip3_m2: float
+
+    @property
+    def area(self):
+        return t_branch_area(self.legs)
+
+    @property
+    def shunt_um(self):
+        return self.main_um + MID_CODE * self.unit_um
+
+    def leg(self, name):
+        return dict(self.legs)[name]
+
+
+def build_t_design(branch, switches, through_ohms, ports):
+    sensitivity = t_resistor_drift_db(branch, switches, through_ohms)
+
+    def allowed(length):
+        drift = temperature_drift_db(sensitivity, length)
+        return max(abs(value) for value in drift) <= RESISTOR_DRIFT_DB
+
+    length = least_area_length(lambda value: t_branch_strips(branch, value), allowed)
+    main_siemens = 1.0 / branch.shunt_ohms - MID_CODE * branch.unit_siemens
+    alone = solve_t_branch(branch.step_db, branch.f1, switches, through_ohms, branch.f2)
+    m1_um, m2_um, _ = t_switch_widths(branch, switches)
+    return TDesign(
+        branch=branch,
+        strip_length=length,
+        legs=t_branch_strips(branch, length),
+        resistor_drift=sensitivity,
+        m1_um=m1_um,
+        m2_um=m2_um,
+        main_um=switches.shunt.width(branch.fy / main_siemens),
+        unit_um=switches.shunt.width(branch.fy / branch.unit_siemens),
+        shunt_dc_um=t_switch_widths(alone, switches)[2],
+        steps=t_trim_steps(branch, switches, through_ohms),
+        drift=t_drift_db(branch, switches, through_ohms),
+        iip3=t_iip3(branch, switches, ports),
+        iip3_m1=t_iip3(branch, switches, ports, {"m1"}),
+        iip3_m2=t_iip3(branch, switches, ports, {"m2"}),
+    )
+
+
+def size_t_all(switches, fractions=T_SERIES_FRACTIONS):
+    through_ohms = switches.series.ohms(T_THROUGH_UM)
+    branches = solve_t_branches(switches, through_ohms, fractions)
+    return [build_t_design(branch, switches, through_ohms,
+                           t_ports(switches, branches, branch.step_db))
+            for branch in branches]
+
+
+# ---------------------------------------------------------------------------
 # Table
 # ---------------------------------------------------------------------------
 
@@ -1093,6 +1337,130 @@ def format_table(corner, switches, designs, through_ohms, command, length_by="ar
     return "\n".join(lines) + "\n"
 
 
+def format_t_table(corner, switches, designs, command):
+    through_ohms = switches.series.ohms(T_THROUGH_UM)
+    lines = [f"generated by: {command}", ""]
+    add = lines.append
+
+    add(f"1. Switch data at {corner.name} ({corner.mos}, {corner.temp:g} C, {corner.vdd:g} V, "
+        f"L = 0.13 um, {SWEEP_WIDTH_UM / SWEEP_FINGERS:g} um fingers)")
+    add("")
+    add(f"  {'switch':<10}{'ron (ohm.um)':>14}{'g3 (mA/V3/um)':>16}")
+    for name, fit in (("series", switches.series), ("shunt", switches.shunt)):
+        add(f"  {name:<10}{fit.ron_um:>14.1f}{fit.g3_um * 1e3:>16.4f}")
+    add(f"  gate capacitance {switches.gate_cap_um * 1e15:.3f} fF/um (channel on)")
+    add(f"  off series switch {switches.off_cap_um * 1e15:.3f} fF/um at its drain, "
+        f"{TONE_HZ / 1e9:g} GHz, gate floating")
+    add("")
+
+    add("2. Branch networks at mid code 8 (leg totals include the switch)")
+    add("")
+    add(f"  {'branch':<8}{'f1':>7}{'f2':>7}{'fy':>8}{'Rx ohm':>9}{'Ry ohm':>9}{'Gu uS':>9}")
+    for d in designs:
+        b = d.branch
+        add(f"  {b.step_db:<8g}{b.f1:>7.3f}{b.fraction_out:>7.3f}{b.fy:>8.4f}"
+            f"{b.series_ohms:>9.2f}{b.shunt_ohms:>9.2f}{b.unit_siemens * 1e6:>9.2f}")
+    add(f"  Steps are taken against the through path, M0a and M0b of {T_THROUGH_UM:g} um")
+    add(f"  ({through_ohms:.3f} ohm each). Rx is each series leg, f1 and f2 the shares of M1")
+    add("  and M2, and M2's share gives the least drift. Each branch is matched and")
+    add(f"  stepped at DC and cancelled at {TONE_HZ / 1e9:g} GHz, with 100 fF pads, the 10 kohm")
+    add("  bleeds, the off through path and the six off branches on the ports.")
+    add("")
+
+    add("3. Switches (sg13_lv_nmos, L = 0.13 um; trim switch i is 2^i unit widths)")
+    add("")
+    add(f"  {'branch':<8}{'device':<12}{'W um':>9}{'ng':>5}{'W drawn':>9}{'rhigh L um':>12}"
+        f"{'Rg kohm':>9}")
+    gate_cap = switches.gate_cap_um
+
+    def switch_row(label, device, width, gated):
+        fingers, drawn = fingers_for(width)
+        if gated:
+            ohms, length = gate_resistor(drawn, gate_cap)
+            tail = f"{length:>12.2f}{ohms / 1e3:>9.1f}"
+        else:
+            tail = f"{'-':>12}{'-':>9}"
+        add(f"  {label:<8}{device:<12}{width:>9.3f}{fingers:>5d}{drawn:>9.3f}{tail}")
+
+    switch_row("0", "M0a, M0b", T_THROUGH_UM, True)
+    switch_row("0", "M0s", T_THROUGH_SHUNT_UM, False)
+    for d in designs:
+        label = f"{d.branch.step_db:g}"
+        switch_row(label, "M1", d.m1_um, True)
+        switch_row(label, "M2", d.m2_um, True)
+        switch_row(label, "M3 main", d.main_um, False)
+        for bit in range(TRIM_BITS):
+            switch_row(label, f"trim {bit}", 2 ** bit * d.unit_um, False)
+    add(f"  rhigh strips are {GATE_RES_WIDTH:g} um wide, sized for Rg Cg = "
+        f"{GATE_TIME_CONSTANT * 1e9:g} ns on the drawn width")
+    rfin = T_THROUGH_UM + sum(fingers_for(d.m1_um)[1] for d in designs)
+    rfout = T_THROUGH_UM + sum(fingers_for(d.m2_um)[1] for d in designs)
+    add(f"  series switch drain on RFIN {rfin:.1f} um, on RFOUT {rfout:.1f} um, M0a and M0b included")
+    add("")
+
+    add("4. Whole M3 at code 8 (main and trim sub-legs), um")
+    add("")
+    add(f"  {'branch':<8}{'solver':>9}{'DC alone':>10}{'eq. 9':>9}")
+    for d in designs:
+        closed = t_shunt_width_closed(d.branch.step_db, d.m1_um, d.m2_um)
+        add(f"  {d.branch.step_db:<8g}{d.shunt_um:>9.2f}{d.shunt_dc_um:>10.2f}{closed:>9.2f}")
+    add("  DC alone cancels the branch at DC with nothing else on the ports. Equation 9 of")
+    add("  the cancellation paper (section II-B) takes ideal ports, the attenuation without")
+    add("  the through path's loss and equal third-order conductance in M1, M2 and M3.")
+    add("")
+
+    add("5. Strip length (rppd, one length a branch, chosen for the least drawn area)")
+    add("")
+    add(f"  {'branch':<8}{'L um':>8}{'ends %':>8}{'tc ppm/K':>10}{'-40 C dB':>10}"
+        f"{'85 C dB':>9}{'area um2':>10}")
+    for d in designs:
+        length = d.strip_length
+        ends = RPPD_ENDS / (RPPD_SHEET * length + RPPD_ENDS)
+        cold, hot = temperature_drift_db(d.resistor_drift, length)
+        add(f"  {d.branch.step_db:<8g}{length:>8.3f}{100 * ends:>8.1f}"
+            f"{rppd_tc(length) * 1e6:>10.0f}{cold:>10.4f}{hot:>9.4f}{d.area:>10.1f}")
+    add(f"  {'total':<8}{'':>45}{sum(d.area for d in designs):>10.1f}")
+    add("  The dB columns are the trimmed step's change from the strips' common")
+    add(f"  coefficient at -40 and 85 C, held within {RESISTOR_DRIFT_DB:g} dB. Area is the PCell")
+    add(f"  outline of every strip of the branch, strips side by side at a {RPPD_GAP:g} um poly")
+    add("  gap, without dummies or wiring.")
+    add("")
+
+    add("6. Resistor strips (each leg is m chains in parallel, each of its series strips)")
+    add("")
+    add(f"  {'branch':<8}{'resistor':<14}{'target':>9}{'w um':>8}{'m':>5}{'series':>8}"
+        f"{'drawn':>9}{'area um2':>10}{'sigma %':>9}")
+    for d in designs:
+        label = f"{d.branch.step_db:g}"
+        for name, strips in d.legs:
+            add(f"  {label:<8}{name:<14}{strips.ohms:>9.2f}{strips.width:>8.3f}"
+                f"{strips.parallel:>5d}{strips.series:>8d}{strips.realized:>9.2f}"
+                f"{strips.area:>10.1f}{100 * strips.mismatch:>9.2f}")
+    add("  Every strip carries its peak current at +10 dBm, with the whole volt across")
+    add("  its leg, within the rppd rating and that of the Metal1 on its head.")
+    add("")
+
+    add("7. Predicted figures (DC network, ideal wiring; IIP3 at the tone)")
+    add("")
+    add(f"  {'branch':<8}{'step dB':>9}{'drift':>8}{'x0.65':>8}{'x1.45':>8}{'LSB max':>9}"
+        f"{'code 0':>8}{'code 15':>9}{'IIP3 M1':>9}{'IIP3 M2':>9}{'IIP3 sw':>9}")
+    for d in designs:
+        b = d.branch
+        step8 = d.steps[MID_CODE]
+        low = t_step_db(b, switches, through_ohms, 0.65) - step8
+        high = t_step_db(b, switches, through_ohms, 1.45) - step8
+        add(f"  {b.step_db:<8g}{step8:>9.3f}{d.drift:>8.4f}{low:>8.3f}{high:>8.3f}"
+            f"{np.max(np.abs(np.diff(d.steps))):>9.3f}{d.steps[0] - step8:>8.3f}"
+            f"{d.steps[-1] - step8:>9.3f}{d.iip3_m1:>9.1f}{d.iip3_m2:>9.1f}{d.iip3:>9.1f}")
+    through_db = -gain_db(t_through_network(switches, through_ohms))
+    add(f"  Through path loss {through_db:.3f} dB at DC. drift is dB per unit scale of every")
+    add("  on-resistance, and x0.65 and x1.45 are the step changes at those scales. The")
+    add("  IIP3 columns (dBm) are M1 alone, M2 alone and every switch of the branch, at")
+    add(f"  {TONE_HZ / 1e9:g} GHz with the off paths on the ports, where the cancellation leaves")
+    add("  only the part out of phase. Off switch and junction distortion are not modelled.")
+    return "\n".join(lines) + "\n"
+
+
 TABLE_NOTES = [
     "7. Schematic check",
     "",
@@ -1166,20 +1534,31 @@ def main(argv=None):
     parser.add_argument("--output", help="also write the table to this file")
     parser.add_argument("--length", default="area", choices=LENGTH_CHOICES,
                         help="strip length for the least drawn area, or set by the trim unit")
+    parser.add_argument("--variant", default="pi", choices=("pi", "t"),
+                        help="Pi branches of eldstep, or T branches of eldstep_t")
     args = parser.parse_args(argv)
+    if args.variant == "t" and args.length != "area":
+        parser.error("the T branches take their strip length for the least area")
 
     corner = CORNERS[args.corner]
     workdir = Path(args.workdir) / corner.name
     if not args.reuse:
         run_sweeps(corner, workdir)
     switches = load_switches(workdir)
-    designs = size_all(switches, length_by=args.length)
-    command = f"python -m eldstep.sizing --corner {args.corner} --workdir {args.workdir}"
+    command = "python -m eldstep.sizing"
+    if args.variant != "pi":
+        command += f" --variant {args.variant}"
+    command += f" --corner {args.corner} --workdir {args.workdir}"
     if args.output:
         command += f" --output {args.output}"
     if args.length != "area":
         command += f" --length {args.length}"
-    table = format_table(corner, switches, designs, THROUGH_SELECTOR_OHMS, command, args.length)
+    if args.variant == "t":
+        table = format_t_table(corner, switches, size_t_all(switches), command)
+    else:
+        designs = size_all(switches, length_by=args.length)
+        table = format_table(corner, switches, designs, THROUGH_SELECTOR_OHMS, command,
+                             args.length)
     sys.stdout.write(table)
     if args.output:
         Path(args.output).write_text(table)

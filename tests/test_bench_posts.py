@@ -659,3 +659,129 @@ def test_trim_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR is not set"):
         trim_run.main()
+
+
+# ---------------------------------------------------------------------------
+# eldstep_t: the same posts on the T variant's records
+# ---------------------------------------------------------------------------
+
+sparam_t_post = load("t/sparam_post")
+
+# Trim codes of a T run, c12 moved off the middle code
+T_RUN_CODES = {"c3": 8, "c6": 9, "c9": 8, "c12": 5, "c15": 8, "c18": 7, "c21": 11}
+
+
+def t_record(destination, path, **values):
+    write_state_record(destination, variant_t=1, path=path, **T_RUN_CODES, **values)
+
+
+def t_two_tone_run(folder, path, gain_db, iip3_dbm):
+    record = two_tone_run(folder, path, 1.0e9, 1.03e9, -15.0, gain_db, iip3_dbm, iip3_dbm + 1)
+    t_record(folder / "iip3_state.txt", path, f1=1.0e9, f2=1.03e9, pin_dbm=-15.0)
+    return record
+
+
+@pytest.mark.parametrize("path, code, gain_db", [(12, 5, -12.8), (21, 11, -21.9),
+                                                 (3, 8, -3.7), (0, None, -0.8)])
+def test_iip3_names_t_figures_by_state(tmp_path, monkeypatch, capsys, path, code, gain_db):
+    t_two_tone_run(tmp_path, path, gain_db, 27.0)
+    figures = run_iip3_post(tmp_path, monkeypatch, capsys)
+
+    assert figures["state_db"] == path
+    assert figures.get("trim_code") == code
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures[f"iip3_t{path}_dbm"] == pytest.approx(27.0, abs=0.02)
+    assert figures[f"im3_t{path}_dbc"] == pytest.approx(-2 * (27.0 + 15.0), abs=0.02)
+    assert not any(name.startswith(("iip3_m", "im3_m")) for name in figures)
+
+
+def test_iip3_t_state_must_be_a_t_state(tmp_path):
+    # 9 dB is a T state, never a Pi state, and 24 dB the other way round
+    record = t_two_tone_run(tmp_path, 9, -9.8, 30.0)
+    assert iip3_post.measure_record(record)["label"] == "t9"
+    two_tone_run(tmp_path, 9, 1.0e9, 1.03e9, -15.0, -9.8, 30.0, 30.0)
+    with pytest.raises(ValueError, match="path = 9 is not one of 0, 6, 12, 18, 24"):
+        iip3_post.measure_record(record)
+
+    record = two_tone_run(tmp_path, 24, 1.0e9, 1.03e9, -15.0, -24.8, 30.0, 30.0)
+    assert iip3_post.measure_record(record)["label"] == "m24"
+    t_two_tone_run(tmp_path, 24, -24.8, 30.0)
+    with pytest.raises(ValueError, match="path = 24 is not one of 0, 3, 6, 9, 12, 15, 18, 21"):
+        iip3_post.measure_record(record)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("variant_t = 1.0", "variant_t = 0.5"), "neither 0 nor 1"),
+    (lambda text: text.replace("variant_t = 1.0", "variant_t = x"), "garbled state line"),
+    (lambda text: "".join(line + "\n" for line in text.splitlines() if "c21" not in line),
+     "no value for c21"),
+])
+def test_iip3_t_garbled_record_fails(tmp_path, change, message):
+    record = t_two_tone_run(tmp_path, 12, -12.8, 30.0)
+    state = tmp_path / "iip3_state.txt"
+    state.write_text(change(state.read_text()))
+    with pytest.raises(ValueError, match=message):
+        iip3_post.measure_record(record)
+
+
+def test_p1db_names_t_figures(tmp_path, monkeypatch, capsys):
+    p1db_sweep(tmp_path, 12, 1.0e9, -12.8)
+    t_record(tmp_path / "p1db_state.txt", 12, freq=1.0e9)
+    figures = run_p1db_post(tmp_path, monkeypatch, capsys)
+
+    assert figures["state_db"] == 12
+    assert figures["trim_code"] == 5
+    assert figures["gain_db"] == pytest.approx(-12.8, abs=0.01)
+    assert figures["gain_top_t12_db"] == pytest.approx(-12.8 - compression_db(20), abs=0.01)
+    assert figures["ip1db_t12_dbm"] == pytest.approx(10 + 2 * 0.16 / 0.24, abs=0.01)
+    assert not any("m12" in name for name in figures)
+
+    t_record(tmp_path / "p1db_state.txt", 21, freq=1.0e9)
+    with pytest.raises(ValueError, match="for the -21 dB state"):
+        p1db_post.main()
+
+
+T_SPARAM_STATES = [(0, 8)] + [(path, code) for path in range(3, 22, 3) for code in (0, 8, 15)]
+
+
+def sparam_t_states(folder, worst):
+    """Through has 10 ohm and 2 nH, two states a mismatch, the rest flat"""
+    freq = np.linspace(0.1e9, 3.0e9, 59)
+    for index, (path, code) in enumerate(T_SPARAM_STATES):
+        if (path, code) == (0, 8):
+            impedance = series_impedance(freq, 10.0, henry=2e-9)
+        elif (path, code) == worst[0]:
+            impedance = series_impedance(freq, 60.0)
+        elif (path, code) == worst[1]:
+            impedance = series_impedance(freq, 45.0)
+        else:
+            impedance = series_impedance(freq, 2.0 + index)
+        write_state(folder, path, code, freq, impedance)
+
+
+@pytest.mark.parametrize("worst", [((3, 0), (21, 15)), ((21, 15), (3, 0))])
+def test_sparam_t_every_state_and_code(tmp_path, monkeypatch, capsys, worst):
+    sparam_t_states(tmp_path, worst)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sparam_t_post.main()
+    figures = printed(capsys.readouterr().out)
+
+    assert sparam_t_post.STATES == T_SPARAM_STATES
+    assert figures["il_thru_2g5_db"] == pytest.approx(
+        20 * math.log10(abs(110 + 2j * math.pi * 2.5e9 * 2e-9) / 100), abs=1e-3)
+    assert figures[f"rl_{worst[0][0]}_c{worst[0][1]}_db"] == pytest.approx(8.519, abs=1e-3)
+    assert figures[f"rl_{worst[1][0]}_c{worst[1][1]}_db"] == pytest.approx(10.163, abs=1e-3)
+    assert figures["rl_min_db"] == pytest.approx(8.519, abs=1e-3)
+    assert len(figures) == len(T_SPARAM_STATES) + 3
+
+
+def test_sparam_t_missing_state_fails(tmp_path, monkeypatch):
+    sparam_t_states(tmp_path, ((3, 0), (21, 15)))
+    (tmp_path / "sp_9_15.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="sp_9_15.txt is missing"):
+        sparam_t_post.main()
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        sparam_t_post.main()

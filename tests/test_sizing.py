@@ -372,3 +372,150 @@ def test_t_branch_of_21_db_keeps_a_bounded_drift():
     branch = sizing.solve_t_branch_least_drift(21.0, 650.4 / 136.0 / series, MEASURED, through)
     assert branch.f2 == pytest.approx(0.9)
     assert -0.5 < sizing.t_drift_db(branch, MEASURED, through) < 0.0
+
+
+# ---------------------------------------------------------------------------
+# Network at a frequency
+# ---------------------------------------------------------------------------
+
+def test_network_with_a_capacitor_at_the_load():
+    # 50 ohm in series, 2 pF across the 50 ohm load, 2 V behind 50 ohm
+    network = sizing.Network()
+    network.resistor("r", "rfin", "rfout", 50.0)
+    network.capacitor("c", "rfout", "0", 2e-12)
+    assert network.solve("rfin", "rfout").gain() == pytest.approx(2.0 / 3.0)
+
+    load = 50.0 / (1 + 2j * math.pi * 1e9 * 50.0 * 2e-12)
+    gain = network.solve("rfin", "rfout", frequency=1e9).gain()
+    assert gain == pytest.approx(2.0 * load / (100.0 + load), rel=1e-12)
+    assert abs(gain) == pytest.approx(0.615, abs=1e-3)
+
+
+def test_im3_of_a_switch_follows_its_voltage_phase():
+    # A lone series switch: its 2 f1 - f2 current is g3 |v|^2 v, and the load
+    # sees it through the transfer impedance from the switch's terminals.
+    network = sizing.Network()
+    network.switch("m", "rfin", "rfout", 10.0, -4e-3)
+    network.capacitor("c", "rfout", "0", 1e-12)
+    solution = network.solve("rfin", "rfout", frequency=2e9)
+    across = solution.voltages[0] - solution.voltages[1]
+    expected = -4e-3 * abs(across) ** 2 * across * (solution.impedance[1, 1]
+                                                     - solution.impedance[1, 0])
+    assert solution.im3() == pytest.approx(expected, rel=1e-12)
+    assert abs(np.angle(across)) > 0.1
+
+
+# ---------------------------------------------------------------------------
+# T branches with the rest of the macro on the ports
+# ---------------------------------------------------------------------------
+
+THROUGH_T = 650.4 / 145.0
+WITH_OFF = sizing.SwitchData(MEASURED.series, MEASURED.shunt, 1.7e-15, 0.4e-15)
+
+
+def test_t_cancellation_at_the_tone_without_loads_is_that_at_dc():
+    bare = sizing.TPorts(1e9, pad_farads=0.0, bleed_ohms=0.0)
+    dc = sizing.solve_t_branch(12.0, 0.37, MEASURED, THROUGH_T, 0.85)
+    tone = sizing.solve_t_branch(12.0, 0.37, MEASURED, THROUGH_T, 0.85, ports=bare)
+    assert tone.fy == pytest.approx(dc.fy, rel=1e-9)
+    assert sizing.t_iip3(dc, MEASURED) == math.inf or sizing.t_iip3(dc, MEASURED) > 80
+
+
+def test_t_branch_cancelled_with_the_off_paths():
+    branches = [sizing.solve_t_branch(step, 0.4, WITH_OFF, THROUGH_T, 0.8)
+                for step in sizing.T_STEPS_DB]
+    ports = sizing.t_ports(WITH_OFF, branches, 12.0)
+    assert len(ports.others) == 6
+    assert ports.bleed_ohms == pytest.approx(1360 * 3.6 / 0.42 + 320)
+
+    branch = sizing.solve_t_branch(12.0, 0.4, WITH_OFF, THROUGH_T, 0.8, ports=ports)
+    assert sizing.t_cancellation(branch, WITH_OFF, ports) == pytest.approx(0.0, abs=1e-8)
+    assert sizing.t_input_match(branch, WITH_OFF) == pytest.approx(0.0, abs=1e-8)
+    assert sizing.t_step_db(branch, WITH_OFF, THROUGH_T) == pytest.approx(12.0, abs=1e-8)
+
+    # the off paths turn the IM3 currents apart, so only part of them cancels
+    alone = branches[sizing.T_STEPS_DB.index(12.0)]
+    assert 0.97 < branch.fy / alone.fy < 1.03
+    assert 30.0 < sizing.t_iip3(branch, WITH_OFF, ports) < 60.0
+    assert sizing.t_iip3(branch, WITH_OFF, ports) > sizing.t_iip3(
+        branch, WITH_OFF, ports, {"m1"}) + 6
+
+
+def test_t_trim_unit_sets_lsb_and_range():
+    branch = sizing.solve_t_branch(12.0, 0.37, MEASURED, THROUGH_T, 0.85)
+    branch = sizing.solve_t_trim_unit(branch, MEASURED, THROUGH_T, lsb_db=0.095)
+    steps = sizing.t_trim_steps(branch, MEASURED, THROUGH_T)
+    assert np.max(np.abs(np.diff(steps))) == pytest.approx(0.095, abs=1e-4)
+    assert np.all(np.diff(steps) > 0)
+    assert steps[0] - steps[8] < -0.6 and steps[15] - steps[8] > 0.5
+    assert steps[8] == pytest.approx(12.0, abs=1e-6)
+
+    # every sub-leg at M3's fraction, so a code keeps the cancellation
+    for code in (0, 15):
+        network = sizing.t_branch_network(branch, MEASURED, code=code)
+        for name, a, b, g, g3 in network.elements:
+            if name.startswith("m_m3"):
+                assert g3 / g == pytest.approx(MEASURED.shunt.g3_um * 650.4, rel=1e-9)
+
+
+def test_t_branch_strips_carry_their_current():
+    branch = sizing.solve_t_branch_least_drift(3.0, 0.7, MEASURED, THROUGH_T)
+    branch = sizing.solve_t_trim_unit(branch, MEASURED, THROUGH_T)
+    design = sizing.build_t_design(branch, MEASURED, THROUGH_T, sizing.TPorts(1e9))
+    targets = {"R1a": 0.3 * branch.series_ohms,
+               "R1b": (1 - branch.f2) * branch.series_ohms,
+               "R3 main": sizing.main_ohms(branch)}
+    for name, ohms in targets.items():
+        assert design.leg(name).realized == pytest.approx(ohms, rel=5e-3)
+    unit = design.leg("trim 0")
+    for bit in range(sizing.TRIM_BITS):
+        assert design.leg(f"trim {bit}").realized == pytest.approx(unit.realized / 2 ** bit)
+    for _, leg in design.legs:
+        assert leg.length == design.strip_length
+        current = sizing.leg_current(leg.ohms)
+        assert current / leg.parallel <= sizing.strip_rating(leg.width) * (1 + 1e-9)
+    assert design.leg("R1a").parallel > 10
+    assert design.shunt_um == pytest.approx(
+        MEASURED.shunt.width(branch.fy * branch.shunt_ohms), rel=1e-9)
+
+
+def test_every_t_branch_sized_and_tabled(tmp_path, monkeypatch):
+    voltage = np.linspace(-0.2, 0.2, 401)
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    for name, fit in (("series", MEASURED.series), ("shunt", MEASURED.shunt)):
+        write_sweep(folder / f"{name}.dat", voltage,
+                    10 * (voltage / fit.ron_um + fit.g3_um * voltage ** 3))
+    np.savetxt(folder / "gate.dat", [[1e6, 17e-15]])
+    np.savetxt(folder / "off.dat", [[1e9, 4e-15]])
+    output = tmp_path / "table.txt"
+    monkeypatch.setattr("sys.stdout", open(tmp_path / "stdout.txt", "w"))
+    sizing.main(["--variant", "t", "--workdir", str(tmp_path), "--reuse",
+                 "--output", str(output)])
+    text = output.read_text()
+    assert text.startswith(f"generated by: python -m eldstep.sizing --variant t --corner tt "
+                           f"--workdir {tmp_path} --output {output}\n")
+    assert "off series switch 0.400 fF/um" in text
+
+    designs = sizing.size_t_all(sizing.load_switches(folder))
+    assert [d.branch.step_db for d in designs] == list(sizing.T_STEPS_DB)
+    for d in designs:
+        b = d.branch
+        assert d.m1_um == pytest.approx(
+            650.4 / (sizing.T_SERIES_FRACTIONS[b.step_db] * b.series_ohms), rel=1e-3)
+        assert d.steps[sizing.MID_CODE] == pytest.approx(b.step_db, abs=1e-6)
+        assert np.max(np.abs(np.diff(d.steps))) == pytest.approx(sizing.LSB_TARGET_DB, abs=1e-4)
+        assert abs(d.drift) < 0.5
+        assert d.iip3 > d.iip3_m1
+
+
+def test_off_switch_sweep_missing_or_implausible_fails(tmp_path):
+    voltage = np.linspace(-0.2, 0.2, 401)
+    for name in ("series", "shunt"):
+        write_sweep(tmp_path / f"{name}.dat", voltage, voltage / 65.0)
+    np.savetxt(tmp_path / "gate.dat", [[1e6, 17e-15]])
+    with pytest.raises(sizing.SweepError, match="off.dat is missing"):
+        sizing.load_switches(tmp_path)
+    np.savetxt(tmp_path / "off.dat", [[1e9, 4e-12]])
+    with pytest.raises(sizing.SweepError, match="off switch capacitance"):
+        sizing.load_switches(tmp_path)
