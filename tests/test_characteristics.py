@@ -58,3 +58,15 @@ def test_missing_report_fails(tmp_path):
     (tmp_path / "run").mkdir()
     with pytest.raises(SystemExit, match="no"):
         characteristics.read_run(tmp_path / "run")
+
+
+def test_variant_rows_come_from_its_own_configuration(tmp_path):
+    item = {"name": "iip3_t12", "status": "pass",
+            "text": "27.2 dBm (at least 20) at slow_hot; 4 values from 27.2 to 32.0"}
+    write_run(tmp_path / "run" / "eldstep_t", [item],
+              [("iip3_t12", "tt", 32.0), ("iip3_t12", "slow_hot", 27.2)])
+    lines = characteristics.rows_of_run(tmp_path / "run", variant=True)
+    row = next(line for line in lines if line["name"] == "iip3_t12")
+    assert (row["typical"], row["worst"], row["where"], row["status"]) == ("32", "27.2", "slow_hot", "met")
+    assert row["source"] == "schematic, estimated wire loads"
+    assert not any(line["name"] == "iip3_m12" for line in lines)
