@@ -12,13 +12,16 @@ SAMPLES     ?= 0
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search clean
+.PHONY: all variant-t-build variant-t variant-t-decoder venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search clean
 
 all: venv cosim decoder extracted
 
 include rtl/cosim.mk
 include rtl/decoder.mk
 include layout/layout.mk
+
+# ---- T variant's decoder, co-simulated and as transistors ----
+variant-t-build: venv $(COSIM_DIR)/eldstep_t_cosim.vvp $(DECODER_T_SPICE)
 
 # ---- Python environment ----
 venv: $(VENV)/.done
@@ -55,7 +58,23 @@ pending:
 
 ci: all test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory variant-t-decoder || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# ---- T variant ----
+# Outside signoff/ until every row passes and CI has room for it. CI runs its
+# unit tests and its decoder bench; make variant-t runs every row at the four
+# corners with its faults, and writes its table into doc/variant_t.rst and the
+# README whether or not the run passes.
+VARIANT_T := variants/eldstep_t.toml
+
+variant-t-decoder: venv
+	signoff sim $(VARIANT_T) decoder_tb -j 1 --out build/variant_t/decoder_tb
+
+variant-t: venv variant-t-build
+	@status=0; signoff run $(VARIANT_T) || status=1; \
+	$(PYTHON) doc/characteristics.py build/signoff "make variant-t run of commit $$(git rev-parse --short HEAD)" --variant || status=1; \
+	exit $$status
 
 # ---- IM3 floor of the iip3 bench ----
 # The deck reads its includes two folders up, so it runs in build/iip3_floor.

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # decoder_tb.py  Icarus build and run of the decoder testbenches
 # ---------------------------------------------------------------------------
+import argparse
 import os
 import re
 import shutil
@@ -9,12 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ["rtl/eldstep_dec.sv"]
-TESTBENCHES = {
-    "decoder_tb":    ("eldstep_dec_tb", ["rtl/eldstep_dec_model.sv", "rtl/eldstep_dec_tb.sv"],
-                      ("checks", "failures")),
-    "decoder_reset": ("eldstep_dec_reset_tb", ["rtl/eldstep_dec_reset_tb.sv"],
-                      ("reset_checks", "reset_unknowns")),
+DECODERS = ("eldstep_dec", "eldstep_t_dec")
+SUMMARIES = {
+    "decoder_tb":    ("checks", "failures"),
+    "decoder_reset": ("reset_checks", "reset_unknowns"),
 }
 COUNTERS = {"checks", "reset_checks"}
 RUN_SECONDS = 600
@@ -48,6 +47,20 @@ def parse_summary(text, names):
     return {name: found[name] for name in names}
 
 
+def testbenches(decoder):
+    """Design file and, for each testbench, its top module and sources"""
+    design = [f"rtl/{decoder}.sv"]
+    benches = {
+        "decoder_tb":    (f"{decoder}_tb", [f"rtl/{decoder}_model.sv", f"rtl/{decoder}_tb.sv"]),
+        "decoder_reset": (f"{decoder}_reset_tb", [f"rtl/{decoder}_reset_tb.sv"]),
+    }
+    for _, sources in benches.values():
+        for source in design + sources:
+            if not (ROOT / source).is_file():
+                raise BenchError(f"decoder {decoder} has no {source}")
+    return design, benches
+
+
 def tool(name):
     path = shutil.which(name)
     if path is None:
@@ -68,7 +81,12 @@ def run(command, log, folder):
     return result.stdout
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--decoder", choices=DECODERS, default="eldstep_dec")
+    decoder = parser.parse_args(arguments).decoder
+    design, benches = testbenches(decoder)
+
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
@@ -79,23 +97,24 @@ def main():
     iverilog = tool("iverilog")
     vvp = tool("vvp")
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/decoder_tb")
+    own_folder = "build/decoder_tb" if decoder == "eldstep_dec" else f"build/decoder_tb_{decoder}"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / own_folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = {}
-    for name, (top, sources, summary) in TESTBENCHES.items():
+    for name, (top, sources) in benches.items():
         image = folder / f"{name}.vvp"
         # The kit's cell models print a "sorry" line for every ifnone edge
         # path, so the build messages go to a log shown only on failure.
         run([iverilog, "-g2012", "-s", top, "-o", str(image),
-             *[str(ROOT / source) for source in DESIGN + sources],
+             *[str(ROOT / source) for source in design + sources],
              "-l", str(cells / "sg13g2_udp.v"), "-l", str(cells / "sg13g2_stdcell.v")],
             folder / f"{name}_build.log", folder)
         output = run([vvp, "-n", str(image)], folder / f"{name}.log", folder)
         for line in output.splitlines():
             if line.startswith(("FAIL", "UNKNOWN")):
                 sys.stderr.write(line + "\n")
-        figures.update(parse_summary(output, summary))
+        figures.update(parse_summary(output, SUMMARIES[name]))
 
     for name, value in figures.items():
         print(f"{name} = {value}")

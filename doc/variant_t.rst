@@ -338,3 +338,12 @@ The variant's faults are patches applied to a copy by ``make variant-t``.
   12 dB step moves by 1.4 to 1.6 dB, which fails function_tt.
 - M0s left off during the break cycle of the decoder, which fails
   decoder_bench.
+
+8. Results
+==========
+
+The table below is written by ``make variant-t`` from its sign-off run, on
+the schematic with the wire loads of the top level estimated.
+
+.. begin variant results
+.. end variant results

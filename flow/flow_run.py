@@ -13,13 +13,18 @@ import time
 from pathlib import Path
 
 PLATFORM = "ihp-sg13g2"
-DESIGN = "eldstep_dec"
 THREADS = 1
 FLOW_TIMEOUT_S = 900
 STA_TIMEOUT_S = 300
 SCENES = ("slow", "fast")
 
 TIME_NS = {"1ns": 1.0, "1ps": 1e-3}
+
+# Flow settings, constraints and default work folder of each decoder
+DESIGNS = {
+    "eldstep_dec":   ("flow/config.mk", "flow/eldstep_dec.sdc", "build/flow"),
+    "eldstep_t_dec": ("flow/eldstep_t_config.mk", "flow/eldstep_t_dec.sdc", "build/flow_t"),
+}
 
 
 # ---------------------------------------------------------------------------
@@ -165,8 +170,12 @@ def read(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--work", default="build/flow")
-    work = Path(parser.parse_args().work).resolve()
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="eldstep_dec")
+    parser.add_argument("--work")
+    arguments = parser.parse_args()
+    design = arguments.design
+    config, constraints, own_work = DESIGNS[design]
+    work = Path(arguments.work or own_work).resolve()
     root = Path.cwd()
     if (root / "build").resolve() not in work.parents:
         raise SystemExit(f"flow_run: the work folder {work} must lie under {root / 'build'}")
@@ -178,17 +187,17 @@ def main():
     start = time.monotonic()
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={root / 'flow/config.mk'}",
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={root / config}",
          f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"],
         work / "flow.log", FLOW_TIMEOUT_S)
     flow_s = time.monotonic() - start
 
     # ---- derated slack ----
-    design_path = f"{PLATFORM}/{DESIGN}/base"
+    design_path = f"{PLATFORM}/{design}/base"
     reports = work / "slack"
     reports.mkdir()
     environment = dict(os.environ, FLOW_RESULTS=str(work / "results" / design_path),
-                       FLOW_REPORTS=str(reports))
+                       FLOW_REPORTS=str(reports), FLOW_SDC=str(root / constraints))
     run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
          str(root / "flow/slack.tcl")], reports / "slack.log", STA_TIMEOUT_S, environment)
 

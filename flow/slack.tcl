@@ -5,6 +5,10 @@
 set here     [file dirname [file normalize [info script]]]
 set results  $::env(FLOW_RESULTS)
 set reports  $::env(FLOW_REPORTS)
+set sdc      $here/eldstep_dec.sdc
+if {[info exists ::env(FLOW_SDC)]} {
+    set sdc $::env(FLOW_SDC)
+}
 set library  $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 set derate   0.05
 
@@ -15,7 +19,7 @@ define_corners slow fast
 read_liberty -corner slow $library/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $library/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $results/6_final.odb
-read_sdc $here/eldstep_dec.sdc
+read_sdc $sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 

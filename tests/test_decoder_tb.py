@@ -67,8 +67,9 @@ def test_bad_summary_fails(text):
         decoder_tb.parse_summary(text, BENCH_NAMES)
 
 
+@pytest.mark.parametrize("decoder", [[], ["--decoder", "eldstep_t_dec"]], ids=["pi", "t"])
 @pytest.mark.parametrize("missing", ["kit", "iverilog"])
-def test_missing_input_exits_non_zero(tmp_path, missing):
+def test_missing_input_exits_non_zero(tmp_path, missing, decoder):
     cells = tmp_path / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     cells.mkdir(parents=True)
     if missing != "kit":
@@ -76,8 +77,46 @@ def test_missing_input_exits_non_zero(tmp_path, missing):
             (cells / name).write_text("")
     environment = dict(os.environ, PATH=str(tmp_path), PDK_ROOT=str(tmp_path),
                        SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+    result = subprocess.run([sys.executable, str(SCRIPT), *decoder], env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert ("sg13g2_udp.v" if missing == "kit" else "iverilog") in result.stderr
+    assert " = " not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Decoder choice
+# ---------------------------------------------------------------------------
+
+def test_pi_decoder_sources():
+    design, benches = decoder_tb.testbenches("eldstep_dec")
+    assert design == ["rtl/eldstep_dec.sv"]
+    assert benches == {
+        "decoder_tb":    ("eldstep_dec_tb", ["rtl/eldstep_dec_model.sv", "rtl/eldstep_dec_tb.sv"]),
+        "decoder_reset": ("eldstep_dec_reset_tb", ["rtl/eldstep_dec_reset_tb.sv"]),
+    }
+
+
+def test_t_decoder_sources():
+    design, benches = decoder_tb.testbenches("eldstep_t_dec")
+    assert design == ["rtl/eldstep_t_dec.sv"]
+    assert benches == {
+        "decoder_tb":    ("eldstep_t_dec_tb",
+                          ["rtl/eldstep_t_dec_model.sv", "rtl/eldstep_t_dec_tb.sv"]),
+        "decoder_reset": ("eldstep_t_dec_reset_tb", ["rtl/eldstep_t_dec_reset_tb.sv"]),
+    }
+
+
+def test_decoder_without_its_files_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(decoder_tb, "ROOT", tmp_path)
+    with pytest.raises(decoder_tb.BenchError, match="has no rtl/eldstep_t_dec.sv"):
+        decoder_tb.testbenches("eldstep_t_dec")
+
+
+def test_unknown_decoder_exits_non_zero(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--decoder", "eldstep_x_dec"],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "eldstep_x_dec" in result.stderr
     assert " = " not in result.stdout

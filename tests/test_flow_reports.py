@@ -5,6 +5,7 @@
 import importlib.util
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -190,3 +191,25 @@ def gate_walk_levels():
 
 def test_gate_walk():
     assert gate_walk_levels() == {"clk_direct": 0, "clk_buffered": 3, "clk_data": -1}
+
+
+# ---- design choice ----
+@pytest.mark.parametrize("design", sorted(flow_run.DESIGNS))
+def test_design_settings_name_their_design(design):
+    config, constraints, _ = flow_run.DESIGNS[design]
+    settings = (ROOT / config).read_text()
+    assert f"export DESIGN_NAME        = {design}\n" in settings
+    assert f"export VERILOG_FILES      = $(DECODER_ROOT)/rtl/{design}.sv\n" in settings
+    assert f"export SDC_FILE           = $(DECODER_ROOT)/{constraints}\n" in settings
+
+
+def test_pi_design_keeps_its_settings():
+    assert flow_run.DESIGNS["eldstep_dec"] == ("flow/config.mk", "flow/eldstep_dec.sdc",
+                                               "build/flow")
+
+
+def test_unknown_design_exits_non_zero():
+    command = [sys.executable, str(ROOT / "flow" / "flow_run.py"), "--design", "eldstep_x"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "eldstep_x" in result.stderr

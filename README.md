@@ -80,12 +80,23 @@ cells, cells/selector_in.spice and cells/selector_out.spice.
 
 ## T variant
 
-A variant with T branches and 3 dB steps, eldstep_t, is planned in
-doc/variant_t.rst, after the T system of the cancellation paper (section II-B
-and Appendix A). Its plan has been reviewed (doc/design_review.rst, section 7)
-and its width solver is in eldstep/sizing.py with the paper's known answers
-in its tests. Its cells, decoder, benches and rows are not built yet and
-stand in signoff/pending.
+eldstep_t gives 0 to 21 dB in 3 dB steps with eight paths between RFIN and
+RFOUT, a through path and seven T branches, after the T system of the
+cancellation paper (section II-B and Appendix A). Each branch has its own
+series switches at the ports and a shunt leg with a 4-bit trim bank, held on
+while the branch is off. Its plan, budgets and review are in
+doc/variant_t.rst and doc/design_review.rst (section 7), its widths in
+doc/sizing_t_table.txt (`make sizing-t`), and its decoder is
+rtl/eldstep_t_dec.sv. Every cell is schematic, with the wire loads of the top
+level estimated. The variant has its own configuration,
+variants/eldstep_t.toml, outside signoff/, and `make variant-t` runs every
+row at the four locked corners with its two planted faults. CI runs its unit
+tests and its decoder bench (`make variant-t-decoder`).
+
+The table below is written by `make variant-t` from its sign-off run.
+
+<!-- begin variant results -->
+<!-- end variant results -->
 
 ## Results
 
