@@ -12,7 +12,7 @@ SAMPLES     ?= 0
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search clean
+.PHONY: all venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search t-m3-sweep clean
 
 all: venv cosim decoder extracted
 
@@ -159,6 +159,13 @@ selector-search: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/selector_search.py search \
 	    --core build/extracted/att_core_merged.spice --workdir $(SEARCH_OUT) \
 	    --output doc/selector_search.txt
+
+# ---- eldstep_t IIP3 at 12 dB against the width of M3 ----
+# Outside CI. Nine widths at tt and slow_cold on the schematic, one ngspice
+# process at a time.
+t-m3-sweep: venv
+	$(PYTHON) benches/t/m3_sweep.py --workdir build/t_m3_sweep \
+	    --output doc/t_m3_sweep.txt --plot doc/curve_t_iip3_width.png
 
 # ---- decoder through the stock OpenROAD flow ----
 flow: venv
