@@ -308,6 +308,7 @@ def plot(text, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     head, curves, (solver_um, _, closed_um) = read_table(text)
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
@@ -318,6 +319,9 @@ def plot(text, output):
         axes.annotate(f"{label} {width:g} um", (width, axes.get_ylim()[0]), xytext=(3, 4),
                       textcoords="offset points", fontsize=7, color="0.35", rotation=90)
     axes.set_xscale("log")
+    axes.set_xticks([15, 20, 30, 40, 60, 80, 100, 140])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel(f"width of M3 on at code {MID_CODE} (um)")
     axes.set_ylabel("IIP3 (dBm)")
     axes.set_title(f"IIP3 of eldstep_t at {STEP} dB against the width of M3, tones of -15 dBm",
