@@ -152,3 +152,94 @@ before, with the same figures.
 The settling bench at slow_cold (688 s) is still the longest single run, and
 the 20 IIP3 mismatch samples the largest share. On a machine with 2 cores the
 benches alone would take about 48 minutes.
+
+3. T variant
+============
+
+The benches of the make variant-t run of commit 520d46b (``signoff run
+variants/eldstep_t.toml`` on 8 cores, the schematic of eldstep_t) are timed
+the same way below. A settling run of the variant and another worktree's
+unit tests shared the machine during its first minutes. With eight runs at
+once each run takes longer than alone, as in the Pi macro's CI runs (the
+function bench 566 s at tt against 232 s with one other run beside it).
+
+The table below gives the seconds of each bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - samples
+     - Sum
+   * - decoder_tb
+     - 1
+     - 
+     - 
+     - 
+     - 
+     - 1
+   * - flow
+     - 72
+     - 
+     - 
+     - 
+     - 
+     - 72
+   * - function
+     - 566
+     - 568
+     - 572
+     - 568
+     - 
+     - 2274
+   * - iddq
+     - 191
+     - 
+     - 
+     - 
+     - 
+     - 191
+   * - iip3
+     - 71
+     - 75
+     - 71
+     - 67
+     - 1620
+     - 1903
+   * - p1db
+     - 144
+     - 143
+     - 155
+     - 142
+     - 
+     - 583
+   * - settle
+     - 
+     - 1177
+     - 
+     - 
+     - 
+     - 1177
+   * - sparam
+     - 17
+     - 20
+     - 18
+     - 19
+     - 
+     - 74
+   * - trim
+     - 555
+     - 580
+     - 561
+     - 
+     - 
+     - 1696
+
+The benches sum to 7970 s, about 133 core-minutes. The spec check took
+784 s and the two fault reruns 172 s of wall time. Run after the Pi macro's
+two configurations, the variant would bring CI to about 33 minutes, so it
+stays outside signoff/.

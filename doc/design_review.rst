@@ -386,7 +386,7 @@ listed below with their fixes.
      - A variant with pending rows inside signoff/ would stop every release of the Pi macro.
      - minor
      - The T variant keeps its own configuration outside signoff/ until every row passes.
-     - Not built yet. The variant stands in signoff/pending under eldstep_t.
+     - variants/eldstep_t.toml, run by make variant-t outside signoff/. Its run of commit 520d46b ended SIGNOFF PASS with every row met on the schematic, and CI runs its unit tests and decoder bench.
    * - e
      - The worst point of the specified ranges (slow MOS, 85 C, 1.08 V) was never simulated, and there the return loss is 11.19 dB, under the plan's own budget.
      - serious
@@ -410,9 +410,8 @@ The plan of eldstep_t (doc/variant_t.rst) was reviewed with only the
 specification, the plan of the Pi macro and that document. The review ran
 schematic decks of the plan's widths with the kit's transistors, ideal rppd
 and gate resistors and no wire loads, and worked the rest by hand. Its
-findings and the fixes taken into the plan are listed below. Nothing of the
-variant but its plan and its width solver is built yet, so most covers are
-rows still to come.
+findings and the fixes taken into the plan are listed below, each with the
+row of the variant that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -427,44 +426,44 @@ rows still to come.
      - With M1 equal to M2, equation 9 fixes each branch's fraction ratio, and at tt the 21 dB step moves by -0.74 and +0.61 dB at 85 C and 1.08 V and at -40 C and 1.32 V, in the same direction as the through path, so no through width can null it.
      - serious
      - M2 takes its own fraction, chosen for the least drift (rule 3 of the plan). The review's widths kept every step within 0.11 dB on its schematic.
-     - Solver tests test_t_branch_nulls_its_drift_with_m2 and test_t_branch_of_21_db_keeps_a_bounded_drift. The step_error row of the variant is not built yet.
+     - Solver tests test_t_branch_nulls_its_drift_with_m2 and test_t_branch_of_21_db_keeps_a_bounded_drift. Row step_error of the variant, 0.1272 dB at worst against 0.4 dB (make variant-t run of commit 520d46b).
    * - T2
      - Branches sized for 10^(-3n/20) miss their steps by 0.65 to 0.86 dB untrimmed, because the step is measured against the through path, which alone carries M0a and M0b. function_tt would fail at code 8 without any fault.
      - serious
      - Branch n is sized for 3n dB against the through path (rule 1). The solver's step is already relative to the through path.
-     - Solver test test_solved_t_branch_is_matched_and_cancelled. The function_tt row is not built yet.
+     - Solver test test_solved_t_branch_is_matched_and_cancelled. Row function_tt of the variant, 0.0461 dB at code 8 (make variant-t run of commit 520d46b).
    * - T3
      - The through state's return loss at slow_hot is 10.42 dB on the schematic, against the 11.5 dB estimated, because the through path's middle node carries 99 fF and each off switch 0.47 fF/um. Widening the through switches to 240 um gives 9.49 dB.
      - serious
      - M0a and M0b stay at 145 um, and the unequal widths of T1 cut the series width to 472 um at RFIN and 248 um at RFOUT (11.42 dB at slow_hot on the review's schematic).
-     - The return_loss row of the variant, not built yet.
+     - Row return_loss of the variant, 10.84 dB at slow_hot (make variant-t run of commit 520d46b). The solver's widths carry 630 um at RFIN, more than the review's 472 um, and the 11.0 dB budget is missed by 0.16 dB while the 10 dB limit is met.
    * - T4
      - With the reset synchroniser behind a clock gate that opens only on a code change, the first change after reset takes four gated edges and about 113 ns at slow_cold.
      - serious
      - The gate's enable stays high until the release has left the synchroniser, as in the Pi decoder, and both the decoder testbench and the settle bench release reset with code 7 and then change the code.
-     - The variant's decoder_bench and settling rows, not built yet. The Pi decoder already holds the enable (rtl/eldstep_dec.sv).
+     - Rows decoder_bench (0 failures in 5423 checks) and settling (78.77 ns at slow_cold) of the variant (make variant-t run of commit 520d46b).
    * - T5
      - The off series switches on RFIN alone give +29.4 dBm at ff, 85 C and 1.08 V, under their +30 dBm share.
      - minor
      - Their share is +29 dBm. The +26 dBm budget of the whole state holds (+28.2 dBm at slow_hot with the plan's widths, +29.3 dBm with those of T1).
-     - The iip3_t12 row, not built yet.
+     - Row iip3_t12 of the variant, +27.21 dBm at slow_hot, and +31.89 dBm at worst over 20 mismatch samples at tt (make variant-t run of commit 520d46b).
    * - T6
      - A plain projection over one 33.3 ns beat period leaks the image terms into the IM3 bins and read +6.0 dBm where a 100 ns window read +28.2 dBm.
      - minor
      - The variant's two-tone bench fits every tone and product by least squares, as the Pi's does (section 5 of this document).
-     - make floor on the Pi bench. The variant's bench is not built yet.
+     - make floor on the Pi bench. The variant's iip3 deck uses the same post script; make t-m3-sweep at commit 695e8ba gives the IIP3 against the width of M3 (doc/t_m3_sweep.txt).
    * - T7
      - The planted M3 fault moves the step 1.4 to 1.6 dB, not 1.9 dB, because the trim bank carries 15 % of the shunt conductance, and the new decoder had no fault.
      - minor
      - The plan gives the fault's true size and adds a decoder fault (M0s left off during the break).
-     - Both faults, not built yet.
+     - Both faults of the variant are caught: function_tt 1.7235 dB with M3 at half width, decoder_bench 375 failures with M0s off in the break (make variant-t run of commit 520d46b).
    * - T8
      - The iddq row needs the decoder's routed cells, and the plan had no flow for the new decoder.
      - minor
      - The new decoder goes through the OpenROAD flow with the Pi decoder's script and gets its flow rows.
-     - The variant's flow rows, not built yet.
+     - The variant's flow rows (0 route and antenna violations, 0.1904 ns of slack) and row iddq, 0.69 uA (make variant-t run of commit 520d46b).
    * - T9
      - The CI estimate left out the Pi configuration on the same 8 cores, about 26 minutes of simulation with both.
      - minor
      - The variant joins CI only when both configurations fit, and its mismatch samples run as a make target. CI took 16.8 minutes with the Pi alone in the run of commit c252de4 (doc/cpu_time.rst).
-     - doc/cpu_time.rst.
+     - doc/cpu_time.rst, sections 2 and 3: about 133 core-minutes for the variant's benches (make variant-t run of commit 520d46b), so it stays outside CI.

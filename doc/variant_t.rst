@@ -145,10 +145,13 @@ keeps its trim code.
 6. Strips. One strip length per branch, every rppd strip within its current
    rating at +10 dBm, fingers by ng, bodies to VSS.
 
-The first widths below satisfy rules 2 and 3 at tt with M0a and M0b at
-145 um. They come from the review of this plan, where a schematic run kept
-every step within 0.11 dB over temperature and supply. The solver replaces
-them, with rule 1's targets and the trim.
+The drawn widths below come from the solver at tt (``make sizing-t``,
+doc/sizing_t_table.txt), with rule 1's targets and the trim. The width of M3
+is the shunt switch that is on at code 8, M3 itself and trim switch 3. M1
+takes 0.7 of its leg at 3 dB and 0.8 at 6 and 9 dB, which keeps R1a from
+needing tens of strips in parallel, and the review's M1 widths from 12 dB
+up. The review's first widths, which kept every step within 0.11 dB over
+temperature and supply on its schematic, are given beside them for M3.
 
 .. list-table::
    :header-rows: 1
@@ -157,37 +160,57 @@ them, with rule 1's targets and the trim.
      - W of M1 (um)
      - W of M2 (um)
      - W of M3 (um)
+     - W of M3 in the review (um)
    * - 3 dB
-     - 82
-     - 82
+     - 87.48
+     - 108.46
+     - 23.63
      - 16
    * - 6 dB
-     - 42
-     - 54
+     - 43.92
+     - 64.87
+     - 24.84
      - 20
    * - 9 dB
-     - 30
-     - 30
+     - 31.98
+     - 29.82
+     - 26.75
      - 23
    * - 12 dB
-     - 56
-     - 26
+     - 56.24
+     - 24.25
+     - 55.37
      - 51
    * - 15 dB
-     - 52
-     - 20
+     - 51.66
+     - 20.07
+     - 66.90
      - 61
    * - 18 dB
-     - 74
-     - 18
+     - 74.55
+     - 18.24
+     - 106.31
      - 96
    * - 21 dB
-     - 136
-     - 18
+     - 139.44
+     - 17.05
+     - 173.57
      - 164
 
-M0s is 20 um. RFIN then carries 472 um of series switch drain and RFOUT
-248 um, against about 420 um at the Pi macro's selector.
+M0a and M0b are 145 um and M0s 20 um. RFIN then carries 630 um of series
+switch drain and RFOUT 428 um, against 472 and 248 um with the review's
+widths, because the 3 and 6 dB branches need a wider M2 to null their drift
+once they are sized against the through path. That costs return loss at
+slow_hot (section 8).
+
+The IIP3 of the 12 dB state against the width of its M3 is shown in
+doc/curve_t_iip3_width.png, from ``make t-m3-sweep`` at commit 695e8ba on the
+schematic (doc/t_m3_sweep.txt), as the cancellation paper's Fig. 11(b) does
+for its T. M3 and its trim switches are scaled together. At slow_cold the
+peak, +29.65 dBm, lies at the drawn width, and at tt the curve is flat from
+the drawn width (+32.01 dBm) to 1.15 times it (+32.03 dBm). Half the width
+gives +22.07 dBm at tt, and equation 9's 49.9 um lies below the peak at both
+corners.
 
 4. Budgets
 ==========
@@ -263,8 +286,11 @@ decoder. Without that the synchroniser would wait for the first code change,
 which would then take four gated edges and about 113 ns at slow_cold.
 
 The decoder has a self-checking testbench around a reference model, a reset
-test that fails on any unknown output, and a co-simulation wrapper with one
-input vector and one output vector. The testbench and the settle bench both
+test that fails on any unknown output, and a co-simulation wrapper. The
+wrapper has two input vectors (clock, reset and code; the trim inputs) and
+two output vectors (series and shunt enables; trim gates), because ngspice's
+Icarus shim holds each port in one 32-bit word and hangs on a wider one
+(notes/cosim-port-width.md). The testbench and the settle bench both
 release reset with code 7 and then change the code. The decoder is taken
 through the OpenROAD flow with the Pi decoder's script, and its routed
 netlist feeds the iddq bench.
@@ -334,16 +360,203 @@ make target.
 The variant's faults are patches applied to a copy by ``make variant-t``.
 
 - M3 of the 12 dB branch at half its width. The trim bank at code 8 carries
-  about 15 % of the shunt conductance, so R_y rises by about 40 % and the
-  12 dB step moves by 1.4 to 1.6 dB, which fails function_tt.
+  about 15 % of the shunt conductance, so R_y rises by about 40 %. The
+  12 dB step moves by 1.68 dB at tt (static sparam bench on the patched
+  schematic), which fails function_tt.
 - M0s left off during the break cycle of the decoder, which fails
   decoder_bench.
 
 8. Results
 ==========
 
-The table below is written by ``make variant-t`` from its sign-off run, on
-the schematic with the wire loads of the top level estimated.
+The make variant-t run of commit 520d46b ended SIGNOFF PASS. Every row is met
+at the four locked corners on the schematic, with the wire loads of the top
+level estimated, and both planted faults are caught: the half-width M3 gives
+1.7235 dB on function_tt, and M0s left off in the break cycle gives 375 failed
+checks on decoder_bench. slow_hot is the worst corner of the RF rows, with
++27.21 dBm of IIP3 in the 12 dB state, 10.84 dB of return loss and 1.492 dB
+of through loss. The return loss there misses the 11.0 dB budget of section 4
+by 0.16 dB, because the series width at RFIN grew to 630 um (section 3), and
+the IIP3 lies below the review's +29.3 dBm estimate but above the +26 dBm
+budget. Settling, 78.77 ns at slow_cold, is within its 85 ns budget, and the
+quiescent current, 0.69 uA, is within its 0.9 uA.
+
+The benches of that run took 7970 s of CPU, about 133 core-minutes, against
+about 96 for the Pi macro's configuration (doc/cpu_time.rst). Its spec check
+took 784 s and its fault reruns 172 s of wall time on 8 cores. Both
+configurations together would take about 33 minutes of CI, over the 30
+minutes aimed at, so the variant stays outside signoff/ and CI runs its unit
+tests and its decoder bench (``make variant-t-decoder``).
+
+The table below is written by ``make variant-t`` from its sign-off run.
 
 .. begin variant results
+
+Generated by ``doc/characteristics.py`` from the make variant-t run of commit 520d46b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 10 9 9 14 12 8
+
+   * - Row
+     - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+     - Status
+   * - function_tt
+     - reset state and every code, decoder co-simulated: largest deviation of a step from 3n dB at 1 GHz, untrimmed
+     - <= 0.5 dB
+     - 0.0461
+     - 0.0461
+     - tt
+     - schematic, estimated wire loads
+     - met
+   * - function
+     - reset state and every code, decoder co-simulated: largest deviation of a step from 3n dB at 1 GHz, untrimmed, every corner
+     - <= 1 dB
+     - 0.0461
+     - 0.1248
+     - slow_hot
+     - schematic, estimated wire loads
+     - met
+   * - step_error
+     - every step within 0.4 dB of 3n dB at 1 GHz across supply and temperature, with trim codes chosen at 27 C and 1.2 V
+     - <= 0.4 dB
+     - 0.0428
+     - 0.1272
+     - slow_cold temp=-40 vdd=1.32
+     - schematic, estimated wire loads
+     - met
+   * - step_error_untrimmed
+     - error before trim (mid trim code), reported beside the trimmed error
+     - reported
+     - 0.0472
+     - 0.0325 to 0.1247
+     - 
+     - schematic, estimated wire loads
+     - reported
+   * - iip3_t12
+     - two-tone IIP3 in the 12 dB state, tones of -15 dBm at 1.00 and 1.03 GHz
+     - >= 20 dBm
+     - 32.01
+     - 27.21
+     - slow_hot
+     - schematic, estimated wire loads
+     - met
+   * - iip3_t12_mismatch
+     - minimum IIP3 in the 12 dB state over a fixed-seed mismatch run
+     - >= 17 dBm
+     - 
+     - 31.89
+     - tt sample 1
+     - schematic, estimated wire loads
+     - met
+   * - return_loss
+     - input return loss from 0.4 to 2.5 GHz in every state
+     - >= 10 dB
+     - 11.25
+     - 10.84
+     - slow_hot
+     - schematic, estimated wire loads
+     - met
+   * - through_il
+     - through insertion loss at 2.5 GHz
+     - <= 3 dB
+     - 1.187
+     - 1.492
+     - slow_hot
+     - schematic, estimated wire loads
+     - met
+   * - settling
+     - output within 0.1 dB of the new step after a code change, transistors with the co-simulated decoder
+     - <= 100 ns
+     - 
+     - 78.77
+     - slow_cold
+     - schematic, estimated wire loads
+     - met
+   * - iddq
+     - quiescent supply current with a static code, the decoder's cells at transistor level with the clock running
+     - <= 2 uA
+     - 0.6899
+     - 0.6899
+     - tt
+     - schematic, decoder cells
+     - met
+   * - iip3_t12_stretch
+     - stretch: IIP3 in the 12 dB state, 1 GHz
+     - >= 26 dBm
+     - 32.01
+     - 27.21
+     - slow_hot
+     - schematic, estimated wire loads
+     - stretch, met
+   * - ip1db_t12
+     - stretch: input 1 dB compression point in the 12 dB state, 1 GHz
+     - >= 0 dBm
+     - 10.83
+     - 9.19
+     - slow_hot
+     - schematic, estimated wire loads
+     - stretch, met
+   * - decoder_bench
+     - self-checking bench around the reference model: failed checks
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - decoder RTL in Icarus
+     - met
+   * - decoder_reset
+     - reset test in Icarus: outputs that are unknown after reset
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - decoder RTL in Icarus
+     - met
+   * - flow_route
+     - decoder through the stock OpenROAD flow: violations after detailed routing
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - routed decoder
+     - met
+   * - flow_antenna
+     - decoder through the stock OpenROAD flow: antenna violations
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - routed decoder
+     - met
+   * - flow_slack
+     - worst setup and hold slack of the routed decoder at the slow and fast corners
+     - >= 0 ns
+     - 0.1904
+     - 0.1904
+     - tt
+     - routed decoder
+     - met
+   * - flow_derate
+     - on-chip variation derate applied to the slack above
+     - >= 5 %
+     - 5
+     - 5
+     - tt
+     - routed decoder
+     - met
+   * - flow_clock_gate_direct
+     - cells between the clk port and the clock gate's CLK pin of the routed decoder
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - routed decoder
+     - met
+
 .. end variant results

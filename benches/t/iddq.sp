@@ -24,7 +24,8 @@ RL  out 0 50
 
 * ---- clock, 50 MHz, rising edges at 10 ns + k 20 ns ----
 * CCLK stands for the clock wire from the decoder's pin to its clock gate,
-* the Pi decoder's estimate of 300 um at 0.145 fF/um.
+* the Pi decoder's estimate of 300 um at 0.145 fF/um. The routed T decoder
+* has 5.3 fF on that net (flow bench), so the load is no smaller.
 VCLK clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 RCLK clks clk 2k
 CCLK clk  0   45f
