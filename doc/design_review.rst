@@ -436,7 +436,7 @@ row of the variant that covers it.
      - The through state's return loss at slow_hot is 10.42 dB on the schematic, against the 11.5 dB estimated, because the through path's middle node carries 99 fF and each off switch 0.47 fF/um. Widening the through switches to 240 um gives 9.49 dB.
      - serious
      - M0a and M0b stay at 145 um, and the unequal widths of T1 cut the series width to 472 um at RFIN and 248 um at RFOUT (11.42 dB at slow_hot on the review's schematic).
-     - Row return_loss of the variant, 10.84 dB at slow_hot (make variant-t run of commit 520d46b). The solver's widths carry 630 um at RFIN, more than the review's 472 um, and the 11.0 dB budget is missed by 0.16 dB while the 10 dB limit is met.
+     - Row return_loss of the variant, 10.84 dB at slow_hot (make variant-t run of commit 520d46b). The 10 dB limit is met and the 11.0 dB budget missed by 0.16 dB. The drawn widths put 485 um of M1 on RFIN and 283 um of M2 on RFOUT, and the run has the kit's resistors and 13.8 fF of estimated wire on each port, which the review's 11.42 dB left out (notes/t-return-loss-budget.md).
    * - T4
      - With the reset synchroniser behind a clock gate that opens only on a code change, the first change after reset takes four gated edges and about 113 ns at slow_cold.
      - serious

@@ -197,11 +197,11 @@ temperature and supply on its schematic, are given beside them for M3.
      - 173.57
      - 164
 
-M0a and M0b are 145 um and M0s 20 um. RFIN then carries 630 um of series
-switch drain and RFOUT 428 um, against 472 and 248 um with the review's
-widths, because the 3 and 6 dB branches need a wider M2 to null their drift
-once they are sized against the through path. That costs return loss at
-slow_hot (section 8).
+M0a and M0b are 145 um and M0s 20 um. The branches' M1 switches then put
+485 um of drain on RFIN and their M2 switches 283 um on RFOUT, each beside
+145 um of M0a or M0b, against 472 and 248 um with the review's widths. Most
+of the difference is M2 of the 3 and 6 dB branches, which must be wider to
+null their drift once they are sized against the through path.
 
 The IIP3 of the 12 dB state against the width of its M3 is shown in
 doc/curve_t_iip3_width.png, from ``make t-m3-sweep`` at commit 695e8ba on the
@@ -360,9 +360,8 @@ make target.
 The variant's faults are patches applied to a copy by ``make variant-t``.
 
 - M3 of the 12 dB branch at half its width. The trim bank at code 8 carries
-  about 15 % of the shunt conductance, so R_y rises by about 40 %. The
-  12 dB step moves by 1.68 dB at tt (static sparam bench on the patched
-  schematic), which fails function_tt.
+  about 15 % of the shunt conductance, so R_y rises by about 40 %, and
+  function_tt reads 1.7235 dB against its 0.5 dB limit (section 8).
 - M0s left off during the break cycle of the decoder, which fails
   decoder_bench.
 
@@ -376,9 +375,12 @@ level estimated, and both planted faults are caught: the half-width M3 gives
 checks on decoder_bench. slow_hot is the worst corner of the RF rows, with
 +27.21 dBm of IIP3 in the 12 dB state, 10.84 dB of return loss and 1.492 dB
 of through loss. The return loss there misses the 11.0 dB budget of section 4
-by 0.16 dB, because the series width at RFIN grew to 630 um (section 3), and
-the IIP3 lies below the review's +29.3 dBm estimate but above the +26 dBm
-budget. Settling, 78.77 ns at slow_cold, is within its 85 ns budget, and the
+by 0.16 dB, and lies 0.58 dB under the review's 11.42 dB estimate. That
+estimate had ideal rppd and gate resistors and no wire loads, while this run
+has the kit's resistors, the estimated 13.8 fF on each port and 35 um more of
+M2 on RFOUT (section 3). Which of these costs the 0.58 dB was not run
+(notes/t-return-loss-budget.md). The IIP3 lies below the review's +29.3 dBm
+estimate but above the +26 dBm budget. Settling, 78.77 ns at slow_cold, is within its 85 ns budget, and the
 quiescent current, 0.69 uA, is within its 0.9 uA.
 
 The benches of that run took 7970 s of CPU, about 133 core-minutes, against

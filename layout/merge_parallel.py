@@ -246,8 +246,7 @@ def merge_chains(lines):
             floating.add(net(fields[1]))
             body.append(" ".join([fields[0], net(fields[1])] + fields[2:]))
             continue
-        body.append(" ".join(net(field) if i in (1, 2, 3, 4) and fields[0].upper().startswith("X")
-                             else field for i, field in enumerate(fields)))
+        body.append(" ".join(fields))         # transistors touch no joined node
 
     out = lines[:start + 1]
     for group in merged.values():
