@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from eldstep.measure import dbm_from_peak, load_wrdata, p1db_dbm, tone_phasors
+from eldstep.measure import dbm_from_peak, load_wrdata, p01db_dbm, p1db_dbm, tone_phasors
 from iip3_post import check_gain, read_state, record_variant, state_code, state_label
 
 PERIODS = 2
@@ -31,7 +31,7 @@ def output_dbm(path, frequency):
 
 
 def measure_sweep(folder):
-    """State, trim code, small-signal and top gain, and input P1dB of a sweep."""
+    """State, trim code, small-signal and top gain, input P0.1dB and P1dB of a sweep."""
     folder = Path(folder)
     record = folder / "p1db_state.txt"
     variant = record_variant(record)
@@ -46,6 +46,7 @@ def measure_sweep(folder):
     check_gain(folder / f"p1db_{PIN_DBM[0]}.txt", gain[0], state)
     return {"state": state, "code": code, "freq": frequency, "gain_db": gain[0],
             "gain_top_db": gain[-1], "ip1db_dbm": p1db_dbm(PIN_DBM, pout),
+            "ip01db_dbm": p01db_dbm(PIN_DBM, pout),
             "label": state_label(state, variant)}
 
 
@@ -62,6 +63,7 @@ def main():
     print(f"freq_ghz = {figures['freq'] / 1e9:.6g}")
     print(f"gain_db = {figures['gain_db']:.3f}")
     print(f"gain_top_{label}_db = {figures['gain_top_db']:.3f}")
+    print(f"ip01db_{label}_dbm = {figures['ip01db_dbm']:.2f}")
     print(f"ip1db_{label}_dbm = {figures['ip1db_dbm']:.2f}")
 
 

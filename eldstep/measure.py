@@ -194,8 +194,10 @@ def iip3_dbm(pin_dbm, fund, im3):
     return min(lower, upper)
 
 
-def p1db_dbm(pin_dbm, pout_dbm):
-    """Input power at which the gain has fallen 1 dB below its lowest-power value."""
+def compression_dbm(pin_dbm, pout_dbm, level_db):
+    """Input power at which the gain has fallen level_db below its lowest-power value."""
+    if not (math.isfinite(level_db) and level_db > 0):
+        raise ValueError(f"level_db must be positive, got {level_db!r}")
     pin = _real_vector(pin_dbm, "pin_dbm")
     pout = _real_vector(pout_dbm, "pout_dbm")
     _same_length(pin, pout, ("pin_dbm", "pout_dbm"))
@@ -207,14 +209,24 @@ def p1db_dbm(pin_dbm, pout_dbm):
         raise ValueError("pin_dbm repeats a power")
 
     compression = (pout[0] - pin[0]) - (pout - pin)
-    beyond = np.nonzero(compression >= 1.0)[0]
+    beyond = np.nonzero(compression >= level_db)[0]
     if beyond.size == 0:
-        raise ValueError(f"gain never compresses by 1 dB up to {pin[-1]:g} dBm "
+        raise ValueError(f"gain never compresses by {level_db:g} dB up to {pin[-1]:g} dBm "
                          f"(largest compression {compression.max():.3f} dB)")
     index = beyond[0]
     below, above = compression[index - 1], compression[index]
-    fraction = (1.0 - below) / (above - below)
+    fraction = (level_db - below) / (above - below)
     return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
+
+
+def p1db_dbm(pin_dbm, pout_dbm):
+    """Input power at which the gain has fallen 1 dB below its lowest-power value."""
+    return compression_dbm(pin_dbm, pout_dbm, 1.0)
+
+
+def p01db_dbm(pin_dbm, pout_dbm):
+    """Input power at which the gain has fallen 0.1 dB below its lowest-power value."""
+    return compression_dbm(pin_dbm, pout_dbm, 0.1)
 
 
 # ---------------------------------------------------------------------------

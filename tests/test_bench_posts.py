@@ -433,6 +433,8 @@ def test_p1db_reads_state_and_tone_of_its_run(tmp_path, monkeypatch, capsys, pat
     assert figures[f"gain_top_m{path}_db"] == pytest.approx(gain_db - compression_db(20),
                                                           abs=0.01)
     assert figures[f"ip1db_m{path}_dbm"] == pytest.approx(10 + 2 * 0.16 / 0.24, abs=0.01)
+    # 0.1 dB between the +2 and +4 dBm points: 0.12 dB a dB from +3 dBm
+    assert figures[f"ip01db_m{path}_dbm"] == pytest.approx(2 + 2 * 0.1 / 0.12, abs=0.01)
 
 
 def test_p1db_wrong_tone_or_state_fails(tmp_path, monkeypatch):

@@ -177,6 +177,24 @@ def test_p1db_interpolates():
     assert measure.p1db_dbm(pin[order], pout[order]) == pytest.approx(6.0)
 
 
+def test_p01db_interpolates_below_p1db():
+    pin = np.arange(-10.0, 11.0, 2.0)
+    compression = np.where(pin > 2.0, 0.25 * (pin - 2.0), 0.0)
+    pout = pin - 12.0 - compression
+    # 0.1 dB at +2.4 dBm, 1 dB at +6 dBm
+    assert measure.p01db_dbm(pin, pout) == pytest.approx(2.4)
+    assert measure.p01db_dbm(pin, pout) < measure.p1db_dbm(pin, pout)
+    with pytest.raises(ValueError, match="never compresses by 0.1 dB"):
+        measure.p01db_dbm(pin, pin - 12.0 - 0.004 * (pin + 10))
+
+
+@pytest.mark.parametrize("level", [0.0, -0.1, math.nan])
+def test_compression_level_must_be_positive(level):
+    pin = np.arange(-10.0, 11.0, 2.0)
+    with pytest.raises(ValueError, match="level_db"):
+        measure.compression_dbm(pin, pin - 12.0, level)
+
+
 def test_p1db_ignores_gain_expansion_below():
     pin = np.array([-10.0, -8.0, -6.0, -4.0])
     pout = pin - 12.0 + np.array([0.0, 0.3, -0.5, -1.5])
