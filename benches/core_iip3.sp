@@ -83,7 +83,7 @@ RT24_3  tb24_3 t24_3 400
 * ---- core ----
 XCORE i6 o6 i12 o12 i18 o18 i24 o24 g6 g12 g18 g24 s6 s12 s18 s24
 + t6_0 t6_1 t6_2 t6_3 t12_0 t12_1 t12_2 t12_3
-+ t18_0 t18_1 t18_2 t18_3 t24_0 t24_1 t24_2 t24_3 0 att_core
++ t18_0 t18_1 t18_2 t18_3 t24_0 t24_1 t24_2 t24_3 0 0 0 att_core
 
 * ---- ports to the branches ----
 * The chosen branch is joined to the ports by 1 milliohm. Every other

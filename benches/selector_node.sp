@@ -16,7 +16,7 @@
 XSELI RFIN  P0 P6 P12 P18 P24 OFF OFF ON OFF OFF VSS selector_in
 XSELO RFOUT P0 Q6 Q12 Q18 Q24 OFF OFF OFF OFF OFF VSS selector_out
 XCORE P6 Q6 I12 Q12 P18 Q18 P24 Q24 OFF OFF OFF OFF OFF OFF OFF OFF
-+ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF VSS att_core
++ OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF VSS VSS VSS att_core
 
 * wire loads of the top level
 Cest_p0  P0  VSS 30.9f

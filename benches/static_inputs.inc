@@ -58,6 +58,6 @@ RTG24_3 tg24_3s tg24_3 2k
 
 * ---- supply and macro ----
 VDD vdd 0 dc {vdd}
-XDUT in out vdd 0 en0 en6 en12 en18 en24 sh6 sh12 sh18 sh24
+XDUT in out vdd 0 0 0 en0 en6 en12 en18 en24 sh6 sh12 sh18 sh24
 + tg6_0 tg6_1 tg6_2 tg6_3 tg12_0 tg12_1 tg12_2 tg12_3
 + tg18_0 tg18_1 tg18_2 tg18_3 tg24_0 tg24_1 tg24_2 tg24_3 eldstep

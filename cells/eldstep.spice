@@ -2,7 +2,7 @@
 * eldstep.spice  step attenuator top level
 * ---------------------------------------------------------------------------
 
-.subckt eldstep RFIN RFOUT VDD VSS EN0 EN6 EN12 EN18 EN24 SH6 SH12 SH18 SH24
+.subckt eldstep RFIN RFOUT VDD VSS VSSI VSSO EN0 EN6 EN12 EN18 EN24 SH6 SH12 SH18 SH24
 + TG6_0 TG6_1 TG6_2 TG6_3 TG12_0 TG12_1 TG12_2 TG12_3
 + TG18_0 TG18_1 TG18_2 TG18_3 TG24_0 TG24_1 TG24_2 TG24_3
 
@@ -42,16 +42,20 @@ Cest_q24 Q24 VSS 4.7f
 Cest_p0  P0  VSS 12.4f
 
 * ---- Pi branches with trim banks ----
+* The shunt legs return on VSSI (input side) and VSSO (output side), which
+* the level above grounds on separate paths, so that a common ground
+* inductance does not move the steps. Bodies stay on VSS.
 XCORE P6 Q6 P12 Q12 P18 Q18 P24 Q24 G6 G12 G18 G24 S6 S12 S18 S24
 + T6_0 T6_1 T6_2 T6_3 T12_0 T12_1 T12_2 T12_3
-+ T18_0 T18_1 T18_2 T18_3 T24_0 T24_1 T24_2 T24_3 VSS att_core
++ T18_0 T18_1 T18_2 T18_3 T24_0 T24_1 T24_2 T24_3 VSSI VSSO VSS att_core
 
 * ---- DC return of the RF ports ----
 * The ports are AC-coupled in use, and in the through state nothing else
-* ties them to VSS, so a blocker that opens the drain junctions would leave
-* them charged near +0.5 V. About 10 kohm each, 0.02 dB of loss in 50 ohm.
-XRBI RFIN  VSS VSS rhigh w=0.5u l=3.6u b=0
-XRBO RFOUT VSS VSS rhigh w=0.5u l=3.6u b=0
+* ties them to ground, so a blocker that opens the drain junctions would
+* leave them charged near +0.5 V. About 10 kohm each, 0.02 dB of loss in
+* 50 ohm. Each returns on its own side's shunt ground.
+XRBI RFIN  VSSI VSS rhigh w=0.5u l=3.6u b=0
+XRBO RFOUT VSSO VSS rhigh w=0.5u l=3.6u b=0
 
 * ---- gate buffers ----
 XBEN0   EN0    G0    VDD VSS gate_drv

@@ -56,7 +56,8 @@ STRIP_VOLTS = 0.01
 
 KIT_DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh"}
 BUFFER_CELL = "gate_drv"
-GROUNDS = ("0", "vss", "vdd")
+GROUND_PORTS = ("vss", "vssi", "vsso")
+GROUNDS = ("0", "vdd") + GROUND_PORTS
 
 # Frequencies are kept as (n1, n2), meaning n1 F1 + n2 F2. A real signal is a
 # two-sided spectrum, so a tone of peak amplitude A is A/2 at +f and at -f.
@@ -910,7 +911,7 @@ def control_levels(setting, code):
 
 def macro_elements(cells):
     ports = cells["eldstep"].ports
-    nodes = tuple("0" if port == "vss" else port for port in ports)
+    nodes = tuple("0" if port in GROUND_PORTS else port for port in ports)
     return flatten(cells, "eldstep", nodes, "", [], [])
 
 
@@ -928,7 +929,7 @@ def macro_circuit(cells, parameters, setting, code=MID_CODE, pad=PAD_FARADS, fla
 def cell_circuit(cells, cell, parameters, source, load, driven, pad=PAD_FARADS):
     """A cell between 50-ohm ports at two of its ports, gate nets at fixed levels."""
     ports = cells[cell].ports
-    nodes = tuple("0" if port == "vss" else port for port in ports)
+    nodes = tuple("0" if port in GROUND_PORTS else port for port in ports)
     elements, _ = flatten(cells, cell, nodes, "", [], [])
     return build_circuit(elements, driven, parameters, source, load, pad)
 
@@ -957,12 +958,12 @@ def branch_circuit(cells, parameters, step=12, code=MID_CODE, pad=PAD_FARADS):
     """att_core with one branch on between 50-ohm ports, the other paths' selector
     switches off at its ports, as the core's two-tone bench has them."""
     ports = cells["att_core"].ports
-    nodes = tuple("0" if port == "vss" else port for port in ports)
+    nodes = tuple("0" if port in GROUND_PORTS else port for port in ports)
     elements, _ = flatten(cells, "att_core", nodes, "xcore.", [], [])
 
     driven = {"off": False}
     for port in ports:
-        if port[0] in "gst" and port != "vss":
+        if port[0] in "gst" and port not in GROUND_PORTS:
             driven[port] = port in (f"g{step}", f"s{step}")
     for bit in range(TRIM_BITS):
         driven[f"t{step}_{bit}"] = bool(code >> bit & 1)

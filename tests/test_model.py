@@ -341,6 +341,25 @@ def test_macro_reads_the_cells():
     assert model.figures(circuit).gain_db == pytest.approx(-13.4, abs=0.3)
 
 
+def test_split_returns_are_ground():
+    elements, _ = model.macro_elements(macro_cells())
+    shunts = [e for e in elements if e.kind == "nmos" and e.name.startswith(("xcore.xms", "xcore.xmt"))]
+    bleeds = [e for e in elements if e.name in ("xrbi", "xrbo")]
+    assert len(shunts) == 40 and len(bleeds) == 2
+    assert {e.nodes[2] for e in shunts} == {"0"}
+    assert {e.nodes[1] for e in bleeds} == {"0"}
+
+
+def test_renamed_return_is_no_ground(tmp_path):
+    text = (ROOT / "cells/eldstep.spice").read_text().replace("VSSI", "VSSQ")
+    (tmp_path / "eldstep.spice").write_text(text)
+    cells = macro_cells()
+    cells.update(model.read_subckts(tmp_path / "eldstep.spice"))
+    elements, _ = model.macro_elements(cells)
+    sources = {e.name: e.nodes[2] for e in elements if e.name in ("xcore.xmsi_12", "xcore.xmso_12")}
+    assert sources == {"xcore.xmsi_12": "vssq", "xcore.xmso_12": "0"}
+
+
 def test_half_width_m1_moves_the_step(tmp_path):
     text = (ROOT / "cells/att_core.spice").read_text()
     line = "XM1_12        ma_12     g1_12     mb_12     VSS sg13_lv_nmos w=56.465u l=0.13u ng=23"
