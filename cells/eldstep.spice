@@ -17,26 +17,26 @@ XSELO RFOUT P0 Q6 Q12 Q18 Q24 G0 G6 G12 G18 G24 VSS selector_out
 * TopMetal1 2 um wide, 0.0861 fF/um over the substrate (5.649 aF/um2 x 2 um
 * plus 2 x 37.383 aF/um of edge). Port positions are read from the labels
 * of the drawn core (make layout), measured from the lower left corner of
-* its 124.1 x 119.9 um outline. The I ports lie on its left edge at y = 29.4,
-* 59.2, 89.2 and 119.1 um, and the straps of the O ports end at x = 123.9,
-* 115.7, 124.1 and 123.9 um at the same heights. Each selector sits 10 um
-* beside the core, centred at y = 74.2 um between the lowest and highest
+* its 124.1 x 119.6 um outline. The I ports lie on its left edge at y = 29.4,
+* 59.0, 88.9 and 118.8 um, and the straps of the O ports end at x = 123.9,
+* 116.7, 124.1 and 123.9 um at the same heights. Each selector sits 10 um
+* beside the core, centred at y = 74.1 um between the lowest and highest
 * port, and each wire runs across the gap and then along the core.
-* 10 + 44.8 um = 54.8 um
+* 10 + 44.7 um = 54.7 um
 Cest_p6  P6  VSS 4.7f
-* 10 + 15.0 um = 25.0 um
+* 10 + 15.1 um = 25.1 um
 Cest_p12 P12 VSS 2.2f
-* 10 + 15.0 um = 25.0 um
-Cest_p18 P18 VSS 2.2f
-* 10 + 44.8 um = 54.8 um
+* 10 + 14.8 um = 24.8 um
+Cest_p18 P18 VSS 2.1f
+* 10 + 44.7 um = 54.7 um
 Cest_p24 P24 VSS 4.7f
-* 10.2 + 44.8 um = 55.0 um
+* 10.2 + 44.7 um = 54.9 um
 Cest_q6  Q6  VSS 4.7f
-* 18.4 + 15.0 um = 33.4 um
-Cest_q12 Q12 VSS 2.9f
-* 10.0 + 15.0 um = 25.0 um
-Cest_q18 Q18 VSS 2.2f
-* 10.2 + 44.8 um = 55.0 um
+* 17.4 + 15.1 um = 32.5 um
+Cest_q12 Q12 VSS 2.8f
+* 10.0 + 14.8 um = 24.8 um
+Cest_q18 Q18 VSS 2.1f
+* 10.2 + 44.7 um = 54.9 um
 Cest_q24 Q24 VSS 4.7f
 * through wire from selector to selector past the core, 10 + 124.1 + 10 um = 144.1 um
 Cest_p0  P0  VSS 12.4f

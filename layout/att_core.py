@@ -189,6 +189,7 @@ class Sheet:
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.trans = [pya.DCplxTrans()]
         self.pcells = {}
+        self.wires = []
 
     def push(self, trans):
         self.trans.append(self.trans[-1] * trans)
@@ -394,17 +395,22 @@ class Shunt:
         while "RT%s%d" % (side, index) in legs:
             self.subs.append((str(index), legs["RT%s%d" % (side, index)], legs["MT%s%d" % (side, index)][0]))
             index += 1
-        self.count, self.currents, self.width = {}, {}, {}
+        self.count, self.currents, self.width, grounds = {}, {}, {}, set()
         for key, parts, switch in self.subs:
             count, end = units(parts, port)
             drain, gate, source, body = switch["nets"]
-            if "VSS" not in (drain, source) or body != "VSS":
-                raise ValueError("%s does not return to VSS" % switch["name"])
-            if (source if drain == "VSS" else drain) != end:
-                raise ValueError("%s does not end on %s" % (switch["name"], end))
+            if end not in (drain, source) or body != "VSS":
+                raise ValueError("%s does not end on %s over a VSS body" % (switch["name"], end))
+            grounds.add(source if drain == end else drain)
             self.count[key], self.width[key] = count, parts[0]["w"]
             self.currents[key] = min(I_PORT, V_RMS / leg_ohms(parts))
         self.total = min(I_PORT, sum(self.currents.values()))
+
+        # the leg's own return, never VSS: VSS is the body net and its taps
+        if len(grounds) != 1 or grounds == {"VSS"}:
+            raise ValueError("%s: the switches return on %s, not on one net apart from VSS"
+                             % (port, " ".join(sorted(grounds))))
+        self.ground = grounds.pop()
         self.length = self.subs[0][1][0]["l"]
         for _, parts, _ in self.subs:
             for device in parts:
@@ -570,19 +576,12 @@ class Shunt:
         for key, track in self.tracks.items():
             sheet.box("Metal2", reach[key][0], dy + track["y0"], reach[key][1], dy + track["y1"])
 
-        # VSS: collector, ptap under the switches, array ptaps, stacks to the strap
+        # return: source collector and stacks to the leg's own strap
         # (12.5 mA at most: TopMetal1 15 mA/um, 0.4 mA a via, 1.4 mA a TopVia1)
         h = self.vss_height
         x_end = self.x_end
         sheet.box("Metal2", 0, y_vss, x_end, y_vss + h)
-        tap_x1, tap_x2 = TAP_W + 0.6, x_end - TAP_W - 0.6
-        ptap(sheet, tap_x1, y_vss + 0.3, tap_x2, y_vss + 0.3 + TAP_W)
-        sheet.box("Metal1", tap_x1 + 0.17, y_vss + 0.47, tap_x2 - 0.17, y_vss + 0.3 + TAP_W - 0.17)
-        sheet.vias("Via1", tap_x1 + 0.17, y_vss + 0.47, tap_x2 - 0.17, y_vss + 0.3 + TAP_W - 0.17)
-        for x in self.taps:
-            sheet.box("Metal1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_low)
-            sheet.vias("Via1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_vss + h - 0.1)
-        x, capacity = tap_x1, 0.0
+        x, capacity = TAP_W + 0.6, 0.0
         while x + 3.0 <= x_end - 0.5:
             clear = all(abs(x + 1.5 - g) > 2.2 for g in gate_columns)
             if clear and not (x + 3.0 > sx1 - 0.5 and x < sx2 + 0.5):
@@ -592,9 +591,22 @@ class Shunt:
                 x += 0.2
         trims = self.total - self.currents["S"]
         if capacity < trims:
-            raise ValueError("VSS stacks carry %.1f mA of %.1f mA" % (capacity * 1e3, trims * 1e3))
+            raise ValueError("%s stacks carry %.1f mA of %.1f mA" % (self.ground, capacity * 1e3, trims * 1e3))
         sheet.box("TopMetal1", 0, y_vss, x_end, y_vss + h)
-        sheet.label("TopMetal1", "VSS", 0, y_vss, STRAP, y_vss + h)
+        sheet.label("TopMetal1", self.ground, 0, y_vss, STRAP, y_vss + h)
+        drop = y_sw - 0.85 - (dy + self.y_vss + 0.1)
+        self.wires = [("return", self.ground, self.port, [
+            ("TopMetal1", "drop", drop, sx2 - sx1),
+            ("TopMetal1", "strap", x_end - STRAP / 2, h)])]
+
+        # body taps on their own VSS metal under the return, with no via to it:
+        # Magic joins every net on a tap into the substrate node
+        tap_x1, tap_x2 = TAP_W + 0.6, x_end - TAP_W - 0.6
+        ptap(sheet, tap_x1, y_vss + 0.3, tap_x2, y_vss + 0.3 + TAP_W)
+        sheet.box("Metal1", 0.17, y_vss + 0.47, x_end - 0.17, y_vss + 0.3 + TAP_W - 0.17)
+        for x in self.taps:
+            sheet.box("Metal1", x + 0.17, y_vss + 0.1, x + TAP_W - 0.17, y_low)
+        sheet.label("Metal1", "VSS", 0.17, y_vss + 0.47, TAP_W - 0.17, y_vss + 0.3 + TAP_W - 0.17)
 
 
 # ---------------------------------------------------------------------------
@@ -682,6 +694,7 @@ class Half:
                 port_low = min(port_low, y0)
             else:
                 inner.append((y0, y1))
+        self.riser = y_top + PAD[0] + STRAP - port_low if port_low < y_top else 0.0
         if port_low < y_top:
             # rows below the first return to the port strap at the outer edge
             sheet.stack("Metal2", "Metal5", 0, port_low, STRAP, y_top + PAD[0] + STRAP)
@@ -807,11 +820,63 @@ def draw_branch(sheet, branch, legs, y0):
     sheet.box("TopMetal1", series.x1 - series.halves[1].span, strap[0], right, strap[1])
     sheet.label("TopMetal1", port_in, 0, strap[0], STRAP, strap[1])
     sheet.label("TopMetal1", port_out, right - STRAP, strap[0], right, strap[1])
+
+    # RF wires from the pin: over the shunt array, then on to the middle of R1
+    for shunt, half in zip(shunts, series.halves):
+        array = shunt.columns[-1]["x"] + shunt.columns[-1]["w"]
+        to_half = series.x0 + half.span / 2 if half is series.halves[0] else right - series.x1 + half.span / 2
+        pieces = [("TopMetal1", "port strap", array - STRAP / 2, STRAP),
+                  ("TopMetal1", "wire to R1", to_half - array, STRAP)]
+        if half.riser:
+            pieces.append(("Metal2-5", "R1 riser", half.riser, STRAP))
+        sheet.wires.append(("rf", shunt.port, shunt.port, pieces))
+        sheet.wires.extend(shunt.wires)
     for net, line in lines.items():
         sheet.box("Metal2", line["x1"], line["y0"], line["x2"], line["y1"])
         sheet.label("Metal2", net, line["x1"], line["y0"], line["x1"] + 0.5, line["y1"])
     sheet.pop()
     return y0 + strap[1]
+
+
+# ---------------------------------------------------------------------------
+# Wire resistance
+# ---------------------------------------------------------------------------
+# Sheet resistances from the kit's typical interconnect description. A wire
+# is counted in squares of its narrowest metal alone, and a stack of Metal2
+# to Metal5 as their four sheets in parallel.
+
+RETURN_LIMIT = 1.0      # ohm, every shunt return
+ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
+
+
+def sheet_resistances(path):
+    found = {}
+    for line in open(path):
+        match = re.match(r"\s*CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ\s*=\s*([0-9.eE+-]+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [m for m in METALS if m not in found]
+    if missing:
+        raise ValueError("%s gives no sheet resistance for %s" % (path, " ".join(missing)))
+    found["Metal2-5"] = 1.0 / sum(1.0 / found[m] for m in ("Metal2", "Metal3", "Metal4", "Metal5"))
+    return found
+
+
+def report_wires(wires):
+    sheets = sheet_resistances(ITF)
+    print("att_core wires, sheet resistances from %s" % ITF)
+    over = []
+    for kind, net, port, pieces in wires:
+        squares = [length / width for _, _, length, width in pieces]
+        ohms = sum(sq * sheets[layer] for sq, (layer, _, _, _) in zip(squares, pieces))
+        parts = " + ".join("%s %s %.1f/%.2f um %.1f sq" % (what, layer, length, width, sq)
+                           for sq, (layer, what, length, width) in zip(squares, pieces))
+        where = net if kind == "rf" else "%s at %s" % (net, port)
+        print("%-6s %-12s %6.3f ohm  %s" % (kind, where, ohms, parts))
+        if kind == "return" and ohms > RETURN_LIMIT:
+            over.append("%s at %s" % (net, port))
+    if over:
+        raise ValueError("returns above %.1f ohm: %s" % (RETURN_LIMIT, ", ".join(over)))
 
 
 def main():
@@ -829,6 +894,10 @@ def main():
     missing = [p for p in ports if p not in labels]
     if missing:
         raise ValueError("ports without a label: %s" % " ".join(missing))
+    strays = sorted(labels - set(ports))
+    if strays:
+        raise ValueError("labels of no port: %s" % " ".join(strays))
+    report_wires(sheet.wires)
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     sheet.layout.write(OUTPUT)
     box = sheet.cell.dbbox()

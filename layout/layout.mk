@@ -19,7 +19,7 @@ layout-png: layout
 	$(KLAYOUT) -r layout/att_core_png.py -rd gds=$(LAYOUT_GDS) -rd png=$(LAYOUT_PNG) \
 	    -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp
 
-# ---- metal shared by the ground returns: one VSS net a shunt leg ----
+# ---- ground metal: a VSSI or VSSO strap and a VSS tap net a shunt leg ----
 VSS_LEGS := 8
 vss-return: layout
 	$(PYTHON_EXE) layout/vss_return.py $(LAYOUT_GDS) $(VSS_LEGS)
