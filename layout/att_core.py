@@ -823,10 +823,12 @@ def draw_branch(sheet, branch, legs, y0):
 
     # RF wires from the pin: over the shunt array, then on to the middle of R1
     for shunt, half in zip(shunts, series.halves):
+        first = shunt.columns[0]["x"]
         array = shunt.columns[-1]["x"] + shunt.columns[-1]["w"]
         to_half = series.x0 + half.span / 2 if half is series.halves[0] else right - series.x1 + half.span / 2
-        pieces = [("TopMetal1", "port strap", array - STRAP / 2, STRAP),
-                  ("TopMetal1", "wire to R1", to_half - array, STRAP)]
+        pieces = [("TopMetal1", "pin", first - STRAP / 2, STRAP),
+                  ("Metal1-TopMetal1", "over shunt", array - first, STRAP),
+                  ("TopMetal1", "to R1", to_half - array, STRAP)]
         if half.riser:
             pieces.append(("Metal2-5", "R1 riser", half.riser, STRAP))
         sheet.wires.append(("rf", shunt.port, shunt.port, pieces))
@@ -842,11 +844,11 @@ def draw_branch(sheet, branch, legs, y0):
 # Wire resistance
 # ---------------------------------------------------------------------------
 # Sheet resistances from the kit's typical interconnect description. A wire
-# is counted in squares of its narrowest metal alone, and a stack of Metal2
-# to Metal5 as their four sheets in parallel.
+# is counted in squares of its own width, and a stack of metals as their
+# sheets in parallel. Vias are left out.
 
 RETURN_LIMIT = 1.0      # ohm, every shunt return
-ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
+ITF = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 
 
 def sheet_resistances(path):
@@ -859,12 +861,16 @@ def sheet_resistances(path):
     if missing:
         raise ValueError("%s gives no sheet resistance for %s" % (path, " ".join(missing)))
     found["Metal2-5"] = 1.0 / sum(1.0 / found[m] for m in ("Metal2", "Metal3", "Metal4", "Metal5"))
+    found["Metal1-TopMetal1"] = 1.0 / sum(1.0 / found[m] for m in METALS)
     return found
 
 
 def report_wires(wires):
-    sheets = sheet_resistances(ITF)
-    print("att_core wires, sheet resistances from %s" % ITF)
+    if not os.environ.get("PDK_ROOT"):
+        raise ValueError("PDK_ROOT is not set, so the kit's sheet resistances cannot be read")
+    itf = os.path.join(os.environ["PDK_ROOT"], ITF)
+    sheets = sheet_resistances(itf)
+    print("att_core wires, sheet resistances from %s" % itf)
     over = []
     for kind, net, port, pieces in wires:
         squares = [length / width for _, _, length, width in pieces]

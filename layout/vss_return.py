@@ -9,9 +9,8 @@
 # own VSS metal. A net with two of the names, or fewer nets than legs, means
 # shared metal, and the script fails.
 
+import os
 import sys
-
-import klayout.db as db
 
 METALS = [("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
           ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Via4", (66, 0)),
@@ -23,6 +22,10 @@ GROUNDS = ("VSSI", "VSSO", "VSS")
 
 def ground_nets(gds):
     """The ground names on each metal net that carries one."""
+    if not os.path.isfile(gds):
+        raise SystemExit(f"vss_return: no layout {gds}")
+    import klayout.db as db
+
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
