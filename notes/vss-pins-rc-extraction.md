@@ -29,3 +29,11 @@ Metal1 to TopMetal1 without the substrate and finds one VSS net a shunt leg,
 eight in all, so no metal but the pins is common to the input and output
 returns of a branch and the shared resistance is 0 ohm against the 0.02 ohm
 allowed.
+
+## Later drawing
+
+The shunt returns are now split into one VSSI or VSSO strap a leg, and the
+body taps sit on their own VSS metal (note "Split returns joined through the
+substrate"). `make vss-return` counts four VSSI straps, four VSSO straps and
+eight VSS tap nets, with no metal net shared between two of them. The RC
+comparison was not run on this drawing.
