@@ -12,7 +12,7 @@ SAMPLES     ?= 0
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all variant-t-build variant-t variant-t-decoder venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search t-m3-sweep clean
+.PHONY: all variant-t-build variant-t variant-t-decoder venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search t-m3-sweep ground-sweep clean
 
 all: venv cosim decoder extracted
 
@@ -178,6 +178,13 @@ selector-search: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/selector_search.py search \
 	    --core build/extracted/att_core_merged.spice --workdir $(SEARCH_OUT) \
 	    --output doc/selector_search.txt
+
+# ---- -24 dB step against the package's common ground inductance ----
+# Outside CI. Thirteen AC runs of the ground bench at tt, two at a time.
+# SCHEMATIC=1 runs att_core's schematic in place of its extraction.
+ground-sweep: all
+	$(PYTHON) benches/ground_sweep.py --workdir build/ground_sweep \
+	    --output doc/ground_sweep.txt $(if $(SCHEMATIC),--schematic)
 
 # ---- eldstep_t IIP3 at 12 dB against the width of M3 ----
 # Outside CI. Nine widths at tt and slow_cold on the schematic, one ngspice
