@@ -8,11 +8,16 @@
 
 * ---- package ground model ----
 * Set here and never by alterparam, so that signoff sim --at moves them.
+* lpin sets every pin, and lvss or lreturn (VSSI and VSSO) one kind alone.
 .param lcommon=50p
 .param lpin=0.5n
+.param lvss={lpin}
+.param lreturn={lpin}
 
 .csparam lcommon={lcommon}
 .csparam lpin={lpin}
+.csparam lvss={lvss}
+.csparam lreturn={lreturn}
 
 * ---- reference, ideal grounds ----
 * XDUT of the include, on the bench's ground
@@ -31,9 +36,9 @@ CPP in_pkg  0       100f
 COP out_pkg 0       100f
 RLP out_pkg 0       50
 
-LVSS  vss_pkg  common {lpin}
-LVSSI vssi_pkg common {lpin}
-LVSSO vsso_pkg common {lpin}
+LVSS  vss_pkg  common {lvss}
+LVSSI vssi_pkg common {lreturn}
+LVSSO vsso_pkg common {lreturn}
 LCOM  common   0      {lcommon}
 
 XPKG in_pkg out_pkg vdd vss_pkg vssi_pkg vsso_pkg
@@ -73,7 +78,7 @@ RPTG24_3 tg24_3s tg24_3_pkg 2k
 .control
 set wr_singlescale
 set numdgt=12
-print lcommon lpin > ground_package.txt
+print lcommon lpin lvss lreturn > ground_package.txt
 unset numdgt
 save v(out) v(out_pkg)
 

@@ -15,7 +15,7 @@ from iip3_post import gain_range, read_state
 SOURCE_EMF = 2.0
 STATE = 24
 FREQUENCIES = {"1g": 1.0e9, "2g5": 2.5e9}
-PACKAGE = ("lcommon", "lpin")
+PACKAGE = ("lcommon", "lpin", "lvss", "lreturn")
 
 
 def read_gains(path):
@@ -77,8 +77,8 @@ def main():
         sys.exit("ground_post.py: SIGNOFF_DIR is not set")
     figures = measure(folder)
 
-    print(f"lcommon_nh = {figures['lcommon'] * 1e9:.4f}")
-    print(f"lpin_nh = {figures['lpin'] * 1e9:.4f}")
+    for name in PACKAGE:
+        print(f"{name}_nh = {figures[name] * 1e9:.4f}")
     for label in FREQUENCIES:
         for name in ("step_ideal", "step_package", "step_shift", "step_shift_signed"):
             print(f"{name}_{label}_db = {figures[f'{name}_{label}_db']:.4f}")

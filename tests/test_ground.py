@@ -42,8 +42,12 @@ def write_state(folder, path, reference_db, package_db):
     np.savetxt(folder / f"ground_{path}.txt", np.column_stack(columns), fmt="%.12e")
 
 
-def write_package(folder, lcommon=50e-12, lpin=0.5e-9):
-    (folder / "ground_package.txt").write_text(f"lcommon = {lcommon:.12e}\nlpin = {lpin:.12e}\n")
+def write_package(folder, lcommon=50e-12, lpin=0.5e-9, lvss=None, lreturn=None):
+    values = {"lcommon": lcommon, "lpin": lpin,
+              "lvss": lpin if lvss is None else lvss,
+              "lreturn": lpin if lreturn is None else lreturn}
+    text = "".join(f"{name} = {value:.12e}\n" for name, value in values.items())
+    (folder / "ground_package.txt").write_text(text)
 
 
 def write_run(folder, through_reference=-1.0, through_package=-1.0,
@@ -57,8 +61,8 @@ def write_run(folder, through_reference=-1.0, through_package=-1.0,
 
 def run_post(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.delenv("SIGNOFF_LCOMMON", raising=False)
-    monkeypatch.delenv("SIGNOFF_LPIN", raising=False)
+    for name in ground_post.PACKAGE:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
     ground_post.main()
     figures = {}
     for line in capsys.readouterr().out.splitlines():
@@ -74,11 +78,13 @@ def run_post(folder, monkeypatch, capsys):
 def test_step_and_shift_at_both_frequencies(tmp_path, monkeypatch, capsys):
     write_state(tmp_path, 0, [-1.0, -1.2, -1.4, -1.6], [-1.05, -1.2, -1.4, -1.7])
     write_state(tmp_path, 24, [-25.0, -25.5, -26.0, -26.4], [-25.3, -25.5, -26.0, -27.3])
-    write_package(tmp_path, lcommon=0.1e-9, lpin=0.5e-9)
+    write_package(tmp_path, lcommon=0.1e-9, lpin=0.5e-9, lvss=0.2e-9)
     figures = run_post(tmp_path, monkeypatch, capsys)
 
     assert figures["lcommon_nh"] == pytest.approx(0.1)
     assert figures["lpin_nh"] == pytest.approx(0.5)
+    assert figures["lvss_nh"] == pytest.approx(0.2)
+    assert figures["lreturn_nh"] == pytest.approx(0.5)
     assert figures["step_ideal_1g_db"] == pytest.approx(24.0, abs=1e-4)
     assert figures["step_package_1g_db"] == pytest.approx(24.25, abs=1e-4)
     assert figures["step_shift_1g_db"] == pytest.approx(0.25, abs=1e-4)
@@ -111,12 +117,16 @@ def test_step_state_must_attenuate(tmp_path, monkeypatch, capsys):
 
 
 def test_package_must_match_signoff(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, lcommon=50e-12)
+    write_run(tmp_path, lcommon=50e-12, lreturn=0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_LCOMMON", "0.2n")
     with pytest.raises(ValueError, match="signoff set"):
         ground_post.main()
     monkeypatch.setenv("SIGNOFF_LCOMMON", "50p")
+    monkeypatch.setenv("SIGNOFF_LRETURN", "0.5n")
+    with pytest.raises(ValueError, match="signoff set"):
+        ground_post.main()
+    monkeypatch.setenv("SIGNOFF_LRETURN", "0")
     ground_post.main()
 
 
@@ -184,6 +194,8 @@ def test_limit_reads_points_in_either_order():
 def test_limit_stops_at_the_first_crossing_of_a_dip():
     points = [(0.0, 0.02), (0.1e-9, 0.12), (0.2e-9, 0.05), (0.3e-9, 0.2)]
     assert ground_sweep.largest_within(points, 0.1) == pytest.approx(0.08e-9)
+    spans = ground_sweep.within_intervals(points, 0.1)
+    assert spans == [pytest.approx((0.0, 0.08e-9)), pytest.approx((0.1286e-9, 0.2333e-9), rel=1e-3)]
 
 
 def test_limit_outside_the_sweep():
@@ -193,42 +205,73 @@ def test_limit_outside_the_sweep():
         ground_sweep.largest_within([], 0.1)
 
 
-def write_sweep_run(folder, lcommon_nh, lpin_nh, shift_1g=0.05, shift_2g5=0.12, extra=""):
-    run = folder / "spec" / "ground" / f"tt_lcommon_{lcommon_nh}"
+def test_span_that_opens_inside_the_sweep():
+    points = [(0.0, 0.6), (0.1e-9, 0.4), (0.2e-9, 0.05), (0.3e-9, 0.5)]
+    assert ground_sweep.largest_within(points, 0.1) is None
+    spans = ground_sweep.within_intervals(points, 0.1)
+    assert spans == [pytest.approx((0.18571e-9, 0.21111e-9), rel=1e-4)]
+    text = ground_sweep.limit_text(points, 0.1, "common")
+    assert text.startswith("none") and "0.186 to 0.211 nH" in text
+
+
+POINT = {"lcommon": 0.1e-9, "lpin": 0.5e-9}
+
+
+def write_sweep_run(folder, point, shift_1g=0.05, shift_2g5=0.12, extra=""):
+    run = folder / ground_sweep.run_name(point) / "spec" / "ground" / "tt_x"
     run.mkdir(parents=True)
-    text = (f"lcommon_nh = {lcommon_nh:.4f}\nlpin_nh = {lpin_nh:.4f}\n"
-            f"step_ideal_1g_db = 24.0\nstep_ideal_2g5_db = 24.5\n"
-            f"step_shift_signed_1g_db = {shift_1g}\nstep_shift_signed_2g5_db = {-shift_2g5}\n"
-            f"step_shift_1g_db = {abs(shift_1g)}\nstep_shift_2g5_db = {abs(shift_2g5)}\n" + extra)
+    held = ground_sweep.expected(point)
+    text = "".join(f"{name}_nh = {value * 1e9:.4f}\n" for name, value in held.items())
+    text += (f"step_ideal_1g_db = 24.0\nstep_ideal_2g5_db = 24.5\n"
+             f"step_shift_signed_1g_db = {shift_1g}\nstep_shift_signed_2g5_db = {-shift_2g5}\n"
+             f"step_shift_1g_db = {abs(shift_1g)}\nstep_shift_2g5_db = {abs(shift_2g5)}\n" + extra)
     (run / "post.log").write_text(text)
+    return folder / ground_sweep.run_name(point)
 
 
 def test_sweep_reads_a_run(tmp_path):
-    write_sweep_run(tmp_path, 0.1, 0.5)
-    figures = ground_sweep.read_run(tmp_path, 0.1e-9, 0.5e-9)
+    out = write_sweep_run(tmp_path, POINT)
+    figures = ground_sweep.read_run(out, POINT)
     assert figures["step_shift_1g_db"] == pytest.approx(0.05)
     assert figures["step_shift_signed_2g5_db"] == pytest.approx(-0.12)
 
 
+def test_sweep_pin_kinds_follow_lpin_unless_set():
+    assert ground_sweep.expected({"lcommon": 0.0, "lpin": 0.5e-9, "lvss": 0.0}) == {
+        "lcommon": 0.0, "lpin": 0.5e-9, "lvss": 0.0, "lreturn": 0.5e-9}
+
+
 def test_sweep_run_must_hold_its_inductances(tmp_path):
-    write_sweep_run(tmp_path, 0.1, 0.5)
+    out = write_sweep_run(tmp_path, POINT)
     with pytest.raises(ground_sweep.RunFailed, match="lcommon"):
-        ground_sweep.read_run(tmp_path, 0.2e-9, 0.5e-9)
+        ground_sweep.read_run(out, {"lcommon": 0.2e-9, "lpin": 0.5e-9})
     with pytest.raises(ground_sweep.RunFailed, match="lpin"):
-        ground_sweep.read_run(tmp_path, 0.1e-9, 0.0)
+        ground_sweep.read_run(out, {"lcommon": 0.1e-9, "lpin": 0.0})
+    with pytest.raises(ground_sweep.RunFailed, match="lvss"):
+        ground_sweep.read_run(out, {**POINT, "lvss": 0.0})
 
 
 def test_sweep_run_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ground_sweep.RunFailed, match="post outputs"):
-        ground_sweep.read_run(tmp_path, 0.1e-9, 0.5e-9)
-    write_sweep_run(tmp_path, 0.1, 0.5, extra="step_shift_2g5_db = lots\n")
+        ground_sweep.read_run(tmp_path / "none", POINT)
+    out = write_sweep_run(tmp_path, POINT, extra="step_shift_2g5_db = lots\n")
     with pytest.raises(ground_sweep.RunFailed, match="unparsed"):
-        ground_sweep.read_run(tmp_path, 0.1e-9, 0.5e-9)
+        ground_sweep.read_run(out, POINT)
 
 
 def test_sweep_run_missing_figure_fails(tmp_path):
     run = tmp_path / "spec" / "ground" / "tt_x"
     run.mkdir(parents=True)
     (run / "post.log").write_text("lcommon_nh = 0.1000\nlpin_nh = 0.5000\n")
-    with pytest.raises(ground_sweep.RunFailed, match="no step_"):
-        ground_sweep.read_run(tmp_path, 0.1e-9, 0.5e-9)
+    with pytest.raises(ground_sweep.RunFailed, match="no lvss_nh"):
+        ground_sweep.read_run(tmp_path, POINT)
+
+
+def test_sweep_log_names_the_netlists(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ground tt: step_shift_1g_db=0.04\n"
+                   "Not a sign-off. Schematic of selector_in, selector_out, gate_drv; runs in x\n")
+    assert ground_sweep.netlist_line(log) == "Schematic of selector_in, selector_out, gate_drv"
+    log.write_text("ground tt: step_shift_1g_db=0.04\n")
+    with pytest.raises(ground_sweep.RunFailed):
+        ground_sweep.netlist_line(log)
