@@ -22,10 +22,12 @@ WANTED = tuple(f"{name}_nh" for name in PACKAGE) + (
 
 # ---- points, in henry ----
 # The split pins at 0.5 nH each over the common inductance, the pins alone,
-# one common path as a single ground pin would give, and each kind of pin
-# alone at 0.5 nH.
+# the split pins at a low inductance over the common inductance, one common
+# path as a single ground pin would give, and each kind of pin alone at 0.5 nH.
 PIN = 0.5e-9
+LOW_PIN = 0.15e-9
 SPLIT = [0.0, 25e-12, 50e-12, 75e-12, 100e-12, 150e-12, 200e-12, 300e-12, 400e-12, 500e-12]
+LOW = [0.0, 10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12]
 PINS = [0.0, 50e-12, 100e-12, 150e-12, 200e-12, 300e-12, 400e-12, 500e-12]
 SINGLE = [0.25e-9, 0.5e-9, 1.0e-9]
 ALONE = [{"lvss": PIN, "lreturn": 0.0}, {"lvss": 0.0, "lreturn": PIN}]
@@ -36,6 +38,7 @@ def sections():
     return {
         "split": [{"lcommon": lcommon, "lpin": PIN} for lcommon in SPLIT],
         "pins": [{"lcommon": 0.0, "lpin": lpin} for lpin in PINS],
+        "low": [{"lcommon": lcommon, "lpin": LOW_PIN} for lcommon in LOW],
         "single": [{"lcommon": lcommon, "lpin": 0.0} for lcommon in SINGLE],
         "alone": [{"lcommon": 0.0, "lpin": PIN, **pins} for pins in ALONE],
     }
@@ -199,6 +202,7 @@ def grid(title, column, rows):
 def table(found, tree, netlist):
     split = [(point["lcommon"], found[run_name(point)]) for point in sections()["split"]]
     pins = [(point["lpin"], found[run_name(point)]) for point in sections()["pins"]]
+    low = [(point["lcommon"], found[run_name(point)]) for point in sections()["low"]]
     single = [(point["lcommon"], found[run_name(point)]) for point in sections()["single"]]
     alone = [found[run_name(point)] for point in sections()["alone"]]
     core = "extracted" if "att_core" not in netlist else "schematic"
@@ -234,6 +238,13 @@ def table(found, tree, netlist):
     lines += [
         f"Largest pin inductance with the step within {LIMIT_2G5_DB:g} dB at 2.5 GHz: "
         f"{limit_text(errors(pins, 'step_shift_2g5_db'), LIMIT_2G5_DB, 'pin')}.",
+        "",
+    ]
+    lines += grid(f"Split returns, {LOW_PIN * 1e9:.2f} nH on each pin, against the common "
+                  "inductance:", "common nH", low)
+    lines += [
+        f"Largest common inductance with the step within {LIMIT_2G5_DB:g} dB at 2.5 GHz: "
+        f"{limit_text(errors(low, 'step_shift_2g5_db'), LIMIT_2G5_DB, 'common')}.",
         "",
     ]
     lines += grid("One common path alone, every pin at 0 nH (a single ground pin):",
