@@ -180,7 +180,8 @@ selector-search: all
 	    --output doc/selector_search.txt
 
 # ---- -24 dB step against the package's common ground inductance ----
-# Outside CI. Thirteen AC runs of the ground bench at tt, two at a time.
+# Outside CI. 29 AC runs of the ground bench at tt, two at a time, about a
+# minute in all.
 # SCHEMATIC=1 runs att_core's schematic in place of its extraction.
 ground-sweep: all
 	$(PYTHON) benches/ground_sweep.py --workdir build/ground_sweep \
