@@ -12,7 +12,7 @@ SAMPLES     ?= 0
 BENCHES     := function trim iip3 p1db sparam settle iddq decoder_tb
 TABLE_AT    := function:tt trim:tt iip3:tt p1db:tt sparam:tt settle:slow_cold iddq:tt decoder_tb:tt
 
-.PHONY: all variant-t-build variant-t variant-t-decoder venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search t-m3-sweep clean
+.PHONY: all variant-t-build variant-t variant-t-decoder venv test bench table signoff ci pending floor sizing sizing-t crossings states layout layout-png rc-check vss-return extracted flow decoder model-table curves fault-model selector-search selector-search-states t-m3-sweep clean
 
 all: venv cosim decoder extracted
 
@@ -120,24 +120,30 @@ crossings: all
 	$(PYTHON) crossings/crossings_table.py $(CROSS_OUT) doc/crossings.rst || status=1; \
 	exit $$status
 
-# ---- IIP3 and P1dB of every state at every corner ----
+# ---- IIP3 and compression of every state at every corner ----
 # Outside CI. Nominal runs at trim code 8 at every corner of the locked
-# limits file, two at a time, each in its own folder. signoff's own exit status is not used, because the rows of the
-# -12 dB state have no figure in the other states' runs. The table reads
-# each run's post script output and marks a run without one as failed.
+# limits file, each in its own folder: IIP3 with tones at 1.00 and 1.03 GHz
+# and again at 2.40 and 2.43 GHz, and P1dB with P0.1dB. signoff's own exit
+# status is not used, because the rows of the -12 dB state have no figure in
+# the other states' runs. The table reads each run's post script output and
+# marks a run without one, or whose tones did not move, as failed.
 STATES_OUT     := build/states
 STATES         := 0 6 12 18 24
 STATES_CORNERS  = $(shell $(PYTHON_BASE) doc/states_table.py --corners)
-STATES_J       ?= 2
+STATES_J       ?= 3
 
 states: all
 	@rm -rf $(STATES_OUT); mkdir -p $(STATES_OUT)
 	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > $(STATES_OUT)/tree.txt
-	@for corner in $(STATES_CORNERS); do for state in $(STATES); do for bench in iip3 p1db; do \
-	    echo $$bench $$state $$corner; \
-	done; done; done | xargs -P $(STATES_J) -L 1 sh -c \
-	    'run=$(STATES_OUT)/$$0_m$$1_$$2; echo "$$0 -$$1 dB $$2"; \
-	     signoff sim $(CONFIG) $$0 --corner $$2 --at path=$$1 --samples 0 -j 1 --out $$run > $$run.log 2>&1; \
+	@for corner in $(STATES_CORNERS); do for state in $(STATES); do \
+	    echo iip3 iip3 $$state $$corner; \
+	    echo p1db p1db $$state $$corner; \
+	    echo iip3_2g4 iip3 $$state $$corner --at f1=2.40e9 --at f2=2.43e9; \
+	done; done | xargs -P $(STATES_J) -L 1 sh -c \
+	    'run=$(STATES_OUT)/$$0_m$$2_$$3; bench=$$1; state=$$2; corner=$$3; shift 3; \
+	     echo "$$0 -$$state dB $$corner"; \
+	     signoff sim $(CONFIG) $$bench --corner $$corner --at path=$$state "$$@" \
+	         --samples 0 -j 1 --out $$run > $$run.log 2>&1; \
 	     echo "signoff exit status $$?" >> $$run.log'
 	$(PYTHON) doc/states_table.py --runs $(STATES_OUT) --output doc/states_table.txt
 
@@ -178,6 +184,16 @@ selector-search: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/selector_search.py search \
 	    --core build/extracted/att_core_merged.spice --workdir $(SEARCH_OUT) \
 	    --output doc/selector_search.txt
+
+# ---- selector widths and fractions for IIP3 in every state ----
+# Outside CI, about 25 minutes on one core. The model is moved onto the
+# extracted macro of the design before the search, state by state and
+# corner by corner, from the figures written in the script.
+selector-search-states: all
+	rm -f $(SEARCH_OUT)/results_states.pickle
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/selector_search_states.py \
+	    --core build/extracted/att_core_merged.spice --workdir $(SEARCH_OUT) \
+	    --output doc/selector_search_states.txt
 
 # ---- eldstep_t IIP3 at 12 dB against the width of M3 ----
 # Outside CI. Nine widths at tt and slow_cold on the schematic, one ngspice

@@ -24,8 +24,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from eldstep import model
 from eldstep.measure import iip3_dbm
+from eldstep.model import F1, F2, PIN_DBM
 from eldstep.sizing import CORNERS, Corner, SweepError, fingers_for, gate_resistor
-from iip3_post import PIN_DBM, record_phasors
+from iip3_post import record_phasors
 from model_run import BenchError, run_ngspice
 
 SEARCH_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_hot_low")
@@ -116,7 +117,7 @@ def node_circuit(cells, parameters):
 
 def node_transistors(corner, folder):
     run_ngspice(folder, "selector_node", node_deck(corner))
-    fund_low, fund_high, im3_low, im3_high = record_phasors(folder / "node.txt")
+    fund_low, fund_high, im3_low, im3_high = record_phasors(folder / "node.txt", F1, F2)
     return iip3_dbm(PIN_DBM, (fund_low, fund_high), (im3_low, im3_high))
 
 

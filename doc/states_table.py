@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# states_table.py  IIP3 and P1dB of every state from make states
+# states_table.py  IIP3 and compression of every state, make states
 # ---------------------------------------------------------------------------
 import argparse
 import math
@@ -11,7 +11,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/eldstep.limits.toml"
 STATES = (0, 6, 12, 18, 24)
-FIGURES = {"iip3": "iip3_m{state}_dbm", "p1db": "ip1db_m{state}_dbm"}
+
+# run kinds: signoff bench, the figures each run must print, and the tones
+# (GHz) that an iip3 run must read back from its own state record
+RUNS = {
+    "iip3":     ("iip3", ("iip3_m{state}_dbm",), (1.00, 1.03)),
+    "p1db":     ("p1db", ("ip1db_m{state}_dbm", "ip01db_m{state}_dbm"), None),
+    "iip3_2g4": ("iip3", ("iip3_m{state}_dbm",), (2.40, 2.43)),
+}
+IIP3_GOAL_DBM = 28.0
 NETLISTS = "Schematic of selector_in, selector_out, gate_drv;"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 WIDTH = 11
@@ -68,9 +76,10 @@ def post_figures(path):
     return figures
 
 
-def read_run(runs, bench, state, corner):
+def read_run(runs, kind, state, corner):
     """Figures of one run. Anything short of a whole post output fails it."""
-    name = run_name(bench, state, corner)
+    bench, wanted_figures, tones = RUNS[kind]
+    name = run_name(kind, state, corner)
     log = runs / f"{name}.log"
     if not log.is_file():
         raise RunFailed("no log")
@@ -83,7 +92,7 @@ def read_run(runs, bench, state, corner):
         raise RunFailed(f"{len(posts)} post outputs, expected 1")
     figures = post_figures(posts[0])
 
-    wanted = ("state_db", "gain_db", FIGURES[bench].format(state=state))
+    wanted = ("state_db", "gain_db", *(figure.format(state=state) for figure in wanted_figures))
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise RunFailed(f"no {', '.join(missing)}")
@@ -93,18 +102,23 @@ def read_run(runs, bench, state, corner):
         raise RunFailed(f"ran trim code {figures.get('trim_code')}")
     if bench == "p1db" and figures.get("freq_ghz") != 1:
         raise RunFailed(f"ran at {figures.get('freq_ghz')} GHz")
+    if tones is not None:
+        read = (figures.get("f1_ghz"), figures.get("f2_ghz"))
+        if any(value is None or abs(value - tone) > 1e-6 for value, tone in zip(read, tones)):
+            raise RunFailed(f"ran tones at {read[0]} and {read[1]} GHz, "
+                            f"not {tones[0]:.2f} and {tones[1]:.2f}")
     return figures
 
 
 def read_runs(runs):
     found, failures = {}, []
-    for bench in FIGURES:
+    for kind in RUNS:
         for corner in CORNERS:
             for state in STATES:
                 try:
-                    found[bench, state, corner] = read_run(runs, bench, state, corner)
+                    found[kind, state, corner] = read_run(runs, kind, state, corner)
                 except (RunFailed, OSError) as error:
-                    failures.append((run_name(bench, state, corner), str(error)))
+                    failures.append((run_name(kind, state, corner), str(error)))
     return found, failures
 
 
@@ -125,25 +139,38 @@ def tree_line(runs):
 # Table
 # ---------------------------------------------------------------------------
 
-def tones(found):
-    """The tones that every IIP3 run read back, which must be one set."""
+def tones(found, kind="iip3"):
+    """The tones that every run of one kind read back, which must be one set."""
     names = ("pin_dbm", "f1_ghz", "f2_ghz")
     sets = {tuple(figures.get(name) for name in names)
-            for (bench, _, _), figures in found.items() if bench == "iip3"}
+            for (each, _, _), figures in found.items() if each == kind}
     if len(sets) != 1 or None in next(iter(sets)):
         return "two tones as each run recorded"
     pin, f1, f2 = sets.pop()
     return f"two tones of {pin:g} dBm at {f1:.2f} and {f2:.2f} GHz"
 
 
-def grid(found, bench, figure, digits):
-    lines = [f"  {'state':<8}" + "".join(f"{corner:>{WIDTH}}" for corner in CORNERS)]
+def goal_mark(found, kind, figure, state, goal):
+    """met when every corner's figure reaches the goal, missed when one does
+    not, and unknown when a run failed and every other corner met it."""
+    values = [found.get((kind, state, corner)) for corner in CORNERS]
+    known = [figures[figure.format(state=state)] for figures in values if figures is not None]
+    if any(value < goal for value in known):
+        return "missed"
+    return "met" if len(known) == len(CORNERS) else "unknown"
+
+
+def grid(found, kind, figure, digits, goal=None):
+    header = f"  {'state':<8}" + "".join(f"{corner:>{WIDTH}}" for corner in CORNERS)
+    lines = [header + (f"{'goal':>{WIDTH}}" if goal is not None else "")]
     for state in STATES:
         cells = []
         for corner in CORNERS:
-            figures = found.get((bench, state, corner))
+            figures = found.get((kind, state, corner))
             name = figure.format(state=state)
             cells.append("failed" if figures is None else f"{figures[name]:.{digits}f}")
+        if goal is not None:
+            cells.append(goal_mark(found, kind, figure, state, goal))
         label = "through" if state == 0 else f"-{state} dB"
         lines.append(f"  {label:<8}" + "".join(f"{cell:>{WIDTH}}" for cell in cells))
     return lines
@@ -152,36 +179,46 @@ def grid(found, bench, figure, digits):
 def format_table(command, tree, found, failures):
     lines = [f"generated by: {command}",
              "runs: make states, each one signoff sim signoff/eldstep.toml BENCH --corner CORNER "
-             "--at path=STATE --samples 0",
+             "--at path=STATE --samples 0 -j 1",
              f"commit: {tree}",
              "corners: " + "; ".join(corner_text(corner) for corner in LOCKED),
              "netlists: extracted att_core (build/extracted/att_core_merged.spice) with "
              "schematic selectors and gate buffers",
              ""]
     add = lines.append
-    add("IIP3 and input P1dB of eldstep in every state at the locked corners, from nominal")
-    add("runs at trim code 8 in every branch. The iip3 bench applies")
-    add(f"{tones(found)}, and the p1db bench sweeps one 1 GHz tone from -10 to +20 dBm.")
-    add("Each post script reads the state, trim code and tones back from its own run. A run")
-    add("that gave no figure is marked failed.")
+    add("IIP3 and input compression of eldstep in every state at the locked corners, from")
+    add("nominal runs at trim code 8 in every branch. The iip3 bench applies")
+    add(f"{tones(found)}, and again {tones(found, 'iip3_2g4')}")
+    add("(--at f1=2.40e9 --at f2=2.43e9). The p1db bench sweeps one 1 GHz tone from -10 to")
+    add("+20 dBm. Each post script reads the state, trim code and tones back from its own")
+    add("run. A run that gave no figure, or whose tones did not move, is marked failed.")
     add("")
-    add("1. Gain at f1 in dB, from the iip3 runs")
+    add("1. Gain at f1 in dB, from the iip3 runs at 1 GHz")
     add("")
     lines += grid(found, "iip3", "gain_db", 3)
     add("")
-    add("2. Two-tone IIP3 in dBm")
+    add("2. Two-tone IIP3 in dBm at 1.00 and 1.03 GHz. The goal column holds each state")
+    add(f"   to +{IIP3_GOAL_DBM:g} dBm at every corner.")
     add("")
-    lines += grid(found, "iip3", FIGURES["iip3"], 2)
+    lines += grid(found, "iip3", RUNS["iip3"][1][0], 2, goal=IIP3_GOAL_DBM)
     add("")
     add("3. Input 1 dB compression point in dBm")
     add("")
-    lines += grid(found, "p1db", FIGURES["p1db"], 2)
+    lines += grid(found, "p1db", RUNS["p1db"][1][0], 2)
+    add("")
+    add("4. Input 0.1 dB compression point in dBm, from the same sweeps")
+    add("")
+    lines += grid(found, "p1db", RUNS["p1db"][1][1], 2)
+    add("")
+    add("5. Two-tone IIP3 in dBm at 2.40 and 2.43 GHz")
+    add("")
+    lines += grid(found, "iip3_2g4", RUNS["iip3_2g4"][1][0], 2)
     add("")
     if failures:
         add("Failed runs:")
         lines += [f"  {name}: {reason}" for name, reason in failures]
     else:
-        add(f"All {len(STATES) * len(CORNERS) * len(FIGURES)} runs gave their figures.")
+        add(f"All {len(STATES) * len(CORNERS) * len(RUNS)} runs gave their figures.")
     return "\n".join(lines) + "\n"
 
 

@@ -17,18 +17,19 @@ LOG = ("iip3 tt: ...\n"
        "signoff exit status 1\n")
 
 
-def write_run(runs, bench, state, corner, figures, log=LOG):
-    name = states_table.run_name(bench, state, corner)
+def write_run(runs, kind, state, corner, figures, log=LOG):
+    name = states_table.run_name(kind, state, corner)
     (runs / f"{name}.log").write_text(log)
+    bench = states_table.RUNS[kind][0]
     folder = runs / name / "spec" / bench / f"{corner}_path_{state}.0"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
 
 
-def iip3_figures(state, corner_index):
-    figures = {"state_db": state, "f1_ghz": 1, "f2_ghz": 1.03, "pin_dbm": -15,
+def iip3_figures(state, corner_index, f1=1, f2=1.03, shift=0.0):
+    figures = {"state_db": state, "f1_ghz": f1, "f2_ghz": f2, "pin_dbm": -15,
                "gain_db": -state - 1.25 - 0.01 * corner_index,
-               f"iip3_m{state}_dbm": 30 + state / 10 + corner_index}
+               f"iip3_m{state}_dbm": 30 + state / 10 + corner_index + shift}
     if state:
         figures["trim_code"] = 8
     return figures
@@ -36,7 +37,8 @@ def iip3_figures(state, corner_index):
 
 def p1db_figures(state, corner_index):
     figures = {"state_db": state, "freq_ghz": 1, "gain_db": -state - 1.25,
-               f"ip1db_m{state}_dbm": 10 + state / 100 - corner_index}
+               f"ip1db_m{state}_dbm": 10 + state / 100 - corner_index,
+               f"ip01db_m{state}_dbm": 3 + state / 100 - corner_index}
     if state:
         figures["trim_code"] = 8
     return figures
@@ -49,13 +51,19 @@ def runs(tmp_path):
         for state in states_table.STATES:
             write_run(tmp_path, "iip3", state, corner, iip3_figures(state, index))
             write_run(tmp_path, "p1db", state, corner, p1db_figures(state, index))
+            write_run(tmp_path, "iip3_2g4", state, corner,
+                      iip3_figures(state, index, f1=2.4, f2=2.43, shift=-1.5))
     return tmp_path
 
 
 def table_rows(text, title):
     lines = text.splitlines()
-    start = lines.index(title) + 3
-    return {line[:10].strip(): line[10:].split() for line in lines[start:start + 5]}
+    header = next(number for number in range(lines.index(title), len(lines))
+                  if lines[number].lstrip().startswith("state"))
+    start = header + 1
+    rows = {line[:10].strip(): line[10:].split() for line in lines[start:start + 5]}
+    assert len(rows) == 5, f"no table under {title!r}"
+    return rows
 
 
 def test_every_state_at_every_corner(runs, tmp_path):
@@ -64,15 +72,80 @@ def test_every_state_at_every_corner(runs, tmp_path):
     text = output.read_text()
     assert "commit: abc1234 (clean working tree)" in text
     assert "two tones of -15 dBm at 1.00 and 1.03 GHz" in text
+    assert "two tones of -15 dBm at 2.40 and 2.43 GHz" in text
 
-    iip3 = table_rows(text, "2. Two-tone IIP3 in dBm")
-    assert iip3["through"] == ["30.00", "31.00", "32.00", "33.00"]
-    assert iip3["-18 dB"] == ["31.80", "32.80", "33.80", "34.80"]
+    iip3 = table_rows(text, IIP3_TITLE)
+    assert iip3["through"] == ["30.00", "31.00", "32.00", "33.00", "met"]
+    assert iip3["-18 dB"] == ["31.80", "32.80", "33.80", "34.80", "met"]
     p1db = table_rows(text, "3. Input 1 dB compression point in dBm")
     assert p1db["-24 dB"] == ["10.24", "9.24", "8.24", "7.24"]
-    gain = table_rows(text, "1. Gain at f1 in dB, from the iip3 runs")
+    p01db = table_rows(text, "4. Input 0.1 dB compression point in dBm, from the same sweeps")
+    assert p01db["-24 dB"] == ["3.24", "2.24", "1.24", "0.24"]
+    high = table_rows(text, "5. Two-tone IIP3 in dBm at 2.40 and 2.43 GHz")
+    assert high["-6 dB"] == ["29.10", "30.10", "31.10", "32.10"]
+    gain = table_rows(text, "1. Gain at f1 in dB, from the iip3 runs at 1 GHz")
     assert gain["-6 dB"][0] == "-7.250"
-    assert "All 40 runs gave their figures." in text
+    assert "All 60 runs gave their figures." in text
+
+
+IIP3_TITLE = ("2. Two-tone IIP3 in dBm at 1.00 and 1.03 GHz. The goal column holds each state")
+
+
+@pytest.mark.parametrize("low_corner", ["tt", "slow_hot"])
+def test_goal_is_missed_by_one_corner(runs, tmp_path, low_corner):
+    # one corner 0.01 dB under +28 dBm, at either end of the row, misses the
+    # goal for that state alone; a state exactly at +28 dBm meets it
+    index = states_table.CORNERS.index(low_corner)
+    for state, value in ((24, 27.99), (18, 28.0)):
+        figures = iip3_figures(state, index)
+        figures[f"iip3_m{state}_dbm"] = value
+        run = runs / states_table.run_name("iip3", state, low_corner)
+        for item in sorted(run.rglob("*"), reverse=True):
+            item.unlink() if item.is_file() else item.rmdir()
+        run.rmdir()
+        write_run(runs, "iip3", state, low_corner, figures)
+    output = tmp_path / "out.txt"
+    assert states_table.main(["--runs", str(runs), "--output", str(output)]) == 0
+    iip3 = table_rows(output.read_text(), IIP3_TITLE)
+    assert iip3["-24 dB"][-1] == "missed"
+    assert iip3["-18 dB"][-1] == "met"
+    assert iip3["-12 dB"][-1] == "met"
+
+
+def test_goal_mark_of_a_state_with_a_failed_run():
+    found = {("iip3", 6, corner): {"iip3_m6_dbm": 30.0} for corner in states_table.CORNERS[1:]}
+    assert states_table.goal_mark(found, "iip3", "iip3_m{state}_dbm", 6, 28.0) == "unknown"
+    found["iip3", 6, states_table.CORNERS[2]] = {"iip3_m6_dbm": 20.0}
+    assert states_table.goal_mark(found, "iip3", "iip3_m{state}_dbm", 6, 28.0) == "missed"
+
+
+def test_tones_that_did_not_move_fail_the_run(runs, tmp_path):
+    # a 2.4 GHz run that read back the default 1 GHz tones, and a 1 GHz run
+    # that ran at 2.4 GHz
+    post = runs / "iip3_2g4_m12_slow_cold" / "spec" / "iip3" / "slow_cold_path_12.0" / "post.log"
+    post.write_text(post.read_text().replace("f1_ghz = 2.4", "f1_ghz = 1")
+                    .replace("f2_ghz = 2.43", "f2_ghz = 1.03"))
+    post = runs / "iip3_m6_tt" / "spec" / "iip3" / "tt_path_6.0" / "post.log"
+    post.write_text(post.read_text().replace("f1_ghz = 1\n", "f1_ghz = 2.4\n"))
+    output = tmp_path / "out.txt"
+    assert states_table.main(["--runs", str(runs), "--output", str(output)]) == 1
+    text = output.read_text()
+    assert table_rows(text, "5. Two-tone IIP3 in dBm at 2.40 and 2.43 GHz")["-12 dB"][1] == "failed"
+    assert table_rows(text, IIP3_TITLE)["-6 dB"][0] == "failed"
+    assert "iip3_2g4_m12_slow_cold: ran tones at 1.0 and 1.03 GHz, not 2.40 and 2.43" in text
+    assert "iip3_m6_tt: ran tones at 2.4 and 1.03 GHz, not 1.00 and 1.03" in text
+
+
+def test_missing_compression_point_fails_the_run(runs, tmp_path):
+    post = runs / "p1db_m18_fast_hot" / "spec" / "p1db" / "fast_hot_path_18.0" / "post.log"
+    post.write_text("".join(line + "\n" for line in post.read_text().splitlines()
+                            if not line.startswith("ip01db")))
+    output = tmp_path / "out.txt"
+    assert states_table.main(["--runs", str(runs), "--output", str(output)]) == 1
+    text = output.read_text()
+    assert table_rows(text, "4. Input 0.1 dB compression point in dBm, from the same sweeps"
+                      )["-18 dB"][2] == "failed"
+    assert "p1db_m18_fast_hot: no ip01db_m18_dbm" in text
 
 
 def test_failed_runs_are_marked_failed(runs, tmp_path):
@@ -89,7 +162,7 @@ def test_failed_runs_are_marked_failed(runs, tmp_path):
     output = tmp_path / "states_table.txt"
     assert states_table.main(["--runs", str(runs), "--output", str(output)]) == 1
     text = output.read_text()
-    iip3 = table_rows(text, "2. Two-tone IIP3 in dBm")
+    iip3 = table_rows(text, IIP3_TITLE)
     assert iip3["-6 dB"][2] == "failed"
     assert iip3["-18 dB"][0] == "failed"
     p1db = table_rows(text, "3. Input 1 dB compression point in dBm")
