@@ -339,12 +339,12 @@ class Search:
 
 
 # Input scales are multiples of the widths before the first search (TODAY).
-GRID_M12 = (1.20, 1.40, 1.68)
+GRID_M12 = (1.00, 1.20, 1.40, 1.68)
 GRID_M6 = (0.81, 1.00, 1.15)
 GRID_M18_M24 = (1.00, 1.15, 1.31, 1.45)
 FY_STEPS = (0.01,)
 REFINE_FACTOR = 1.05
-REFINE_PASSES = 2
+REFINE_PASSES = 4
 GRID_AXES = (("input -12 dB", GRID_M12), ("input -6 dB", GRID_M6),
              ("input -18 and -24 dB", GRID_M18_M24))
 
