@@ -212,6 +212,10 @@ def report(figures, label):
     print(f"im3_{label}_dbc = {figures['im3_dbc']:.2f}")
     print(f"iip3_{label}_dbm = {figures['iip3_dbm']:.2f}")
 
+    # same figure under one name in every state, for rows held over states
+    if label == figures["label"]:
+        print(f"iip3_dbm = {figures['iip3_dbm']:.2f}")
+
 
 def main():
     if len(sys.argv) > 3:

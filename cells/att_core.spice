@@ -207,7 +207,7 @@ XRTo3_18_4    to3_18_3  to3_18    VSS rppd w=0.505u l=1.685u b=0 m=8
 XMTo3_18      to3_18    T18_3     VSS       VSS sg13_lv_nmos w=9.36u l=0.13u ng=4
 
 * ---------------------------------------------------------------------------
-* -24 dB branch  f1 0.12, fy 0.1316, strips 1.685 um long
+* -24 dB branch  f1 0.12, fy 0.1416, strips 1.685 um long
 * ---------------------------------------------------------------------------
 
 * series leg, M1 at f1, gate through rhigh to follow the channel at RF
@@ -216,54 +216,55 @@ XM1_24        ma_24     g1_24     mb_24     VSS sg13_lv_nmos w=17.22u l=0.13u ng
 XRG1_24       G24       g1_24     VSS rhigh w=0.5u l=63.32u b=0
 XR1B_24       mb_24     O24       VSS rppd w=3.66u l=1.685u b=0
 
-* shunt leg at I24, every sub-leg at fy so a code keeps the cancellation
-XRSi_24_1     I24       si_24_1   VSS rppd w=4.525u l=1.685u b=0 m=5
-XRSi_24_2     si_24_1   si_24     VSS rppd w=4.525u l=1.685u b=0 m=5
-XMSi_24       si_24     S24       VSS       VSS sg13_lv_nmos w=95.745u l=0.13u ng=39
-XRTi0_24_1    I24       ti0_24_1  VSS rppd w=0.51u l=1.685u b=0
-XRTi0_24_2    ti0_24_1  ti0_24_2  VSS rppd w=0.51u l=1.685u b=0
-XRTi0_24_3    ti0_24_2  ti0_24_3  VSS rppd w=0.51u l=1.685u b=0
-XRTi0_24_4    ti0_24_3  ti0_24    VSS rppd w=0.51u l=1.685u b=0
-XMTi0_24      ti0_24    T24_0     VSS       VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
-XRTi1_24_1    I24       ti1_24_1  VSS rppd w=0.51u l=1.685u b=0 m=2
-XRTi1_24_2    ti1_24_1  ti1_24_2  VSS rppd w=0.51u l=1.685u b=0 m=2
-XRTi1_24_3    ti1_24_2  ti1_24_3  VSS rppd w=0.51u l=1.685u b=0 m=2
-XRTi1_24_4    ti1_24_3  ti1_24    VSS rppd w=0.51u l=1.685u b=0 m=2
-XMTi1_24      ti1_24    T24_1     VSS       VSS sg13_lv_nmos w=2.205u l=0.13u ng=1
-XRTi2_24_1    I24       ti2_24_1  VSS rppd w=0.51u l=1.685u b=0 m=4
-XRTi2_24_2    ti2_24_1  ti2_24_2  VSS rppd w=0.51u l=1.685u b=0 m=4
-XRTi2_24_3    ti2_24_2  ti2_24_3  VSS rppd w=0.51u l=1.685u b=0 m=4
-XRTi2_24_4    ti2_24_3  ti2_24    VSS rppd w=0.51u l=1.685u b=0 m=4
-XMTi2_24      ti2_24    T24_2     VSS       VSS sg13_lv_nmos w=4.41u l=0.13u ng=2
-XRTi3_24_1    I24       ti3_24_1  VSS rppd w=0.51u l=1.685u b=0 m=8
-XRTi3_24_2    ti3_24_1  ti3_24_2  VSS rppd w=0.51u l=1.685u b=0 m=8
-XRTi3_24_3    ti3_24_2  ti3_24_3  VSS rppd w=0.51u l=1.685u b=0 m=8
-XRTi3_24_4    ti3_24_3  ti3_24    VSS rppd w=0.51u l=1.685u b=0 m=8
-XMTi3_24      ti3_24    T24_3     VSS       VSS sg13_lv_nmos w=8.82u l=0.13u ng=4
+* shunt leg at I24, every sub-leg at fy so a code keeps the cancellation.
+* fy is above the Pi's own 0.1316, so the shunt IM3 also cancels the selectors'.
+XRSi_24_1     I24       si_24_1   VSS rppd w=4.58u l=1.685u b=0 m=5
+XRSi_24_2     si_24_1   si_24     VSS rppd w=4.58u l=1.685u b=0 m=5
+XMSi_24       si_24     S24       VSS       VSS sg13_lv_nmos w=89.1u l=0.13u ng=36
+XRTi0_24_1    I24       ti0_24_1  VSS rppd w=0.515u l=1.685u b=0
+XRTi0_24_2    ti0_24_1  ti0_24_2  VSS rppd w=0.515u l=1.685u b=0
+XRTi0_24_3    ti0_24_2  ti0_24_3  VSS rppd w=0.515u l=1.685u b=0
+XRTi0_24_4    ti0_24_3  ti0_24    VSS rppd w=0.515u l=1.685u b=0
+XMTi0_24      ti0_24    T24_0     VSS       VSS sg13_lv_nmos w=1.025u l=0.13u ng=1
+XRTi1_24_1    I24       ti1_24_1  VSS rppd w=0.515u l=1.685u b=0 m=2
+XRTi1_24_2    ti1_24_1  ti1_24_2  VSS rppd w=0.515u l=1.685u b=0 m=2
+XRTi1_24_3    ti1_24_2  ti1_24_3  VSS rppd w=0.515u l=1.685u b=0 m=2
+XRTi1_24_4    ti1_24_3  ti1_24    VSS rppd w=0.515u l=1.685u b=0 m=2
+XMTi1_24      ti1_24    T24_1     VSS       VSS sg13_lv_nmos w=2.05u l=0.13u ng=1
+XRTi2_24_1    I24       ti2_24_1  VSS rppd w=0.515u l=1.685u b=0 m=4
+XRTi2_24_2    ti2_24_1  ti2_24_2  VSS rppd w=0.515u l=1.685u b=0 m=4
+XRTi2_24_3    ti2_24_2  ti2_24_3  VSS rppd w=0.515u l=1.685u b=0 m=4
+XRTi2_24_4    ti2_24_3  ti2_24    VSS rppd w=0.515u l=1.685u b=0 m=4
+XMTi2_24      ti2_24    T24_2     VSS       VSS sg13_lv_nmos w=4.1u l=0.13u ng=2
+XRTi3_24_1    I24       ti3_24_1  VSS rppd w=0.515u l=1.685u b=0 m=8
+XRTi3_24_2    ti3_24_1  ti3_24_2  VSS rppd w=0.515u l=1.685u b=0 m=8
+XRTi3_24_3    ti3_24_2  ti3_24_3  VSS rppd w=0.515u l=1.685u b=0 m=8
+XRTi3_24_4    ti3_24_3  ti3_24    VSS rppd w=0.515u l=1.685u b=0 m=8
+XMTi3_24      ti3_24    T24_3     VSS       VSS sg13_lv_nmos w=8.2u l=0.13u ng=4
 
 * shunt leg at O24, every sub-leg at fy so a code keeps the cancellation
-XRSo_24_1     O24       so_24_1   VSS rppd w=4.525u l=1.685u b=0 m=5
-XRSo_24_2     so_24_1   so_24     VSS rppd w=4.525u l=1.685u b=0 m=5
-XMSo_24       so_24     S24       VSS       VSS sg13_lv_nmos w=95.745u l=0.13u ng=39
-XRTo0_24_1    O24       to0_24_1  VSS rppd w=0.51u l=1.685u b=0
-XRTo0_24_2    to0_24_1  to0_24_2  VSS rppd w=0.51u l=1.685u b=0
-XRTo0_24_3    to0_24_2  to0_24_3  VSS rppd w=0.51u l=1.685u b=0
-XRTo0_24_4    to0_24_3  to0_24    VSS rppd w=0.51u l=1.685u b=0
-XMTo0_24      to0_24    T24_0     VSS       VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
-XRTo1_24_1    O24       to1_24_1  VSS rppd w=0.51u l=1.685u b=0 m=2
-XRTo1_24_2    to1_24_1  to1_24_2  VSS rppd w=0.51u l=1.685u b=0 m=2
-XRTo1_24_3    to1_24_2  to1_24_3  VSS rppd w=0.51u l=1.685u b=0 m=2
-XRTo1_24_4    to1_24_3  to1_24    VSS rppd w=0.51u l=1.685u b=0 m=2
-XMTo1_24      to1_24    T24_1     VSS       VSS sg13_lv_nmos w=2.205u l=0.13u ng=1
-XRTo2_24_1    O24       to2_24_1  VSS rppd w=0.51u l=1.685u b=0 m=4
-XRTo2_24_2    to2_24_1  to2_24_2  VSS rppd w=0.51u l=1.685u b=0 m=4
-XRTo2_24_3    to2_24_2  to2_24_3  VSS rppd w=0.51u l=1.685u b=0 m=4
-XRTo2_24_4    to2_24_3  to2_24    VSS rppd w=0.51u l=1.685u b=0 m=4
-XMTo2_24      to2_24    T24_2     VSS       VSS sg13_lv_nmos w=4.41u l=0.13u ng=2
-XRTo3_24_1    O24       to3_24_1  VSS rppd w=0.51u l=1.685u b=0 m=8
-XRTo3_24_2    to3_24_1  to3_24_2  VSS rppd w=0.51u l=1.685u b=0 m=8
-XRTo3_24_3    to3_24_2  to3_24_3  VSS rppd w=0.51u l=1.685u b=0 m=8
-XRTo3_24_4    to3_24_3  to3_24    VSS rppd w=0.51u l=1.685u b=0 m=8
-XMTo3_24      to3_24    T24_3     VSS       VSS sg13_lv_nmos w=8.82u l=0.13u ng=4
+XRSo_24_1     O24       so_24_1   VSS rppd w=4.58u l=1.685u b=0 m=5
+XRSo_24_2     so_24_1   so_24     VSS rppd w=4.58u l=1.685u b=0 m=5
+XMSo_24       so_24     S24       VSS       VSS sg13_lv_nmos w=89.1u l=0.13u ng=36
+XRTo0_24_1    O24       to0_24_1  VSS rppd w=0.515u l=1.685u b=0
+XRTo0_24_2    to0_24_1  to0_24_2  VSS rppd w=0.515u l=1.685u b=0
+XRTo0_24_3    to0_24_2  to0_24_3  VSS rppd w=0.515u l=1.685u b=0
+XRTo0_24_4    to0_24_3  to0_24    VSS rppd w=0.515u l=1.685u b=0
+XMTo0_24      to0_24    T24_0     VSS       VSS sg13_lv_nmos w=1.025u l=0.13u ng=1
+XRTo1_24_1    O24       to1_24_1  VSS rppd w=0.515u l=1.685u b=0 m=2
+XRTo1_24_2    to1_24_1  to1_24_2  VSS rppd w=0.515u l=1.685u b=0 m=2
+XRTo1_24_3    to1_24_2  to1_24_3  VSS rppd w=0.515u l=1.685u b=0 m=2
+XRTo1_24_4    to1_24_3  to1_24    VSS rppd w=0.515u l=1.685u b=0 m=2
+XMTo1_24      to1_24    T24_1     VSS       VSS sg13_lv_nmos w=2.05u l=0.13u ng=1
+XRTo2_24_1    O24       to2_24_1  VSS rppd w=0.515u l=1.685u b=0 m=4
+XRTo2_24_2    to2_24_1  to2_24_2  VSS rppd w=0.515u l=1.685u b=0 m=4
+XRTo2_24_3    to2_24_2  to2_24_3  VSS rppd w=0.515u l=1.685u b=0 m=4
+XRTo2_24_4    to2_24_3  to2_24    VSS rppd w=0.515u l=1.685u b=0 m=4
+XMTo2_24      to2_24    T24_2     VSS       VSS sg13_lv_nmos w=4.1u l=0.13u ng=2
+XRTo3_24_1    O24       to3_24_1  VSS rppd w=0.515u l=1.685u b=0 m=8
+XRTo3_24_2    to3_24_1  to3_24_2  VSS rppd w=0.515u l=1.685u b=0 m=8
+XRTo3_24_3    to3_24_2  to3_24_3  VSS rppd w=0.515u l=1.685u b=0 m=8
+XRTo3_24_4    to3_24_3  to3_24    VSS rppd w=0.515u l=1.685u b=0 m=8
+XMTo3_24      to3_24    T24_3     VSS       VSS sg13_lv_nmos w=8.2u l=0.13u ng=4
 
 .ends att_core

@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
 * selector_in.spice  Input selector, five series switches on RFIN
 * ---------------------------------------------------------------------------
-* Widths come from the selector search (doc/selector_search.txt). Each
-* path's input and output switches keep the on-resistance sum that nulls
-* its step drift, so the untrimmed steps stay where the branches put them.
-* Every gate rhigh scales as 1/W, so Rg Cg stays 6 ns at tt.
+* Widths come from the selector search over every attenuating state
+* (doc/selector_search_states.txt). Each path's input and output switches
+* keep the on-resistance sum that nulls its step drift, so the untrimmed
+* steps stay where the branches put them. Every gate rhigh scales as 1/W,
+* so Rg Cg stays 6 ns at tt.
 
 .subckt selector_in COM P0 P6 P12 P18 P24 G0 G6 G12 G18 G24 VSS
 
@@ -14,24 +15,24 @@ XM0           COM       gate0        P0        VSS sg13_lv_nmos w=73.65u l=0.13u
 XRG0          G0        gate0        VSS rhigh w=0.5u l=14.73u b=0
 
 * ---- -6 dB path ----
-* narrowed for less off capacitance on RFIN
-XM6           COM       gate6        P6        VSS sg13_lv_nmos w=82.5u l=0.13u ng=33
-XRG6          G6        gate6        VSS rhigh w=0.5u l=13.14u b=0
+* carries the whole input current, so it sets this state's IIP3
+XM6           COM       gate6        P6        VSS sg13_lv_nmos w=112.275u l=0.13u ng=45
+XRG6          G6        gate6        VSS rhigh w=0.5u l=9.63u b=0
 
 * ---- -12 dB path ----
-* carries the whole input current, so it sets IIP3 at the slow corners
-XM12          COM       gate12       P12       VSS sg13_lv_nmos w=148.2u l=0.13u ng=60
-XRG12         G12       gate12       VSS rhigh w=0.5u l=7.27u b=0
+* carries the whole input current, so it sets this state's IIP3
+XM12          COM       gate12       P12       VSS sg13_lv_nmos w=97.305u l=0.13u ng=39
+XRG12         G12       gate12       VSS rhigh w=0.5u l=11.12u b=0
 
 * ---- -18 dB path ----
-* narrowed for less off capacitance on RFIN
-XM18          COM       gate18       P18       VSS sg13_lv_nmos w=65.745u l=0.13u ng=27
-XRG18         G18       gate18       VSS rhigh w=0.5u l=16.51u b=0
+* carries the whole input current, so it sets this state's IIP3
+XM18          COM       gate18       P18       VSS sg13_lv_nmos w=101.68u l=0.13u ng=41
+XRG18         G18       gate18       VSS rhigh w=0.5u l=10.64u b=0
 
 * ---- -24 dB path ----
-* narrowed for less off capacitance on RFIN
-XM24          COM       gate24       P24       VSS sg13_lv_nmos w=61.875u l=0.13u ng=25
-XRG24         G24       gate24       VSS rhigh w=0.5u l=17.55u b=0
+* widest, since the -24 dB state is the least linear at equal width
+XM24          COM       gate24       P24       VSS sg13_lv_nmos w=116.325u l=0.13u ng=47
+XRG24         G24       gate24       VSS rhigh w=0.5u l=9.29u b=0
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

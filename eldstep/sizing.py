@@ -89,10 +89,10 @@ MAX_FINGER = 2.5
 THROUGH_SELECTOR_OHMS = 8.0
 SERIES_FRACTIONS = {6.0: 0.22, 12.0: 0.15, 18.0: 0.12, 24.0: 0.12}
 
-# The -12 dB branch takes the selectors into its cancellation at the shunt
-# fraction that the selector search found best over the corners. The leg
-# totals and the trim unit stay those of the solver.
-SEARCH_SHUNT_FRACTIONS = {12.0: 0.15}
+# The -12 and -24 dB branches take the selectors into their cancellation at
+# the shunt fractions that the selector searches found best over the corners.
+# The leg totals and the trim unit stay those of the solver.
+SEARCH_SHUNT_FRACTIONS = {12.0: 0.15, 24.0: 0.1416}
 LSB_TARGET_DB = 0.098
 
 
@@ -1518,6 +1518,9 @@ TABLE_NOTES = [
     "  The widths and the -12 dB branch's fy come from the model search over five",
     "  corners (make selector-search, doc/selector_search.txt), which raised the",
     "  lowest IIP3 at -12 dB with return loss, through loss and step drift held.",
+    "  The second search (make selector-search-states, doc/selector_search_states.txt)",
+    "  raised the lowest IIP3 over every attenuating state. It set the widths again and",
+    "  the -24 dB branch's fy to 0.1416.",
 ]
 
 

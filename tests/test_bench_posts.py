@@ -341,7 +341,19 @@ def test_iip3_names_figures_by_state(tmp_path, monkeypatch, capsys, path, code, 
     assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
     assert figures[f"iip3_m{path}_dbm"] == pytest.approx(33.0, abs=0.02)
     assert set(figures) - {"state_db", "trim_code"} == {
-        "f1_ghz", "f2_ghz", "pin_dbm", "gain_db", f"im3_m{path}_dbc", f"iip3_m{path}_dbm"}
+        "f1_ghz", "f2_ghz", "pin_dbm", "gain_db", f"im3_m{path}_dbc", f"iip3_m{path}_dbm",
+        "iip3_dbm"}
+
+
+@pytest.mark.parametrize("path, gain_db", [(6, -7.2), (12, -13.2), (18, -19.2), (24, -25.1)])
+def test_iip3_prints_one_name_in_every_state(tmp_path, monkeypatch, capsys, path, gain_db):
+    # IIP3 set by the lower sideband in one run and by the upper in the
+    # next, so a figure taken from the better sideband reads 1 dB high
+    low, high = (26.4, 27.4) if path % 12 else (27.4, 26.4)
+    two_tone_run(tmp_path, path, 1.0e9, 1.03e9, -15.0, gain_db, low, high)
+    figures = run_iip3_post(tmp_path, monkeypatch, capsys)
+    assert figures["iip3_dbm"] == pytest.approx(26.4, abs=0.02)
+    assert figures["iip3_dbm"] == figures[f"iip3_m{path}_dbm"]
 
 
 def test_iip3_state_must_match_the_gain(tmp_path):
@@ -395,6 +407,7 @@ def test_iip3_floor_record_keeps_its_label(tmp_path, monkeypatch, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["iip3_floor_dbm"] == pytest.approx(60.0, abs=0.02)
     assert figures["state_db"] == 12
+    assert "iip3_dbm" not in figures
 
 
 # Gain of the sweep: flat up to +3 dBm, then 0.12 dB of compression a dB,

@@ -22,6 +22,11 @@ switch carries the whole input current, so its own IM3 should rise.
 
 ## Fix
 
-None adopted yet. The states table in doc/states_table.txt and section 6 of
-the datasheet give every state's figure. A later search should maximise the
-minimum IIP3 over every state, not the -12 dB state alone.
+A second search ranked designs by the lowest IIP3 over the -6, -12, -18 and
+-24 dB states at five corners (make selector-search-states,
+doc/selector_search_states.txt). It widened the input switches of the -6,
+-18 and -24 dB paths, narrowed that of the -12 dB path, and took the -24 dB
+branch's fy from 0.1316 to 0.1416, so that its shunt switches also cancel
+part of the selectors' IM3. The transistor figures are in section 9 of the
+selector search document, and a row of the project's own now holds every
+attenuating state at slow_hot to +26 dBm.
