@@ -17,29 +17,29 @@ XSELO RFOUT P0 Q6 Q12 Q18 Q24 G0 G6 G12 G18 G24 VSS selector_out
 * TopMetal1 2 um wide, 0.0861 fF/um over the substrate (5.649 aF/um2 x 2 um
 * plus 2 x 37.383 aF/um of edge). Port positions are read from the labels
 * of the drawn core (make layout), measured from the lower left corner of
-* its 124.1 x 119.6 um outline. The I ports lie on its left edge at y = 29.4,
-* 59.0, 88.9 and 118.8 um, and the straps of the O ports end at x = 123.9,
-* 116.7, 124.1 and 123.9 um at the same heights. Each selector sits 10 um
-* beside the core, centred at y = 74.1 um between the lowest and highest
+* its 124.6 x 119.5 um outline. The I ports lie on its left edge at y = 29.4,
+* 59.0, 89.0 and 118.7 um, and the straps of the O ports end at x = 123.9,
+* 116.7, 124.1 and 124.6 um at the same heights. Each selector sits 10 um
+* beside the core, centred at y = 74.0 um between the lowest and highest
 * port, and each wire runs across the gap and then along the core.
-* 10 + 44.7 um = 54.7 um
+* 10 + 44.6 um = 54.6 um
 Cest_p6  P6  VSS 4.7f
 * 10 + 15.1 um = 25.1 um
 Cest_p12 P12 VSS 2.2f
-* 10 + 14.8 um = 24.8 um
+* 10 + 14.9 um = 24.9 um
 Cest_p18 P18 VSS 2.1f
-* 10 + 44.7 um = 54.7 um
+* 10 + 44.6 um = 54.6 um
 Cest_p24 P24 VSS 4.7f
-* 10.2 + 44.7 um = 54.9 um
-Cest_q6  Q6  VSS 4.7f
-* 17.4 + 15.1 um = 32.5 um
+* 10.7 + 44.6 um = 55.3 um
+Cest_q6  Q6  VSS 4.8f
+* 17.9 + 15.1 um = 33.0 um
 Cest_q12 Q12 VSS 2.8f
-* 10.0 + 14.8 um = 24.8 um
-Cest_q18 Q18 VSS 2.1f
-* 10.2 + 44.7 um = 54.9 um
+* 10.5 + 14.9 um = 25.4 um
+Cest_q18 Q18 VSS 2.2f
+* 10.0 + 44.6 um = 54.6 um
 Cest_q24 Q24 VSS 4.7f
-* through wire from selector to selector past the core, 10 + 124.1 + 10 um = 144.1 um
-Cest_p0  P0  VSS 12.4f
+* through wire from selector to selector past the core, 10 + 124.6 + 10 um = 144.6 um
+Cest_p0  P0  VSS 12.5f
 
 * ---- Pi branches with trim banks ----
 * The shunt legs return on VSSI (input side) and VSSO (output side), which
