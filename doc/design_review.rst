@@ -467,3 +467,58 @@ row of the variant that covers it.
      - minor
      - The variant joins CI only when both configurations fit, and its mismatch samples run as a make target. CI took 16.8 minutes with the Pi alone in the run of commit c252de4 (doc/cpu_time.rst).
      - doc/cpu_time.rst, sections 2 and 3: about 133 core-minutes for the variant's benches (make variant-t run of commit 520d46b), so it stays outside CI.
+
+8. Review of the selectors for every state, the input rating and the returns
+============================================================================
+
+The fourth round of review ran the landed design at slow_hot (findings 26
+and 27) and read the plan for the macro drawn whole (findings 28 to 31).
+Finding 32 changed the plan's own budget for the drawn selector when its row
+was locked. The findings and the fixes taken are listed below. Figures named
+"CI run" come from the run that closed this work (section 6 of the datasheet
+names it), with att_core extracted and the selectors and buffers schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - The first selector search narrowed the -6, -18 and -24 dB input switches, each of which carries the whole input current when its state is on. At slow_hot those states gave +27.18, +25.00 and +23.89 dBm against +31.16 dBm at -12 dB, and no row ran outside -12 dB.
+     - serious
+     - A second search maximised the lowest IIP3 over the four attenuating states at five corners with the first search's constraints, and the -24 dB branch takes fy 0.1416 so that its shunt switches cancel part of its selectors' IM3 (doc/selector_search.rst, sections 9 and 10). The -12 dB state gives up about 2 dB, because on the grid every design that keeps it near +31 dBm leaves another state at +27.1 dBm or less with the return loss at its floor.
+     - Row iip3_every_state_slow_hot, at least +26 dBm in the -6, -12, -18 and -24 dB states at slow_hot, lowest +28.45 dBm in the -24 dB state on the transistors (doc/selector_search.rst, section 10). make states gives every state at every corner (doc/states_table.txt). The -12 dB goal of +31 dBm is missed at slow_hot and stands in signoff/pending.
+   * - 27
+     - At +10 dBm and slow_hot the through state was 1.53 dB compressed and the -12 dB step read 0.70 dB off, while the datasheet let every row hold up to +10 dBm.
+     - serious
+     - +10 dBm stays the absolute maximum rating. The p1db bench prints P0.1dB beside P1dB from the same sweep, and the datasheet gives a maximum operating input of +4 dBm, at or below the lowest P0.1dB over the states at slow_hot (+4.23 dBm, through state).
+     - Row operating_input_through, the through state's P0.1dB at slow_hot at least +4 dBm. Every state's P0.1dB at every corner in doc/states_table.txt.
+   * - 28
+     - With every shunt return on one VSS pin, 0.5 nH of common ground moved the -24 dB step by 0.95 dB at 1 GHz, beyond the trim range.
+     - serious
+     - The shunt and trim switch sources of the input legs and the input bleed return on VSSI, the output side on VSSO, and bodies, resistor substrates, selectors and buffers stay on VSS. In the drawing the returns touch only n+ sources and metal, and the body taps sit on their own VSS metal, so the extraction keeps the three nets apart (notes/split-returns-substrate.md).
+     - LVS of signoff/eldstep_core.toml with VSSI, VSSO and VSS apart, and make vss-return (4 VSSI, 4 VSSO and 8 VSS tap nets, no shared metal). Row ground_step_24 on the ground bench at tt with 0.5 nH on each pin and 50 pH common: 0.045 dB against 0.2 dB at 1 GHz. At 2.5 GHz the same model moves the step 0.44 dB, and the pins' own inductance sets most of it, so the datasheet limits each pin rather than the common path (doc/ground_sweep.txt, notes/ground-step-2g5.md).
+   * - 29
+     - A step comparison of the capacitance-only and RC netlists fails on a correct ground star, because the through wire alone lowers the through state by 0.107 dB.
+     - minor
+     - With the returns on separate nets, shared return metal fails LVS. layout/att_core.py prints each RF wire's and each return's resistance from its squares and the kit's sheet resistances, and fails above 1 ohm in a return.
+     - make layout in every CI build: returns 0.234 to 0.330 ohm, RF wires 0.345 to 0.451 ohm in att_core. make rc-check on the drawn macro stays in signoff/pending (rc_check).
+   * - 30
+     - CI took 117 CPU-minutes, about 58 minutes on 2 cores, before the every-state row, the ground bench and the drawn macro were added.
+     - minor
+     - CI is held to 30 minutes on 8 cores and 150 CPU-minutes. Only the slow_hot row of every state joins CI, and make states runs every state at every corner outside it.
+     - doc/cpu_time.rst, timed bench by bench from the CI run.
+   * - 31
+     - The search held return loss at its 11.0 dB floor, and the drawn wires come after it.
+     - minor
+     - The top level's estimated wire loads stay in the search netlist, and were read again from the redrawn core (notes/core-outline-height.md). The drawn loads are held within 20 % of these estimates when the top level is drawn.
+     - Row return_loss at slow_hot, 11.085 dB on the adopted design. The check of the drawn loads comes with the drawn top level (macro_drawn in signoff/pending).
+   * - 32
+     - The search narrowed the input through switch to 73.65 um, which gives 1.06 dB from COM to P0 at 2.5 GHz at slow_hot, and a 1.1 dB row would stop the drawing rather than guard the macro.
+     - minor
+     - The locked row is at most 1.2 dB for each selector, and the macro's own return-loss and through-loss rows guard the rest.
+     - Locked rows selector_in_il and selector_out_il, not built yet, in signoff/pending until the selectors are drawn.
