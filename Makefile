@@ -186,7 +186,7 @@ selector-search: all
 	    --output doc/selector_search.txt
 
 # ---- selector widths and fractions for IIP3 in every state ----
-# Outside CI, about 25 minutes on one core. The model is moved onto the
+# Outside CI, about 20 minutes on one core. The model is moved onto the
 # extracted macro of the design before the search, state by state and
 # corner by corner, from the figures written in the script.
 selector-search-states: all

@@ -12,7 +12,9 @@ The first limits IIP3 at the slow corners, the second at the fast corners.
 
 The selectors were therefore resized by a search with the model, over every
 path's input and output switch and the -12 dB branch's shunt fraction fy, and
-the result was confirmed on the transistors with att_core extracted. Each
+the result was confirmed on the transistors with att_core extracted. Sections
+1 to 8 record that first search. A second search over every attenuating state
+(section 9) replaced its widths. Each
 selector now has its own cell (cells/selector_in.spice and
 cells/selector_out.spice). The -12 dB branch takes the selectors into its
 cancellation sum at fy 0.15 instead of its own 0.132, and its series fraction
@@ -482,3 +484,371 @@ every corner, mostly from its shorter port wires (notes/att-core-area.md).
 Settling is 70.63 ns at slow_cold and the trimmed step error at most
 0.0532 dB over the trim grid. fast_hot_low is not a locked corner, and it
 was not rerun on the redrawn core.
+
+9. Search over every attenuating state
+======================================
+
+The first search ranked designs by the -12 dB state alone and narrowed the
+input switches of the -6, -18 and -24 dB paths, although each of them
+carries the whole input current when its state is on. At slow_hot those
+states fell to +27.18, +25.00 and +23.89 dBm (doc/states_table.txt of commit
+c873686). The second search ranks designs by the lowest IIP3 over the four
+attenuating states at tt, slow_cold, fast_hot, slow_hot and fast_hot_low.
+The through state is left as it is, because its two through switches set
+its IIP3 and widening them costs return loss at slow_hot.
+
+9.1 Method
+----------
+
+The search (benches/selector_search_states.py, ``make
+selector-search-states``) keeps the constraints of section 3, the top
+level's estimated wire loads, each path's on-resistance sum and every gate
+rhigh at 1/W. Every branch may raise its fy, so that its shunt switches also
+cancel part of its selectors' IM3, with its leg totals and trim unit kept.
+The model is moved onto the extracted macro by one offset for each state and
+corner. The IIP3 offsets come from the states table of commit c873686 at the
+locked corners and from four crossings runs at fast_hot_low, and those of
+return loss and through loss from the sparam bench at commit 9bbc503. The
+offsets lie between -0.17 and -1.21 dB for IIP3, +0.24 and +0.30 dB for
+return loss and -0.005 and -0.016 dB for through loss. The fast_hot_low runs
+were made with
+
+    signoff sim crossings/eldstep_crossings.toml iip3 --corner fast_hot_low
+        --at path=N --samples 0 -j 1 --out build/search/fhl_today_mN
+
+and gave +29.70, +33.41, +28.23 and +27.51 dBm at -6, -12, -18 and -24 dB.
+
+The grid and the later steps are listed below. Input widths are multiples
+of those before the first search, and each output switch keeps its path's
+on-resistance sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Values
+   * - input -12 dB switch
+     - 1.00, 1.20, 1.40, 1.68
+   * - input -6 dB switch
+     - 0.81, 1.00, 1.15
+   * - input -18 and -24 dB switches, together
+     - 1.00, 1.15, 1.31, 1.45
+   * - fy of each branch in turn, at the best grid point
+     - +0.01
+   * - refinement, one input switch at a time
+     - steps of 5 %, four passes
+
+Every trial is in doc/selector_search_states.txt, written by the script at
+commit 655dd4d on that commit's extraction and committed in 07ffa8f. The run
+reused the sweeps and the cached evaluations of a first run with a smaller
+grid (no input -12 dB scale of 1.00) and two refinement passes, whose best
+design was within 0.4 dB of the final one. It evaluated 80 designs, 24 of
+them new, in 637 s of CPU time. A clean run evaluates each design in about
+15 s.
+
+9.2 Trials
+----------
+
+The named trials and the best design are compared below. Figures are
+predicted (model plus offset), the lowest over the five corners, in dBm, and
+return loss is that of slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - -6 dB
+     - -12 dB
+     - -18 dB
+     - -24 dB
+     - Return loss (dB)
+     - Constraints
+   * - before the search
+     - 27.18
+     - 31.16
+     - 25.00
+     - 23.89
+     - 11.23
+     - met
+   * - -18 and -24 dB widths exchanged
+     - 27.09
+     - 30.79
+     - 29.26
+     - 27.82
+     - 11.00
+     - return loss more than 0.2 dB below before, at every corner
+   * - best grid point (1.00, 1.00, 1.45)
+     - 28.58
+     - 28.53
+     - 29.89
+     - 28.42
+     - 11.11
+     - met
+   * - best design
+     - 28.97
+     - 28.96
+     - 29.00
+     - 29.10
+     - 11.08
+     - met
+
+The exchange trial had been run on the transistors before the search, with
+the selectors schematic and att_core extracted at trim code 8. It gave
++28.96 and +27.34 dBm at -18 and -24 dB, +30.83 dBm at -12 dB and 11.01 dB of
+return loss at slow_hot, where the search predicts 29.26, 27.82, 30.79 and
+11.00. It adds capacitance on RFIN and takes none away, so it spends the
+return-loss allowance (notes/selector-search-exchange-return-loss.md).
+
+The grid shows the trade. The -12 dB state keeps about 1 dB more IIP3 than
+the others at any input width above 1.1 times its original, because its
+branch cancels part of its selectors' IM3 at fy 0.15. Its input switch was
+therefore narrowed to 1.10 times, and its width went to the other paths. The
+fy trials raised the -6, -12 and -18 dB states by 0.2 to 0.4 dB each, which
+did not lift the lowest state, and the -24 dB state by 0.45 dB, which did.
+The -24 dB branch takes fy 0.1416 (from 0.1316), which the model gives as a
+0.078 dB shift of its untrimmed step at tt.
+
+The best design is listed below. Widths are drawn widths in 2.5 um fingers,
+and the rhigh strips are 0.5 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Input W (um)
+     - Input rhigh L (um)
+     - Output W (um)
+     - Output rhigh L (um)
+     - Input W before (um)
+   * - through
+     - 73.65
+     - 14.73
+     - 90.835
+     - 11.92
+     - 73.65
+   * - -6 dB
+     - 112.275
+     - 9.63
+     - 93.29
+     - 11.61
+     - 82.5
+   * - -12 dB
+     - 97.305
+     - 11.12
+     - 80.685
+     - 13.43
+     - 148.2
+   * - -18 dB
+     - 101.68
+     - 10.64
+     - 67.62
+     - 16.05
+     - 65.745
+   * - -24 dB
+     - 116.325
+     - 9.29
+     - 56.925
+     - 19.08
+     - 61.875
+
+The -24 dB branch at fy 0.1416 has the sizes below, from the width solver
+(``make sizing``, doc/sizing_table.txt). Its leg totals, trim unit, M1, R1
+strips, strip counts and strip length are unchanged, so the drawing keeps
+its arrangement. The redrawn att_core measures 124.6 x 119.5 um
+(14,890 um2), DRC and LVS clean (``signoff run signoff/eldstep_core.toml
+--only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, each shunt leg
+     - fy 0.1316 (before)
+     - fy 0.1416
+   * - main switch W (um)
+     - 95.745
+     - 89.1
+   * - trim switch 0 to 3 W (um)
+     - 1.1, 2.205, 4.41, 8.82
+     - 1.025, 2.05, 4.1, 8.2
+   * - main leg strips (w, m, in series)
+     - 4.525 um, 5, 2
+     - 4.58 um, 5, 2
+   * - trim unit strips (w, in series)
+     - 0.51 um, 4
+     - 0.515 um, 4
+
+10. Transistor figures of the every-state design
+================================================
+
+The best design was adopted in commit 0e928da and run on the transistors
+with att_core drawn and extracted by ``make all`` and the selectors and
+buffers schematic. The commands were
+
+    signoff sim signoff/eldstep.toml B --corner C --samples 0 -j 1
+        --out build/search/confirm/B_C
+    signoff sim crossings/eldstep_crossings.toml B --corner fast_hot_low
+        [--at path=N] --samples 0 -j 1 --out build/search/confirm/B_fast_hot_low
+    signoff sim signoff/eldstep.toml iip3 --corner slow_hot --samples 0 -j 3
+        --out build/search/row
+
+with B function and sparam at every corner, trim at tt, settle at slow_cold
+and slow_hot, and iip3, sparam and function at fast_hot_low. They ran on the
+tree of commit 0e928da before it was committed. The IIP3 at tt, slow_cold
+and fast_hot come from ``make states`` at commit 0e928da (section 11). The
+IIP3 figures are given below in dBm, with those before the search in
+brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -6 dB
+     - -12 dB
+     - -18 dB
+     - -24 dB
+   * - tt
+     - +33.29 (+32.24)
+     - +33.84 (+34.87)
+     - +33.37 (+30.23)
+     - +32.65 (+28.87)
+   * - slow_cold
+     - +30.58 (+28.53)
+     - +30.76 (+33.16)
+     - +29.82 (+26.06)
+     - +28.76 (+24.69)
+   * - fast_hot
+     - +31.98 (+31.54)
+     - +32.68 (+34.01)
+     - +32.92 (+31.13)
+     - +33.63 (+30.90)
+   * - slow_hot
+     - +28.94 (+27.18)
+     - +29.20 (+31.16)
+     - +28.70 (+25.00)
+     - +28.45 (+23.89)
+   * - fast_hot_low
+     - +30.82 (+29.70)
+     - +31.33 (+33.41)
+     - +31.11 (+28.23)
+     - +31.47 (+27.51)
+
+The other figures are given below against their constraints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Return loss (dB)
+     - Before (dB)
+     - Through loss at 2.5 GHz (dB)
+     - Largest untrimmed step deviation (dB)
+     - Settling (ns)
+   * - tt
+     - 11.932
+     - 12.033
+     - 1.626
+     - 0.0123
+     - 
+   * - slow_cold
+     - 11.558
+     - 11.682
+     - 1.824
+     - 0.1015
+     - 70.69
+   * - fast_hot
+     - 12.043
+     - 12.146
+     - 1.669
+     - 0.1140
+     - 
+   * - slow_hot
+     - 11.086
+     - 11.235
+     - 2.107
+     - 0.1239
+     - 62.37
+   * - fast_hot_low
+     - 11.640
+     - 11.772
+     - 1.962
+     - 0.1125
+     - 
+
+Every constraint is met. Return loss falls by 0.10 to 0.15 dB and stays
+above 11.0 dB at slow_hot, through loss falls by up to 0.013 dB, and
+settling stays within 0.1 ns of its earlier figure at slow_cold (70.63 ns).
+The function bench at tt gave untrimmed steps of -6.006, -11.988, -17.996
+and -23.990 dB. The gain of the iip3 runs of
+``make states`` gives steps at tt of 6.005, 11.987, 17.995 and 23.989 dB
+against 6.005, 11.982, 17.994 and 23.989 dB before, within 0.005 dB, so the
+0.078 dB that the model gave for the -24 dB branch's fy did not appear. The trim bench at tt
+chose code 8 in every branch and left a largest trimmed error of 0.0453 dB
+over -40 to 85 C and 1.08 to 1.32 V, so the step drift over supply and
+temperature stays inside the 0.15 dB budget.
+
+The row of the project's own (iip3_every_state_slow_hot) holds every
+attenuating state at slow_hot to +26 dBm. Its run above printed
+``met on the schematic: 28.45 dBm (at least 26) at slow_hot path=24`` in
+spec/table.md, where "schematic" names the selectors and buffers and the
+core is extracted. The -12 dB goal of +31 dBm is now missed at slow_hot
+(+29.20 dBm) and stays printed as a stretch row, listed in signoff/pending.
+
+The prediction is compared with the transistors below (dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -6 dB
+     - -12 dB
+     - -18 dB
+     - -24 dB
+   * - tt
+     - -0.14
+     - +0.43
+     - +0.12
+     - +0.43
+   * - slow_cold
+     - +0.12
+     - -0.01
+     - +0.46
+     - +0.90
+   * - fast_hot
+     - -0.05
+     - +0.45
+     - +0.04
+     - -0.01
+   * - slow_hot
+     - +0.03
+     - +0.16
+     - +0.30
+     - +0.65
+   * - fast_hot_low
+     - +0.06
+     - +0.45
+     - +0.39
+     - +0.60
+
+Each entry is the prediction less the transistors. The return loss and
+through loss agree within 0.01 dB at every corner (11.08 against 11.086 dB
+and 2.105 against 2.107 dB at slow_hot). The -24 dB state reads 0.4 to 0.9 dB high
+at every corner but fast_hot. Its cause was not separated. The fy change of
+its branch, which the model makes by scaling the drawn switches and strips
+rather than by a new drawing, is one candidate.
+
+11. States table and goal
+=========================
+
+``make states`` at commit 0e928da (STATES_J=3) wrote doc/states_table.txt,
+which gives every state's gain, IIP3 at 1 GHz, P1dB, P0.1dB and IIP3 with
+tones at 2.40 and 2.43 GHz at the four locked corners. It took 1508 s (25 minutes)
+of wall time and 4470 s (75 minutes) of CPU time. The times are those of ``/usr/bin/time make
+states STATES_J=3``, with three runs at a time.
+
+The goal of +28 dBm is met in every attenuating state at every locked
+corner, the lowest being +28.45 dBm at -24 dB at slow_hot. The through state
+misses it at slow_cold (+27.26 dBm) and slow_hot (+25.74 dBm). Its two
+through switches set its IIP3, and the search left them as they were. With
+tones at 2.40 and 2.43 GHz every state reads 0.7 to 3.2 dB lower than at
+1 GHz, and the attenuating states lie between +26.53 and +30.71 dBm. The
+lowest P0.1dB at slow_hot is +4.17 dBm, in the through state.
