@@ -786,6 +786,13 @@ chose code 8 in every branch and left a largest trimmed error of 0.0453 dB
 over -40 to 85 C and 1.08 to 1.32 V, so the step drift over supply and
 temperature stays inside the 0.15 dB budget.
 
+The planted fault of the selectors (tests/faults/selector_rhigh_long.patch)
+was regenerated against the new cells at commit 89bffa3. Applied to a copy of
+that commit, the settle bench at slow_cold gave 202.93 ns against the 100 ns
+of the settling row, so the fault is still caught. The copy was run with
+``signoff sim signoff/eldstep.toml settle --corner slow_cold --samples 0 -j 1``
+and not through ``signoff run``.
+
 The row of the project's own (iip3_every_state_slow_hot) holds every
 attenuating state at slow_hot to +26 dBm. Its run above printed
 ``met on the schematic: 28.45 dBm (at least 26) at slow_hot path=24`` in
