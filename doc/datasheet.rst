@@ -59,7 +59,9 @@ Magic extraction with every capacitor kept.
 -------
 
 The macro's pins are listed in the table below. The decoder's pins are
-digital and run on the same 1.2 V supply.
+digital and run on the same 1.2 V supply. VSSI, VSSO and VSS are separate
+nets inside the macro and must reach the board's ground on separate paths
+(section 8).
 
 ============== ========= =====================================================
 Pin            Direction Function
@@ -67,7 +69,9 @@ Pin            Direction Function
 RFIN           analog    RF input, 50 ohm, at 0 V DC
 RFOUT          analog    RF output, 50 ohm, at 0 V DC
 VDD            supply    1.2 V for the gate buffers and the decoder
-VSS            supply    ground of the switches, resistor bodies and substrate
+VSS            supply    ground of the buffers, selectors, bodies and substrate
+VSSI           supply    return of the input-side shunt legs and input bleed
+VSSO           supply    return of the output-side shunt legs and output bleed
 clk            input     50 MHz clock of the decoder
 rst_n          input     asynchronous reset, active low, to -24 dB
 code[2:0]      input     attenuation code, synchronous to clk
@@ -80,7 +84,9 @@ trim24[3:0]    input     trim code of the -24 dB branch, static
 3. Operating conditions
 -----------------------
 
-Every row of section 6 holds over the conditions below.
+Every row of section 6 holds over the conditions below, with VSSI, VSSO
+and VSS on an ideal ground except in the row ground_step_24, which applies
+the package ground model of section 8.
 
 ======================== ================== ====================================
 Parameter                Range              Note
@@ -90,7 +96,7 @@ Temperature              -40 to 85 C        junction
 Process                  tt, ss, ff         with the matching resistor corners
 Source and load          50 ohm             100 fF of pad capacitance each side
 Frequency                0.4 to 2.5 GHz     return loss band
-Input power              up to +10 dBm      see the rating below
+Input power              up to +4 dBm       maximum operating input
 Clock                    50 MHz             decoder only
 ======================== ================== ====================================
 
@@ -99,10 +105,18 @@ slow passives at 85 C and 1.08 V, where every switch has its highest
 on-resistance. It is the sign-off corner slow_hot, beside tt, slow_cold (ss,
 -40 C, 1.08 V) and fast_hot (ff, 85 C, 1.32 V).
 
-The absolute maximum rating is given in the table below. The metal and the
-vias of att_core are sized for the RMS current at this rating against the
-limits of the process specification, and every rppd strip stays within its
-own current rating.
+The maximum operating input of +4 dBm lies at or below the input 0.1 dB
+compression point of every state at every corner. The through state
+compresses first, with +4.23 dBm at slow_hot, and the row
+operating_input_through holds it there. Above +4 dBm the rows of section 6
+are not guaranteed. The through state's P1dB at slow_hot is +8.71 dBm, so
+at +10 dBm it is more than 1 dB compressed and the steps, which are measured
+against it, move by several tenths of a dB.
+
+The absolute maximum rating is given in the table below. It is a survival
+rating, not an operating condition. The metal and the vias of att_core are
+sized for the RMS current at this rating against the limits of the process
+specification, and every rppd strip stays within its own current rating.
 
 ======================== ================== ====================================
 Parameter                Absolute maximum   Note
@@ -586,6 +600,44 @@ and 15 (section 5 of doc/curve_table.txt). The 16 steps agree within
 The RF ports sit at 0 V DC, so the parts on either side must be AC-coupled. A
 bleed of about 10 kohm at each port holds it at ground after a large signal
 has forward-biased the drain junctions of the selectors.
+
+The shunt legs of the active branch return their current through VSSI
+(input side) and VSSO (output side). An inductance shared by the two returns
+couples the branch's input and output and moves its step, which the trim at
+1 GHz cannot follow over frequency. VSSI, VSSO and VSS are therefore separate
+nets in the macro, and the level above must bring each to ground on its own
+path. The row ground_step_24 applies the package ground model below, with
+the RF ports and their pads on the board's ground, and holds the -24 dB step
+at 1 GHz within 0.2 dB of its value on ideal grounds.
+
+========================== ===========================================
+Ground model               Value
+========================== ===========================================
+VSSI, VSSO, VSS each       0.5 nH to a common node
+common node to ground      50 pH
+========================== ===========================================
+
+The table below gives the error of the -24 dB step against ideal grounds at
+tt and trim code 8, from ``make ground-sweep`` on the extracted core with the
+selectors schematic (doc/ground_sweep.txt, run at commit 8736a63).
+
+==================================================== ========= ===========
+Ground                                               1 GHz     2.5 GHz
+==================================================== ========= ===========
+0.5 nH on each pin, 50 pH common (ground model)      -0.047 dB -0.450 dB
+0.5 nH on each pin, no common inductance             -0.061 dB -0.644 dB
+0.15 nH on each pin, no common inductance            -0.010 dB -0.078 dB
+one common path of 0.5 nH, pins at 0 nH              -0.621 dB -3.597 dB
+==================================================== ========= ===========
+
+With 0.5 nH on each pin the step misses 0.1 dB at 2.5 GHz for every common
+inductance from 0 to 0.5 nH, because the pins' own inductance in series with
+the shunt legs sets most of the error. The step stays within 0.1 dB at
+2.5 GHz with at most 0.174 nH on each pin and no common inductance, and with
+0.15 nH on each pin the largest common inductance is 0.021 nH. At 1 GHz the
+0.2 dB of the row holds up to 0.208 nH of common inductance with 0.5 nH on
+each pin. The ground paths are best kept short and apart, for example with
+several bond wires or down-bonds for VSSI and VSSO each.
 
 VDD feeds the 25 gate buffers and the decoder. With a static code the macro
 draws no current but leakage. A code change charges the gates of the old and

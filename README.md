@@ -44,15 +44,26 @@ port holds them there after a large signal.
 
 att_core is drawn by layout/att_core.py from the kit's PCells (`make layout`)
 and passes the kit's DRC deck and LVS in signoff/eldstep_core.toml. Its
-drawing is 124.1 by 119.6 um, with att_core.area_um2 = 14846 and
-att_core.wiring_fF = 1820 (CI run of commit 4490d82, extracted). The strips of each
+drawing is 124.6 by 119.5 um, with att_core.area_um2 = 14890 and
+att_core.wiring_fF = WIRING_FF (CI run of commit CI_COMMIT, extracted). The strips of each
 leg are folded into a two-dimensional array, the inner nodes of each chain
 are joined by short Metal1 links between neighbouring strip heads, and the
 trim sub-legs share their leg's array in a common-centroid order with a dummy
 at each row end. The metal and vias carry the RMS current at the +10 dBm
 absolute maximum input rating (14 mA at a port) within the limits of the
 process specification, and every rppd strip stays within its own rating.
-Each shunt leg returns to its own VSS pin. The earlier drawing, with a full
+The shunt and trim switches of the input-side legs return on VSSI and those
+of the output side on VSSO, each leg on its own strap, while the switch
+bodies and the resistor substrates sit on VSS. A return touches only n+
+sources and metal, and the body taps have their own VSS metal, so the
+extraction keeps the three grounds apart and LVS would fail if a tap joined
+them (notes/split-returns-substrate.md, `make vss-return`). The drawing
+script prints the resistance of every return and RF wire from its squares
+and the kit's sheet resistances: the returns are 0.23 to 0.33 ohm and the RF
+wires 0.35 to 0.45 ohm. The level above must ground VSSI, VSSO and VSS on
+separate paths, and the ground bench holds the -24 dB step with a package
+model of 0.5 nH on each pin (section 8 of doc/datasheet.rst gives the
+inductance that the steps allow). The earlier drawing, with a full
 Metal2 track for every inner node, covered 109,969 um2; notes/att-core-area.md
 gives the attempts and the figures of both drawings at four corners. The
 cancellation paper (Cheng et al., section V) reports 50 by 30 um for its
@@ -66,17 +77,24 @@ The picture is doc/att_core_layout.png, rendered by `make layout-png`.
 
 ## Selectors
 
-At -12 dB the macro's IM3 comes mostly from the selectors, the input
-selector's on switch at the slow corners and the off switches of the other
-paths at the fast corners. The input and output selectors were resized by a
-search with the model over every path's two switches and the -12 dB branch's
-shunt fraction, with the Pi branch taking the selectors into its cancellation
-(doc/selector_search.rst, `make selector-search`). Each path keeps the sum of
-its two on-resistances, so the untrimmed steps stay, and every gate rhigh
-scales as 1/W, so the gate time constant stays. The -12 dB input switch is
-1.68 times its former width, and the off paths' input switches are narrower,
-with their output switches wider. The two selectors are therefore separate
-cells, cells/selector_in.spice and cells/selector_out.spice.
+The macro's IM3 comes mostly from the selectors: the input switch of the
+active path carries the whole input current, and the off switches of the other
+paths hang their nonlinear capacitance on RFIN. The input and output selectors
+are sized by a search with the model over every path's two switches and the
+branches' shunt fractions, whose objective is the lowest IIP3 over the -6,
+-12, -18 and -24 dB states at five corners (doc/selector_search.rst, sections
+9 to 11, `make selector-search-states`). The -12 and -24 dB branches take
+their selectors into their cancellation, at fy 0.15 and 0.1416. Each path
+keeps the sum of its two on-resistances, so the untrimmed steps stay, and
+every gate rhigh scales as 1/W, so the gate time constant stays. The
+attenuating paths' input switches are 97 to 116 um wide and their output
+switches 57 to 93 um, so the two selectors are separate cells,
+cells/selector_in.spice and cells/selector_out.spice. An earlier search for
+the -12 dB state alone reached +31.16 dBm there at slow_hot but left the -24
+dB state at +23.89 dBm. The present widths hold every attenuating state at
++28.45 dBm or more at slow_hot, and the -12 dB state gives up about 2 dB,
+because the return loss at slow_hot leaves one budget of capacitance on RFIN
+to share between the paths (notes/selector-search-m12-goal.md).
 
 ## T variant
 
@@ -222,11 +240,14 @@ and the tests run as CI runs them with
 One bench at one corner runs with `make bench BENCH=iip3 CORNER=tt`. The
 IM3 floor of the two-tone bench is `make floor`, and the width solver's table
 is regenerated with `make sizing`. Outside CI, `make crossings` runs every
-bench at the crossings of the ranges, `make states` runs IIP3 and P1dB of
-every state at every corner, `make selector-search` repeats the selector
-search with the model, `make fault-model` runs the model bench with the M1
-fault, `make flow` takes the decoder through the OpenROAD flow alone, and
-`make vss-return` checks the drawn ground returns. `make bench` and
+bench at the crossings of the ranges, `make states` runs IIP3 at 1 and
+2.4 GHz, P0.1dB and P1dB of every state at every corner, `make
+selector-search-states` repeats the selector search over every state with the
+model (`make selector-search` the earlier one for -12 dB), `make
+ground-sweep` runs the ground bench over the package inductances, `make
+fault-model` runs the model bench with the M1 fault, `make flow` takes the decoder through the OpenROAD flow alone, and
+`make vss-return` checks that the drawn VSSI, VSSO and VSS metal stays
+apart. `make bench` and
 `make table` run without mismatch samples unless SAMPLES is set.
 
 ## Layout of the repository
