@@ -495,8 +495,8 @@ names it), with att_core extracted and the selectors and buffers schematic.
    * - 27
      - At +10 dBm and slow_hot the through state was 1.53 dB compressed and the -12 dB step read 0.70 dB off, while the datasheet let every row hold up to +10 dBm.
      - serious
-     - +10 dBm stays the absolute maximum rating. The p1db bench prints P0.1dB beside P1dB from the same sweep, and the datasheet gives a maximum operating input of +4 dBm, at or below the lowest P0.1dB over the states at slow_hot (+4.23 dBm, through state).
-     - Row operating_input_through, the through state's P0.1dB at slow_hot at least +4 dBm. Every state's P0.1dB at every corner in doc/states_table.txt.
+     - +10 dBm stays the absolute maximum rating. The p1db bench prints P0.1dB beside P1dB from the same sweep, and the datasheet gives a maximum operating input of +1 dBm, at or below the lowest P0.1dB over every state and corner. The plan took it at slow_hot (+4.17 dBm, through state), but the through state compresses earlier at fast_hot (+1.77 dBm, notes/operating-input-fast-hot.md).
+     - Row operating_input_through, the through state's P0.1dB at least +1 dBm at slow_hot and fast_hot. Every state's P0.1dB at every corner in doc/states_table.txt (make states at commit 23af994).
    * - 28
      - With every shunt return on one VSS pin, 0.5 nH of common ground moved the -24 dB step by 0.95 dB at 1 GHz, beyond the trim range.
      - serious

@@ -846,7 +846,8 @@ rather than by a new drawing, is one candidate.
 11. States table and goal
 =========================
 
-``make states`` at commit 0e928da (STATES_J=3) wrote doc/states_table.txt,
+``make states`` at commit 0e928da (STATES_J=3) wrote the first
+doc/states_table.txt of this design,
 which gives every state's gain, IIP3 at 1 GHz, P1dB, P0.1dB and IIP3 with
 tones at 2.40 and 2.43 GHz at the four locked corners. It took 1508 s (25 minutes)
 of wall time and 4470 s (75 minutes) of CPU time. The times are those of ``/usr/bin/time make
@@ -859,3 +860,8 @@ through switches set its IIP3, and the search left them as they were. With
 tones at 2.40 and 2.43 GHz every state reads 0.7 to 3.2 dB lower than at
 1 GHz, and the attenuating states lie between +26.53 and +30.71 dBm. The
 lowest P0.1dB at slow_hot is +4.17 dBm, in the through state.
+
+The table was written again by ``make states`` at commit 23af994, with the
+shunt returns split into VSSI and VSSO and the top level's wire loads read
+from the redrawn core. Every figure of the table is the same to the last
+digit printed (27.6 minutes of wall time, 79 minutes of CPU time).
