@@ -6,15 +6,19 @@ eldstep CI run time
 ==============
 
 Every bench runs one ngspice process on one thread, so the time of a run is
-its CPU time. The flow bench runs OpenROAD on one thread, and the decoder
-bench runs Icarus. The times below are the wall-clock life of each run folder
-in the CI run of commit c252de4 (a fresh clone with an empty HOME, ``bash
-.ci/run``, 8 cores, att_core extracted and merged by ``make extracted``),
-taken from the first and last file each run wrote by
+its CPU time when the machine is not oversubscribed. The flow bench runs
+OpenROAD on one thread, and the decoder bench runs Icarus. The times below
+are the wall-clock life of each run folder in the CI run of commit 426481c
+(a fresh clone with an empty HOME and a copy of the shared lock beside it,
+``bash .ci/run``, 8 cores, att_core extracted with split returns and merged
+by ``make extracted``), taken from the first and last file each run wrote by
 ``doc/run_times.py build/signoff``. The trim bench runs nine supply and
 temperature points at tt, slow_cold and fast_hot, summed in its corner's
 column, and ten mismatch samples at tt. It skips slow_hot. The iip3 bench
-adds 20 mismatch samples at tt.
+adds 20 mismatch samples at tt, and at slow_hot it runs the -6, -12, -18 and
+-24 dB states of the row iip3_every_state_slow_hot beside the nominal run.
+The p1db bench runs the through state at fast_hot and slow_hot for the row
+operating_input_through, and the ground bench runs at tt only.
 
 The table below gives the seconds of each bench at each corner.
 
@@ -38,120 +42,120 @@ The table below gives the seconds of each bench at each corner.
      - 
      - 0
    * - flow
-     - 65
+     - 74
      - 
      - 
      - 
      - 
      - 
-     - 65
+     - 74
    * - function
-     - 238
-     - 228
-     - 230
-     - 238
+     - 216
+     - 217
+     - 213
+     - 214
      - 
      - 
-     - 934
+     - 859
+   * - ground
+     - 2
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 2
    * - iddq
-     - 133
+     - 138
      - 
      - 
      - 
      - 
      - 
-     - 133
+     - 138
    * - iip3
-     - 81
+     - 73
      - 77
-     - 96
-     - 83
-     - 1712
+     - 76
+     - 332
+     - 1576
      - 
-     - 2048
+     - 2133
    * - model
+     - 120
+     - 125
      - 121
-     - 124
-     - 127
-     - 124
+     - 115
      - 
      - 
-     - 496
+     - 481
    * - p1db
-     - 139
-     - 150
-     - 145
-     - 150
-     - 
-     - 
-     - 584
-   * - recovery
-     - 35
-     - 36
-     - 35
-     - 40
-     - 
-     - 
+     - 147
      - 146
+     - 259
+     - 258
+     - 
+     - 
+     - 810
+   * - recovery
+     - 34
+     - 33
+     - 33
+     - 36
+     - 
+     - 
+     - 136
    * - settle
      - 
-     - 688
+     - 649
      - 
      - 
      - 
      - 
-     - 688
+     - 649
    * - sparam
-     - 6
+     - 7
+     - 15
      - 13
-     - 11
-     - 6
+     - 8
      - 
      - 
-     - 36
+     - 43
    * - trim
-     - 124
-     - 140
-     - 118
+     - 101
+     - 114
+     - 101
      - 
-     - 121
+     - 108
      - 
-     - 503
+     - 424
    * - core_iip3 (eldstep_core)
      - 37
-     - 36
-     - 36
-     - 36
+     - 38
+     - 38
+     - 38
      - 
      - 
-     - 145
+     - 152
 
 2. Budget
 =========
 
-The benches sum to 5779 s, about 96 core-minutes. Sign-off's spec check of
-the macro took 664 s of wall time and its three fault reruns 261 s, and the
-whole of ``.ci/run`` took 1009 s (16.8 minutes) on 8 cores, with both
-configurations SIGNOFF PASS. Two other processes were reading and editing
-files on the machine during that run, and none of them ran a simulation.
+The benches sum to 5904 s, about 98 core-minutes. Sign-off's spec check of
+the macro took 737 s of wall time and its three fault reruns 221 s, and the
+whole of ``.ci/run`` took 1057 s (17.6 minutes) on 8 cores, with both
+configurations SIGNOFF PASS. ``time`` gives the run 89.7 minutes of user
+and 3.0 minutes of system CPU time, 92.7 CPU-minutes against the 150 aimed
+at, so a machine with 2 cores would take about 47 minutes. The bench sum is
+larger than the CPU time because up to eight runs share the cores at the
+start of the spec check and each folder's life then includes its waits.
 
-The earlier CI runs of commits 4490d82, 4c2644e, 0b8d2f9 and da6611c took
-28.5, 29.95, 32.2 and 34.6 minutes. Their benches summed to 9657 s in the
-run of 4490d82. The redrawn core's extraction kept 590 resistor strips and
-about 420 inner nodes after the parallel fingers and strips were merged,
-because the strips of a folded leg form chains joined in series by Metal1
-links, each chain with inner nodes of its own. Commit c252de4 joins the inner
-nodes of identical parallel chains (layout/merge_parallel.py), which leaves
-174 strips and 4276 capacitors against 5470. The figures of every row in that
-run are the same as in the run of 4490d82 to the last digit printed (for
-example IIP3 at -12 dB +31.16 dBm, return loss 11.235 dB and through loss
-2.119 dB at slow_hot, settling 70.63 ns), and single runs at tt of the iip3,
-function and sparam benches took 66, 164 and 21 s against 125, 282 and 32 s
-before, with the same figures.
-
-The settling bench at slow_cold (688 s) is still the longest single run, and
-the 20 IIP3 mismatch samples the largest share. On a machine with 2 cores the
-benches alone would take about 48 minutes.
+Against the CI run of commit c252de4 (96 core-minutes of benches), the
+every-state IIP3 row adds about 250 s at slow_hot, the through state's
+compression row about 220 s, and the ground bench 2 s. No other simulation
+ran on the machine during the run. The settling bench at slow_cold (649 s)
+is still the longest single run, and the 20 IIP3 mismatch samples the
+largest share.
 
 3. T variant
 ============
