@@ -474,9 +474,9 @@ row of the variant that covers it.
 The fourth round of review ran the landed design at slow_hot (findings 26
 and 27) and read the plan for the macro drawn whole (findings 28 to 31).
 Finding 32 changed the plan's own budget for the drawn selector when its row
-was locked. The findings and the fixes taken are listed below. Figures named
-"CI run" come from the run that closed this work (section 6 of the datasheet
-names it), with att_core extracted and the selectors and buffers schematic.
+was locked. The findings and the fixes taken are listed below. Figures come
+from the CI run of commit 426481c unless another run is named, with att_core
+extracted and the selectors and buffers schematic.
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +491,7 @@ names it), with att_core extracted and the selectors and buffers schematic.
      - The first selector search narrowed the -6, -18 and -24 dB input switches, each of which carries the whole input current when its state is on. At slow_hot those states gave +27.18, +25.00 and +23.89 dBm against +31.16 dBm at -12 dB, and no row ran outside -12 dB.
      - serious
      - A second search maximised the lowest IIP3 over the four attenuating states at five corners with the first search's constraints, and the -24 dB branch takes fy 0.1416 so that its shunt switches cancel part of its selectors' IM3 (doc/selector_search.rst, sections 9 and 10). The -12 dB state gives up about 2 dB, because on the grid every design that keeps it near +31 dBm leaves another state at +27.1 dBm or less with the return loss at its floor.
-     - Row iip3_every_state_slow_hot, at least +26 dBm in the -6, -12, -18 and -24 dB states at slow_hot, lowest +28.45 dBm in the -24 dB state on the transistors (doc/selector_search.rst, section 10). make states gives every state at every corner (doc/states_table.txt). The -12 dB goal of +31 dBm is missed at slow_hot and stands in signoff/pending.
+     - Row iip3_every_state_slow_hot, at least +26 dBm in the -6, -12, -18 and -24 dB states at slow_hot, lowest +28.45 dBm in the -24 dB state. make states gives every state at every corner (doc/states_table.txt). The -12 dB goal of +31 dBm is missed at slow_hot and stands in signoff/pending.
    * - 27
      - At +10 dBm and slow_hot the through state was 1.53 dB compressed and the -12 dB step read 0.70 dB off, while the datasheet let every row hold up to +10 dBm.
      - serious
@@ -501,7 +501,7 @@ names it), with att_core extracted and the selectors and buffers schematic.
      - With every shunt return on one VSS pin, 0.5 nH of common ground moved the -24 dB step by 0.95 dB at 1 GHz, beyond the trim range.
      - serious
      - The shunt and trim switch sources of the input legs and the input bleed return on VSSI, the output side on VSSO, and bodies, resistor substrates, selectors and buffers stay on VSS. In the drawing the returns touch only n+ sources and metal, and the body taps sit on their own VSS metal, so the extraction keeps the three nets apart (notes/split-returns-substrate.md).
-     - LVS of signoff/eldstep_core.toml with VSSI, VSSO and VSS apart, and make vss-return (4 VSSI, 4 VSSO and 8 VSS tap nets, no shared metal). Row ground_step_24 on the ground bench at tt with 0.5 nH on each pin and 50 pH common: 0.045 dB against 0.2 dB at 1 GHz. At 2.5 GHz the same model moves the step 0.44 dB, and the pins' own inductance sets most of it, so the datasheet limits each pin rather than the common path (doc/ground_sweep.txt, notes/ground-step-2g5.md).
+     - LVS of signoff/eldstep_core.toml with VSSI, VSSO and VSS apart, and make vss-return (4 VSSI, 4 VSSO and 8 VSS tap nets, no shared metal). Row ground_step_24 on the ground bench at tt with 0.5 nH on each pin and 50 pH common: 0.047 dB against 0.2 dB at 1 GHz. At 2.5 GHz the same model moves the step 0.45 dB, and the pins' own inductance sets most of it, so the datasheet limits each pin rather than the common path (doc/ground_sweep.txt, notes/ground-step-2g5.md).
    * - 29
      - A step comparison of the capacitance-only and RC netlists fails on a correct ground star, because the through wire alone lowers the through state by 0.107 dB.
      - minor
@@ -511,7 +511,7 @@ names it), with att_core extracted and the selectors and buffers schematic.
      - CI took 117 CPU-minutes, about 58 minutes on 2 cores, before the every-state row, the ground bench and the drawn macro were added.
      - minor
      - CI is held to 30 minutes on 8 cores and 150 CPU-minutes. Only the slow_hot row of every state joins CI, and make states runs every state at every corner outside it.
-     - doc/cpu_time.rst, timed bench by bench from the CI run.
+     - doc/cpu_time.rst, timed bench by bench: 17.6 minutes on 8 cores and 92.7 CPU-minutes.
    * - 31
      - The search held return loss at its 11.0 dB floor, and the drawn wires come after it.
      - minor
