@@ -224,7 +224,14 @@ parts not built yet: the drawn selectors, buffers and top level with their
 locked rows, the RC check of the ground returns that waits on them, and the
 T variant.
 
-RELEASE_RECORD
+`signoff run --release` ran on both configurations in the same clone right
+after the CI run of commit 426481c. signoff/eldstep.toml and
+signoff/eldstep_core.toml both ended SIGNOFF PASS under the release bars,
+with the same figures and every planted fault caught. Sign-off's release
+bars judge only its own items, and none of its items stands open. The
+project's own open items in signoff/pending (the three missed goals and the
+parts not built yet) still stand, so no release of the macro is cut until
+the drawn selectors, buffers and top level are built and signed off.
 
 The figures of every state at every corner, from `make states`, are in
 doc/states_table.txt and section 6 of doc/datasheet.rst.
