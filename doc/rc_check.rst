@@ -5,30 +5,36 @@ Resistance check of the drawn core
 ---------
 
 Each shunt leg of a Pi branch in att_core returns to ground on its own
-TopMetal1 strap, which ends in its own VSS pin at the edge of the cell. The
-input and output legs of a branch therefore share no metal inside the cell,
-and the level above joins the eight VSS pins in its VSS star. Resistance
-common to both legs would couple input to output (0.1 ohm shared moves the
--24 dB step by 0.14 dB), and a capacitance-only extraction cannot see it.
+TopMetal1 strap. The straps of the input-side legs carry the label VSSI and
+those of the output side VSSO, and they touch only n+ sources and metal. The
+switch bodies and resistor substrates sit on VSS, whose taps have their own
+metal. The input and output legs of a branch therefore share no metal inside
+the cell, and the level above grounds VSSI and VSSO on separate paths.
+Resistance common to both legs would couple input to output (0.1 ohm shared
+moves the -24 dB step by 0.14 dB), and a capacitance-only extraction cannot
+see it.
 
-The resistance check is meant to run the function bench at the typical corner
-on the capacitance-only and on the resistance-and-capacitance extraction and
-to compare the step of every state, which must agree within 0.05 dB. That
-comparison needs a netlist in which every shunt leg reaches ground through
-drawn metal. On att_core alone no such netlist exists (section 3), so the
-comparison is not run and stands in signoff/pending as a part not built yet.
-It will run on the drawn macro, whose VSS star joins the eight returns.
+The drawing script (layout/att_core.py) prints each return's resistance from
+its squares and the sheet resistances of the kit's typical ITF file, 0.234 to
+0.330 ohm against 1 ohm, and fails above 1 ohm. The comparison of the
+capacitance-only and RC function benches is meant for the drawn macro, whose
+VSSI and VSSO pins join the four returns of each side in metal, and stands in
+signoff/pending as a part not built yet.
 
 2. Shared return metal
 ----------------------
 
 ``make vss-return`` runs layout/vss_return.py on the drawing. It connects
 Metal1 to TopMetal1 through their vias, without the substrate, and counts the
-separate metal nets that carry the VSS label. On the drawing of commit
-9367603 (14,877 um2) it finds eight, one for each shunt leg. The metal common
-to the input and output returns of a branch, up to the VSS pins, is therefore
+separate metal nets of VSSI, VSSO and VSS. On the drawing with split returns
+(commit 426481c, 14,890 um2) it finds four VSSI and four VSSO straps, one for
+each shunt leg, and eight VSS tap nets, with no metal shared between them.
+The metal common to the input and output returns of a branch is therefore
 none, and its resistance is 0 ohm in every branch against the 0.02 ohm
 allowed.
+
+Sections 3 and 4 record the earlier drawing of commit 9367603, in which
+every return and tap sat on VSS.
 
 3. RC extraction of the core alone
 ----------------------------------
