@@ -189,16 +189,24 @@ def tree_text(folder):
 
 
 def sameness_text(folders):
-    """whether every run simulated the same cell netlists"""
+    """whether the runs that simulated a cell all simulated the same netlist of it"""
     digests = {folder.name: netlist_digests(folder) for folder in folders}
-    first = next(iter(digests.values()))
-    differing = sorted({cell for table in digests.values() for cell in set(table) | set(first)
-                        if table.get(cell) != first.get(cell)})
-    if not differing:
-        return "Every run simulated the same cell netlists."
-    return ("The runs did not all simulate the same netlists of "
-            + ", ".join(f"``{cell}``" for cell in differing)
-            + ", which changed in the working tree while they ran.")
+    cells = sorted({cell for table in digests.values() for cell in table})
+    differing = [cell for cell in cells
+                 if len({table[cell] for table in digests.values() if cell in table}) > 1]
+    partial = [cell for cell in cells if any(cell not in table for table in digests.values())]
+    text = []
+    if differing:
+        text.append("The runs did not all simulate the same netlists of "
+                    + ", ".join(f"``{cell}``" for cell in differing)
+                    + ", which changed in the working tree while they ran.")
+    else:
+        text.append("Every run that simulated a cell simulated the same netlist of it.")
+    if partial:
+        text.append("Only some runs simulated "
+                    + ", ".join(f"``{cell}``" for cell in partial)
+                    + ", because their benches need them.")
+    return " ".join(text)
 
 
 def netlist_text(netlists, folder):

@@ -37,11 +37,28 @@ spec/table.md and spec/values.csv. Section 5 is written by hand.
 
 The figures below were made by ``make crossings``, which runs ``signoff sim``
 on ``crossings/eldstep_crossings.toml`` into ``build/crossings``. The run
-started at commit 0b4c93f, and the working tree held uncommitted changes to
-``rtl/eldstep_dec_model.sv``. The runs simulated the extraction of ``att_core``
-and the schematics of ``gate_drv``, ``selector`` (the netlists folder of each
-run). Sign-off's netlist column of spec/values.csv reads schematic. Every run
-simulated the same cell netlists.
+started at commit bb6c75a, with a clean working tree. The runs simulated the
+extraction of ``att_core`` and the schematics of ``gate_drv``, ``selector_in``,
+``selector_out``, ``sg13g2_a21oi_1``, ``sg13g2_a221oi_1``, ``sg13g2_a22oi_1``,
+``sg13g2_and3_1``, ``sg13g2_and4_1``, ``sg13g2_dfrbpq_1``, ``sg13g2_inv_1``,
+``sg13g2_lgcp_1``, ``sg13g2_nand2_1``, ``sg13g2_nand2b_1``, ``sg13g2_nand3_1``,
+``sg13g2_nand3b_1``, ``sg13g2_nand4_1``, ``sg13g2_nor2_1``, ``sg13g2_nor2b_1``,
+``sg13g2_nor3_1``, ``sg13g2_nor4_1``, ``sg13g2_o21ai_1``, ``sg13g2_or3_1``,
+``sg13g2_tiehi``, ``sg13g2_xnor2_1``, ``sg13g2_xor2_1`` (the netlists folder of
+each run). Sign-off's netlist column of spec/values.csv reads schematic. Every
+run that simulated a cell simulated the same netlist of it. Only some runs
+simulated ``sg13g2_a21oi_1.schematic.spice``,
+``sg13g2_a221oi_1.schematic.spice``, ``sg13g2_a22oi_1.schematic.spice``,
+``sg13g2_and3_1.schematic.spice``, ``sg13g2_and4_1.schematic.spice``,
+``sg13g2_dfrbpq_1.schematic.spice``, ``sg13g2_inv_1.schematic.spice``,
+``sg13g2_lgcp_1.schematic.spice``, ``sg13g2_nand2_1.schematic.spice``,
+``sg13g2_nand2b_1.schematic.spice``, ``sg13g2_nand3_1.schematic.spice``,
+``sg13g2_nand3b_1.schematic.spice``, ``sg13g2_nand4_1.schematic.spice``,
+``sg13g2_nor2_1.schematic.spice``, ``sg13g2_nor2b_1.schematic.spice``,
+``sg13g2_nor3_1.schematic.spice``, ``sg13g2_nor4_1.schematic.spice``,
+``sg13g2_o21ai_1.schematic.spice``, ``sg13g2_or3_1.schematic.spice``,
+``sg13g2_tiehi.schematic.spice``, ``sg13g2_xnor2_1.schematic.spice``,
+``sg13g2_xor2_1.schematic.spice``, because their benches need them.
 
 The crossings are defined as follows.
 
@@ -102,80 +119,80 @@ stand in each run folder's spec/table.md.
    * - ``function``
      - at most 1
      - dB
-     - 0.0555 met
-     - 0.2197 met
-     - 0.2225 met
-     - 0.0569 met
+     - 0.0859 met
+     - 0.1125 met
+     - 0.112 met
+     - 0.0849 met
    * - ``step_error``
      - at most 0.4
      - dB
-     - 0.0482 met
-     - 0.0382 met
-     - 0.0402 met at 85 C, 1.32 V
-     - 0.0543 met at 27 C, 1.08 V
+     - 0.0165 met
+     - 0.04 met
+     - 0.0587 met at 85 C, 1.08 V
+     - 0.0243 met at 85 C, 1.08 V
    * - ``step_error_untrimmed``
      - no limit
      - dB
-     - 0.0482 measured (stretch)
-     - 0.219 measured (stretch)
-     - 0.2173 to 0.2223 measured (stretch)
-     - 0.0489 to 0.0543 measured (stretch)
+     - 0.0903 measured (stretch)
+     - 0.1128 measured (stretch)
+     - 0.1062 to 0.1139 measured (stretch)
+     - 0.0867 to 0.1117 measured (stretch)
    * - ``iip3_m12``
      - at least 20
      - dBm
-     - 33.46 met
-     - 30.1 met
-     - 30.46 met
-     - 33.65 met
+     - 34.6 met
+     - 31.33 met
+     - 32.48 met
+     - 34.2 met
    * - ``return_loss``
      - at least 10
      - dB
-     - 11.855 met
-     - 11.713 met
-     - 11.858 met
-     - 12.049 met
+     - 12.099 met
+     - 11.639 met
+     - 11.787 met
+     - 12.047 met
    * - ``through_il``
      - at most 3
      - dB
-     - 1.384 met
-     - 1.967 met
-     - 1.714 met
-     - 1.6 met
+     - 1.379 met
+     - 1.962 met
+     - 1.71 met
+     - 1.594 met
    * - ``settling``
      - at most 100
      - ns
-     - 66.6 met
-     - 53.63 met
-     - 55.27 met
-     - 63.23 met
+     - 65.58 met
+     - 53.19 met
+     - 54.7 met
+     - 62.41 met
    * - ``iddq``
      - at most 2
      - uA
-     - 0.0045849 met
-     - 0.35344 met
-     - 0.0039669 met
-     - 0.096983 met
+     - 0.68636 met
+     - 1.6191 met
+     - 0.6144 met
+     - 0.88367 met
    * - ``iip3_m12_stretch``
      - at least 26
      - dBm
-     - 33.46 met (stretch)
-     - 30.1 met (stretch)
-     - 30.46 met (stretch)
-     - 33.65 met (stretch)
+     - 34.6 met (stretch)
+     - 31.33 met (stretch)
+     - 32.48 met (stretch)
+     - 34.2 met (stretch)
    * - ``ip1db_m12``
      - at least 0
      - dBm
-     - 12.26 met (stretch)
-     - 10.43 met (stretch)
-     - 11.53 met (stretch)
-     - 11.13 met (stretch)
+     - 12.44 met (stretch)
+     - 10.75 met (stretch)
+     - 11.8 met (stretch)
+     - 11.48 met (stretch)
    * - ``recovery_through``
      - at most 10
      - mV
-     - 0.57437 met
-     - 0.073397 met
-     - 0.01304 met
-     - 0.40649 met
+     - 0.61851 met
+     - 0.063826 met
+     - 0.013566 met
+     - 0.52881 met
 
 4. IIP3 mismatch run
 ====================
@@ -199,18 +216,18 @@ slow cold corner, with the same seeds at both.
      - ``tt``
      - 20
      - at least 17
-     - 32.58 at sample 5
-     - 32.58
-     - 32.67
+     - 33.76 at sample 11
+     - 33.76
+     - 33.86
      - dBm
      - met
    * - ``iip3_m12_mismatch``
      - ``slow_cold``
      - 20
      - at least 17
-     - 28.66 at sample 1
-     - 28.66
-     - 28.79
+     - 30.68 at sample 11
+     - 30.68
+     - 30.81
      - dBm
      - met
 
@@ -220,34 +237,25 @@ slow cold corner, with the same seeds at both.
 ===========
 
 In the run of section 2 every block works at every crossing with att_core
-extracted, and every row is met. No crossing case is therefore listed as open.
-The smallest margins are these: the settling time at ``slow_cold_high``
-(66.6 ns against 100 ns), the return loss at ``fast_hot_low`` (11.71 dB
-against 10 dB) and the through loss at ``fast_hot_low`` (1.97 dB against
-3.0 dB). The lowest IIP3 at -12 dB is +28.66 dBm, in the mismatch run at
-``slow_cold``.
+extracted, its shunt returns split into VSSI and VSSO, and the selectors
+sized for every state. Every row is met, so no crossing case is listed as
+open. The smallest margins are these: the quiescent current at
+``fast_hot_low`` (1.62 uA against 2 uA, leakage of the decoder cells and
+switches at ff and 85 C, where the row itself is held at the typical corner
+only), the settling time at ``slow_cold_high`` (65.6 ns against 100 ns), the
+return loss at ``fast_hot_low`` (11.64 dB against 10 dB) and the through
+loss at ``fast_hot_low`` (1.96 dB against 3.0 dB). The lowest IIP3 at
+-12 dB is +30.68 dBm, in the mismatch run at ``slow_cold``.
 
-The crossing ``slow_cold_high`` ran from ``make crossings``. The other three
-crossings and the two mismatch runs were then started by hand with the same
-``signoff sim`` commands and run folders, when the target was changed to run
-its crossings at once, and the tables were written by
-crossings/crossings_table.py from all six folders.
-
-The untrimmed step error follows the resistor and capacitor models. With bcs
-passives (``slow_mos_bcs``) the steps come out about 0.22 dB off and every
-branch is trimmed to code 6, and with wcs passives (``fast_mos_wcs``)
-they stay within 0.055 dB at code 8. The trimmed error stays within 0.055 dB
+The untrimmed step error follows the resistor and capacitor models, and lies
+within 0.12 dB at every crossing. The trimmed error stays within 0.06 dB
 over the whole grid of both passives crossings, so codes chosen at 27 C and
 1.2 V hold with the passives against the transistors.
 
 The IIP3 mismatch run moves the -12 dB IIP3 by less than 0.2 dB over 20
 samples at either corner, far from the 17 dBm limit.
 
-The crossings above were run on the design before the selector search and
-before att_core was redrawn, when three corners were locked. The worst point
-of the ranges for loss, match and IIP3, slow MOS with slow passives at 85 C
-and 1.08 V, is now the locked corner ``slow_hot``, which CI runs for every
-row but the trim rows. In the CI run of commit 4490d82 the worst figures of
-the RF rows lie there: IIP3 at -12 dB +31.16 dBm, return loss 11.23 dB,
-through loss 2.119 dB and input P1dB +10.38 dBm, with att_core extracted.
-The crossings were not rerun on that commit.
+The run took 20.5 minutes of wall time and 148 minutes of CPU time on
+8 cores (``make crossings CROSS_J=2``). Earlier runs of the crossings, on
+the design before the selector searches and the redrawn core, are in the
+history of this document.
