@@ -3,18 +3,18 @@
 # ---------------------------------------------------------------------------
 import argparse
 import math
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from states_table import RunFailed, post_figures
 CONFIG = "signoff/eldstep.toml"
 CORNER = "tt"
 LIMIT_2G5_DB = 0.1
 ROW_1G_DB = 0.2
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 PACKAGE = ("lcommon", "lpin", "lvss", "lreturn")
 WANTED = tuple(f"{name}_nh" for name in PACKAGE) + (
     "step_ideal_1g_db", "step_ideal_2g5_db", "step_shift_signed_1g_db",
@@ -44,10 +44,6 @@ def sections():
     }
 
 
-class RunFailed(Exception):
-    pass
-
-
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -74,22 +70,6 @@ def simulate(workdir, point, schematic):
         command.append("--schematic")
     with open(workdir / f"{out.name}.log", "w") as log:
         return subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-
-
-def post_figures(path):
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise RunFailed(f"{path}:{number}: unparsed line {line.strip()!r}")
-        figures[match.group(1)] = value
-    return figures
 
 
 def read_run(out, point):

@@ -247,30 +247,30 @@ def design_cells(design, core, folder):
 # The -12 dB branch at another f1 and fy
 # ---------------------------------------------------------------------------
 
-def branch_role(element):
-    """Role of an att_core element in the -12 dB branch, or None."""
+def branch_role(element, step=12):
+    """Role of an att_core element in one branch, or None."""
     if not element.name.startswith("xcore."):
         return None
     nodes = element.nodes
     if element.kind == "nmos":
-        if {nodes[0], nodes[2]} == {"xcore.ma_12", "xcore.mb_12"}:
+        if {nodes[0], nodes[2]} == {f"xcore.ma_{step}", f"xcore.mb_{step}"}:
             return "m1"
-        if nodes[1] in ("s12", "t12_0", "t12_1", "t12_2", "t12_3"):
+        if nodes[1] in (f"s{step}", *(f"t{step}_{bit}" for bit in range(model.TRIM_BITS))):
             return "shunt switch"
         return None
     if element.kind != "rppd":
         return None
     ends = set(nodes[:2])
-    if ends in ({"i12", "xcore.ma_12"}, {"xcore.mb_12", "o12"}):
+    if ends in ({f"i{step}", f"xcore.ma_{step}"}, {f"xcore.mb_{step}", f"o{step}"}):
         return "series resistor"
     return None
 
 
-def shunt_resistors(elements):
-    """Strips of the -12 dB shunt legs: every rppd joined through rppd strips
-    to a -12 dB shunt switch's drain, short of the ports."""
+def shunt_resistors(elements, step=12):
+    """Strips of a branch's shunt legs: every rppd joined through rppd strips
+    to one of its shunt switches' drains, short of the ports."""
     drains = {e.nodes[0] if e.nodes[2] == "0" else e.nodes[2]
-              for e in elements if branch_role(e) == "shunt switch"}
+              for e in elements if branch_role(e, step) == "shunt switch"}
     strips = [e for e in elements if e.kind == "rppd" and e.name.startswith("xcore.")]
     found, frontier = set(), set(drains)
     while frontier:
@@ -280,9 +280,22 @@ def shunt_resistors(elements):
                 continue
             found.add(element.name)
             for other in element.nodes[:2]:
-                if other not in ("i12", "o12"):
+                if other not in (f"i{step}", f"o{step}"):
                     frontier.add(other)
     return found
+
+
+def linear_strip(element, parameters, factor):
+    """A strip as a linear resistor of its swept value times factor, with its
+    capacitance split between its ends."""
+    ohms, farads = model.strip_values(element, parameters)
+    copies = element.params.get("m", 1.0)
+    a, b, body = element.nodes
+    return [model.Element("resistor", element.name, (a, b), {"value": factor * ohms / copies}),
+            model.Element("capacitor", element.name + ":a", (a, body),
+                          {"value": copies * farads / 2}),
+            model.Element("capacitor", element.name + ":b", (b, body),
+                          {"value": copies * farads / 2})]
 
 
 def rebranch(elements, parameters, design, core=None):
@@ -312,15 +325,7 @@ def rebranch(elements, parameters, design, core=None):
             continue
         if role == "series resistor" or element.name in legs:
             factor = series_scale if role == "series resistor" else shunt_scale
-            ohms, farads = model.strip_values(element, parameters)
-            copies = element.params.get("m", 1.0)
-            a, b, body = element.nodes
-            changed.append(model.Element("resistor", element.name, (a, b),
-                                         {"value": factor * ohms / copies}))
-            changed.append(model.Element("capacitor", element.name + ":a", (a, body),
-                                         {"value": copies * farads / 2}))
-            changed.append(model.Element("capacitor", element.name + ":b", (b, body),
-                                         {"value": copies * farads / 2}))
+            changed.extend(linear_strip(element, parameters, factor))
             continue
         changed.append(element)
     return changed

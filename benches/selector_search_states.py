@@ -22,9 +22,9 @@ from eldstep import model
 from eldstep.sizing import SweepError
 from model_run import BenchError
 import selector_search as first
-from selector_search import (BAND_TOP, DRIFT_LIMIT_DB, IL_LIMIT_DB, PATHS, RL_ALLOWANCE,
-                             RL_FLOOR_DB, SEARCH_CORNERS, SIDES, STEP_SHIFT_LIMIT_DB, TODAY,
-                             TRIM_POINTS, drawn_switch, gain_db, load_all)
+from selector_search import (BAND_TOP, PATHS, SEARCH_CORNERS, SIDES, TODAY, TRIM_POINTS,
+                             branch_role, drawn_switch, gain_db, linear_strip, load_all,
+                             shunt_resistors, step_shift)
 
 STEPS = model.STEPS
 
@@ -132,39 +132,6 @@ def input_scale(design, path):
 # Branches at another fy
 # ---------------------------------------------------------------------------
 
-def branch_role(element, step):
-    """Role of an att_core element in one branch, or None."""
-    if not element.name.startswith("xcore."):
-        return None
-    nodes = element.nodes
-    if element.kind == "nmos":
-        if {nodes[0], nodes[2]} == {f"xcore.ma_{step}", f"xcore.mb_{step}"}:
-            return "m1"
-        if nodes[1] in (f"s{step}", *(f"t{step}_{bit}" for bit in range(model.TRIM_BITS))):
-            return "shunt switch"
-        return None
-    if element.kind == "rppd" and set(nodes[:2]) in (
-            {f"i{step}", f"xcore.ma_{step}"}, {f"xcore.mb_{step}", f"o{step}"}):
-        return "series resistor"
-    return None
-
-
-def shunt_strips(elements, step):
-    """Strips joined through strips to a shunt switch's drain, short of the ports."""
-    drains = {e.nodes[0] if e.nodes[2] == "0" else e.nodes[2]
-              for e in elements if branch_role(e, step) == "shunt switch"}
-    strips = [e for e in elements if e.kind == "rppd" and e.name.startswith("xcore.")]
-    found, frontier = set(), set(drains)
-    while frontier:
-        node = frontier.pop()
-        for element in strips:
-            if element.name in found or node not in element.nodes[:2]:
-                continue
-            found.add(element.name)
-            frontier.update(n for n in element.nodes[:2] if n not in (f"i{step}", f"o{step}"))
-    return found
-
-
 def rebranch(elements, parameters, design, fractions):
     """Elements with every branch moved from the core's fy to the design's,
     leg totals kept. Shunt switch widths scale as 1/fy and the shunt strips
@@ -174,7 +141,7 @@ def rebranch(elements, parameters, design, fractions):
         fy = design.fraction(step)
         if abs(fy - core_fy) < 1e-9:
             continue
-        legs = shunt_strips(elements, step)
+        legs = shunt_resistors(elements, step)
         if not legs:
             raise ValueError(f"-{step} dB branch: no shunt strips found in the core")
         changed = []
@@ -183,16 +150,7 @@ def rebranch(elements, parameters, design, fractions):
                 params = dict(element.params, w=element.params["w"] * core_fy / fy)
                 changed.append(replace(element, params=params))
             elif element.name in legs:
-                ohms, farads = model.strip_values(element, parameters)
-                copies = element.params.get("m", 1.0)
-                a, b, body = element.nodes
-                scale = (1 - fy) / (1 - core_fy)
-                changed.append(model.Element("resistor", element.name, (a, b),
-                                             {"value": scale * ohms / copies}))
-                changed.append(model.Element("capacitor", element.name + ":a", (a, body),
-                                             {"value": copies * farads / 2}))
-                changed.append(model.Element("capacitor", element.name + ":b", (b, body),
-                                             {"value": copies * farads / 2}))
+                changed.extend(linear_strip(element, parameters, (1 - fy) / (1 - core_fy)))
             else:
                 changed.append(element)
         elements = changed
@@ -281,26 +239,8 @@ def predicted(result, offsets, quantity):
     return {key: values[key] + shifts[key] for key in values}
 
 
-def step_shift(result, base):
-    return max(abs(result.steps[step] - base.steps[step]) for step in STEPS)
-
-
 def violations(result, base, offsets):
-    missed = []
-    rl = predicted(result, offsets, "rl")
-    il = predicted(result, offsets, "il")
-    for name in SEARCH_CORNERS:
-        if result.rl[name] < base.rl[name] - RL_ALLOWANCE - 1e-9:
-            missed.append(f"rl {name}")
-        if name in RL_FLOOR_DB and rl[name] < RL_FLOOR_DB[name]:
-            missed.append(f"rl floor {name}")
-        if il[name] > IL_LIMIT_DB:
-            missed.append(f"il {name}")
-        if result.drift[name] > DRIFT_LIMIT_DB:
-            missed.append(f"drift {name}")
-    if step_shift(result, base) > STEP_SHIFT_LIMIT_DB:
-        missed.append("step tt")
-    return missed
+    return first.violations(result, base, {"rl": offsets.rl, "il": offsets.il})
 
 
 def score(result, offsets):

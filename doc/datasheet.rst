@@ -113,7 +113,8 @@ The maximum operating input of +1 dBm lies at or below the input 0.1 dB
 compression point of every state at every corner (section 6). The through
 state compresses first, with +1.77 dBm at fast_hot, where the off switches
 of the other paths begin to conduct on the negative half of the swing, and
-+4.17 dBm at slow_hot. The row operating_input_through holds it at both
++4.17 dBm at slow_hot (make states at commit 23af994, extracted core,
+schematic selectors). The row operating_input_through holds it at both
 corners. Above +1 dBm the rows of section 6 are not guaranteed. The through state's P1dB at slow_hot is +8.71 dBm, so
 at +10 dBm it is more than 1 dB compressed and the steps, which are measured
 against it, move by several tenths of a dB.

@@ -60,7 +60,7 @@ extraction keeps the three grounds apart and LVS would fail if a tap joined
 them (notes/split-returns-substrate.md, `make vss-return`). The drawing
 script prints the resistance of every return and RF wire from its squares
 and the kit's sheet resistances: the returns are 0.23 to 0.33 ohm and the RF
-wires 0.35 to 0.45 ohm. The level above must ground VSSI, VSSO and VSS on
+wires 0.35 to 0.45 ohm (make layout on the drawing of commit 426481c). The level above must ground VSSI, VSSO and VSS on
 separate paths, and the ground bench holds the -24 dB step with a package
 model of 0.5 nH on each pin (section 8 of doc/datasheet.rst gives the
 inductance that the steps allow). The earlier drawing, with a full
@@ -92,7 +92,8 @@ switches 57 to 93 um, so the two selectors are separate cells,
 cells/selector_in.spice and cells/selector_out.spice. An earlier search for
 the -12 dB state alone reached +31.16 dBm there at slow_hot but left the -24
 dB state at +23.89 dBm. The present widths hold every attenuating state at
-+28.45 dBm or more at slow_hot, and the -12 dB state gives up about 2 dB,
++28.45 dBm or more at slow_hot (CI run of commit 426481c, extracted core,
+schematic selectors), and the -12 dB state gives up about 2 dB,
 because the return loss at slow_hot leaves one budget of capacitance on RFIN
 to share between the paths (notes/selector-search-m12-goal.md).
 
@@ -209,13 +210,15 @@ times it bench by bench). The M1 fault also moves the model's figures
 (doc/fault_model.txt, `make fault-model`, run on an earlier design).
 
 slow_hot is the worst corner of every RF row except the through state's
-compression. There every attenuating state gives at least +28.45 dBm of
+compression. In the CI run of commit 426481c (extracted core, schematic
+selectors) every attenuating state there gives at least +28.45 dBm of
 IIP3 (row iip3_every_state_slow_hot, -24 dB state), with 11.09 dB of return
 loss and 2.107 dB of through loss. The through state's P0.1dB is lowest at
 fast_hot (+1.77 dBm), which sets the maximum operating input of +1 dBm, and
 +10 dBm stays the absolute maximum rating. With the package ground model of
 0.5 nH on each of VSSI, VSSO and VSS and 50 pH common, the -24 dB step moves
-0.047 dB at 1 GHz (row ground_step_24) and 0.45 dB at 2.5 GHz, so the
+0.047 dB at 1 GHz (row ground_step_24) and 0.45 dB at 2.5 GHz (make
+ground-sweep at commit 8736a63, extracted core), so the
 datasheet limits each ground pin to 0.17 nH where the step must hold within
 0.1 dB at 2.5 GHz. The IIP3 goal of +31 dBm at -12 dB, the return-loss goal
 of 11.4 dB and the through-loss goal of 2.0 dB are missed at slow_hot and
