@@ -222,7 +222,9 @@ ground-sweep at commit 8736a63, extracted core), so the
 datasheet limits each ground pin to 0.17 nH where the step must hold within
 0.1 dB at 2.5 GHz. The IIP3 goal of +31 dBm at -12 dB, the return-loss goal
 of 11.4 dB and the through-loss goal of 2.0 dB are missed at slow_hot and
-stand in signoff/pending with their figures. The other open items there are
+stand in signoff/pending with their figures, beside the through state's miss
+of the +28 dBm goal of every state and the 2.5 GHz ground figure that has no
+answer at 0.5 nH a pin. The other open items there are
 parts not built yet: the drawn selectors, buffers and top level with their
 locked rows, the RC check of the ground returns that waits on them, and the
 T variant.
