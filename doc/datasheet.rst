@@ -88,9 +88,10 @@ trim24[3:0]    input     trim code of the -24 dB branch, static
 3. Operating conditions
 -----------------------
 
-Every row of section 6 holds over the conditions below, with VSSI, VSSO
-and VSS on an ideal ground except in the row ground_step_24, which applies
-the package ground model of section 8.
+Every row of section 6 except iddq holds over the conditions below, with
+VSSI, VSSO and VSS on an ideal ground except in the row ground_step_24,
+which applies the package ground model of section 8. The row iddq is
+specified at tt. At fast_hot the quiescent current is above 2 uA.
 
 ======================== ================== ====================================
 Parameter                Range              Note
@@ -152,8 +153,9 @@ goes low while the old branch's shunt enable stays high, so the old branch is
 shunted while its series gates decay and the gain never rises during a change.
 On the next edge the new path's series and shunt enables rise and the old
 shunt enable falls. A code that changes during the break is taken at its end.
-The decoder stops its own clock with the kit's latch clock gate whenever the
-code is static, so a static code draws no clock current inside the macro.
+The decoder stops the clock of its flip-flops with the kit's latch clock gate
+whenever the code is static. The gate's own clock input still switches with
+clk, and its current is most of the row iddq.
 
 The timing is summarised in the table below. The routed decoder is timed
 with its inputs arriving up to 8 ns after a clock edge and held 0.5 ns past
@@ -192,10 +194,10 @@ schematics with wire loads computed from the drawn core's port positions.
 
 The model's attenuation error, IIP3 and noise figure for every setting and
 trim code at the four corners are tabulated in doc/model_table.txt, written
-by ``make model-table`` on the extracted core. The model bench holds the
-model to the transistors on the -12 dB IIP3, the branch alone and the
-untrimmed steps at every corner (rows model_agreement, model_core_agreement
-and model_step_agreement below).
+by ``make model-table`` at commit 410ff8d on the extracted core. The model
+bench holds the model to the transistors on the -12 dB IIP3, the branch
+alone and the untrimmed steps at every corner (rows model_agreement,
+model_core_agreement and model_step_agreement below).
 
 .. begin characteristics
 
@@ -667,13 +669,14 @@ that each names.
    :width: 70%
 
 The two-tone curves come from ``make curves`` at tt, which wrote
-doc/curve_table.txt at commit 3c26cad. The curve of output power against
-input power is the macro at -12 dB and trim code 8 with att_core extracted.
-The transistors' IM3 follows the slope of 3 up to -10 dBm per tone, and the
-IIP3 taken from each point stays within 0.1 dB of +32.6 dBm over that range.
-It falls to +32.2 dBm at -5 dBm and to +25.9 dBm at 0 dBm per tone, where
-higher-order products take over. The model is weakly nonlinear, so its IM3
-keeps the slope of 3, and it reads +33.5 dBm, 0.85 dB above the transistors.
+doc/curve_table.txt at commit 3c26cad, before the present selectors. The
+curve of output power against input power is the macro at -12 dB and trim
+code 8 with att_core extracted. The transistors' IM3 follows the slope of 3
+up to -10 dBm per tone, and the IIP3 taken from each point stays within
+0.1 dB of +32.6 dBm over that range. It falls to +32.2 dBm at -5 dBm and to
++25.9 dBm at 0 dBm per tone, where higher-order products take over. The
+model is weakly nonlinear, so its IM3 keeps the slope of 3, and it reads
++33.5 dBm, 0.85 dB above the transistors.
 
 .. image:: curve_iip3_power.png
    :width: 70%
@@ -699,8 +702,8 @@ points, with the gap closing toward 2.5 GHz. The tones are 30 MHz apart at
 .. image:: curve_iip3_frequency.png
    :width: 70%
 
-The model's steps at every trim code (doc/model_table.txt) were checked
-against the transistors' S21 at 1 GHz for every branch at codes 0, 4, 12
+In the same run the model's steps at every trim code were checked against
+the transistors' S21 at 1 GHz for every branch at codes 0, 4, 12
 and 15 (section 5 of doc/curve_table.txt). The 16 steps agree within
 0.008 dB.
 
@@ -749,9 +752,10 @@ the shunt legs sets most of the error. The step stays within 0.1 dB at
 each pin. The ground paths are best kept short and apart, for example with
 several bond wires or down-bonds for VSSI and VSSO each.
 
-VDD feeds the 25 gate buffers and the decoder. With a static code the macro
-draws no current but leakage. A code change charges the gates of the old and
-new paths once.
+VDD feeds the 25 gate buffers and the decoder. With a static code and clk
+running, the macro draws the current of the row iddq, most of it in the
+clock gate's clock input. With clk stopped it draws leakage alone. A code
+change charges the gates of the old and new paths once.
 
 Reset sets the -24 dB path at once, with no clock, which is the safe state
 for the LNA at power-up. Trim codes apply in reset as well.
