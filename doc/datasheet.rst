@@ -91,7 +91,10 @@ trim24[3:0]    input     trim code of the -24 dB branch, static
 Every row of section 6 except iddq holds over the conditions below, with
 VSSI, VSSO and VSS on an ideal ground except in the row ground_step_24,
 which applies the package ground model of section 8. The row iddq is
-specified at tt. At fast_hot the quiescent current is above 2 uA.
+specified at tt. At fast_hot the quiescent current is above 2 uA: 2.15 uA
+at worst, in the -18 dB state, 1.63 uA of it in the decoder (iddq bench at
+fast_hot, commit 30c0b65, extracted core, schematic selectors, decoder
+cells).
 
 ======================== ================== ====================================
 Parameter                Range              Note
